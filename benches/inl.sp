@@ -1,0 +1,36 @@
+inl: nine charges from 1,000 to 250,000 e, with 0 and 1 nA of leakage
+.include ../spice/dowsefe_channel.spice
+.include ../spice/nip_sensor.spice
+
+Vdd vdd 0 {vdd}
+
+* enable through a driver's resistance; bias current through 100 MOhm
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Ib0 0 ibias0 1u
+Rb0 ibias0 0 100meg
+Ib1 0 ibias1 1u
+Rb1 ibias1 0 100meg
+
+* charges every 40 us from 5 us
+Xs0 in0 sens0 nip_sensor leak=0 q1=1000 q2=2500 q3=5000 q4=10000 q5=25000
++ q6=50000 q7=100000 q8=175000 q9=250000
+Vs0 sens0 0 0
+Xc0 in0 out0 ibias0 en vdd 0 dowsefe_channel
+Cl0 out0 0 1p
+Xs1 in1 sens1 nip_sensor leak=1n q1=1000 q2=2500 q3=5000 q4=10000 q5=25000
++ q6=50000 q7=100000 q8=175000 q9=250000
+Vs1 sens1 0 0
+Xc1 in1 out1 ibias1 en vdd 0 dowsefe_channel
+Cl1 out1 0 1p
+
+.save v(out0) v(out1) i(vs1)
+
+.control
+set wr_singlescale
+set wr_vecnames
+set num_threads=1
+tran 10n 340u
+wrdata inl.txt v(out0) v(out1) i(vs1)
+.endc
+.end

@@ -1,0 +1,33 @@
+leakage: baseline and gain with 0 and 1 nA of sensor leakage, 25,000 e
+.include ../spice/dowsefe_channel.spice
+.include ../spice/nip_sensor.spice
+
+Vdd vdd 0 {vdd}
+
+* enable through a driver's resistance; bias current through 100 MOhm
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Ib0 0 ibias0 1u
+Rb0 ibias0 0 100meg
+Ib1 0 ibias1 1u
+Rb1 ibias1 0 100meg
+
+Xs0 in0 sens0 nip_sensor leak=0 q1=25000 t1=20u
+Vs0 sens0 0 0
+Xc0 in0 out0 ibias0 en vdd 0 dowsefe_channel
+Cl0 out0 0 1p
+Xs1 in1 sens1 nip_sensor leak=1n q1=25000 t1=20u
+Vs1 sens1 0 0
+Xc1 in1 out1 ibias1 en vdd 0 dowsefe_channel
+Cl1 out1 0 1p
+
+.save v(out0) v(out1) i(vs1)
+
+.control
+set wr_singlescale
+set wr_vecnames
+set num_threads=1
+tran 10n 40u
+wrdata leakage.txt v(out0) v(out1) i(vs1)
+.endc
+.end

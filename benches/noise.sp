@@ -1,0 +1,44 @@
+noise: ENC from .noise at the output, 0.2 pF sensor, 0 and 1 nA of leakage
+.include ../spice/dowsefe_channel.spice
+.include ../spice/nip_sensor.spice
+
+Vdd vdd 0 {vdd}
+
+* reference input of the noise analysis (not connected to the channel)
+Vnin nin 0 dc 0 ac 1
+Rnin nin 0 1k
+
+* enable through a driver's resistance; bias current through 100 MOhm
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Ib0 0 ibias0 1u
+Rb0 ibias0 0 100meg
+Ib1 0 ibias1 1u
+Rb1 ibias1 0 100meg
+
+* 25,000 e gives the height per electron in the same run
+Xs0 in0 sens0 nip_sensor leak=0 q1=25000 t1=20u
+Vs0 sens0 0 0
+Xc0 in0 out0 ibias0 en vdd 0 dowsefe_channel
+Cl0 out0 0 1p
+Xs1 in1 sens1 nip_sensor leak=1n q1=25000 t1=20u
+Vs1 sens1 0 0
+Xc1 in1 out1 ibias1 en vdd 0 dowsefe_channel
+Cl1 out1 0 1p
+
+* no .save: it would leave the noise analysis without data
+
+.control
+set wr_singlescale
+set wr_vecnames
+set num_threads=1
+tran 10n 30u
+wrdata noise_tran.txt v(out0) v(out1) i(vs1)
+noise v(out1) Vnin dec 20 10 100meg
+setplot noise1
+wrdata noise_1na.txt onoise_spectrum
+noise v(out0) Vnin dec 20 10 100meg
+setplot noise3
+wrdata noise_0na.txt onoise_spectrum
+.endc
+.end

@@ -1,0 +1,27 @@
+power: idle supply current of the channel, from a transient
+.include ../spice/dowsefe_channel.spice
+.include ../spice/nip_sensor.spice
+
+Vdd vdd 0 {vdd}
+
+* enable through a driver's resistance; bias current through 100 MOhm
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Ib 0 ibias 1u
+Rb ibias 0 100meg
+
+Xs in sens nip_sensor leak=1n
+Vs sens 0 0
+Xc in out ibias en vdd 0 dowsefe_channel
+Cl out 0 1p
+
+.save i(vdd) i(ven) v(out)
+
+.control
+set wr_singlescale
+set wr_vecnames
+set num_threads=1
+tran 100n 200u
+wrdata power.txt i(vdd) i(ven) v(out)
+.endc
+.end

@@ -1,0 +1,41 @@
+pulses: 1,000, 25,000 and 250,000 e at 5, 45 and 85 us, with 0 and 1 nA of leakage
+.include ../spice/dowsefe_channel.spice
+.include ../spice/nip_sensor.spice
+
+Vdd vdd 0 {vdd}
+
+* enable through a driver's resistance; bias current through 100 MOhm
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Ib0 0 ibias0 1u
+Rb0 ibias0 0 100meg
+Ib1 0 ibias1 1u
+Rb1 ibias1 0 100meg
+
+* channel 0: no leakage; channel 1: 1 nA
+Xs0 in0 sens0 nip_sensor leak=0 q1=1000 q2=25000 q3=250000
+Vs0 sens0 0 0
+Xc0 in0 out0 ibias0 en vdd 0 dowsefe_channel
+Cl0 out0 0 1p
+Xs1 in1 sens1 nip_sensor leak=1n q1=1000 q2=25000 q3=250000
+Vs1 sens1 0 0
+Xc1 in1 out1 ibias1 en vdd 0 dowsefe_channel
+Cl1 out1 0 1p
+
+.save v(out0) v(out1) v(xc0.pre_hi) v(xc1.pre_hi) v(in0) v(in1) i(vs1)
+.save v(xc1.xopen.xfb.s2) v(xc1.xopen.xfb.n4) v(xc1.xopen.xfb.tail) v(xc1.lp)
+
+.control
+set wr_singlescale
+set wr_vecnames
+set num_threads=1
+tran 10n 150u
+wrdata pulses.txt v(out0) v(out1) v(xc0.pre_hi) v(xc1.pre_hi) i(vs1)
+let vds_pair = v(in1) - v(xc1.xopen.xfb.s2)
+let vsd_mirror = v(xc1.xopen.xfb.n4) - v(in1)
+let vds_tail = v(xc1.xopen.xfb.tail)
+meas tran vds_pair_min_v min vds_pair
+meas tran vsd_mirror_min_v min vsd_mirror
+meas tran vds_tail_min_v min vds_tail
+.endc
+.end

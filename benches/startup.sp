@@ -1,0 +1,50 @@
+startup: en rising with the supply up, and a supply ramp with en tied high, against a running channel
+.include ../spice/dowsefe_channel.spice
+.include ../spice/nip_sensor.spice
+
+* The reference channel starts from its solved operating point with en high.
+* Each channel gets 1 nA of leakage and, at 9 ms, a 25,000 e charge.
+.option method=gear
+
+Vdd vdd 0 {vdd}
+
+* reference: en high from the start
+Venr enr_src 0 {vdd}
+Renr enr_src enr 1k
+Ibr 0 ibiasr 1u
+Rbr ibiasr 0 100meg
+Xsr inr sensr nip_sensor leak=1n q1=25000 t1=9m
+Vsr sensr 0 0
+Xcr inr outr ibiasr enr vdd 0 dowsefe_channel
+Clr outr 0 1p
+
+* en rises at 10 us, 10 ns edge
+Vene ene_src 0 pwl(0 0 10u 0 10.01u {vdd})
+Rene ene_src ene 1k
+Ibe 0 ibiase 1u
+Rbe ibiase 0 100meg
+Xse ine sense nip_sensor leak=1n q1=25000 t1=9m
+Vse sense 0 0
+Xce ine oute ibiase ene vdd 0 dowsefe_channel
+Cle oute 0 1p
+
+* supply ramps from 10 us to 20 us, en tied to it
+Vdds vdds 0 pwl(0 0 10u 0 20u {vdd})
+Rens vdds ens 1k
+Ibs 0 ibiass 1u
+Rbs ibiass 0 100meg
+Xss ins senss nip_sensor leak=1n q1=25000 t1=9m
+Vss senss 0 0
+Xcs ins outs ibiass ens vdds 0 dowsefe_channel
+Cls outs 0 1p
+
+.save v(outr) v(oute) v(outs) i(vse)
+
+.control
+set wr_singlescale
+set wr_vecnames
+set num_threads=1
+tran 0.5u 9.03m 0 0.5u
+wrdata startup.txt v(outr) v(oute) v(outs) i(vse)
+.endc
+.end

@@ -1,0 +1,216 @@
+import numpy as np
+import pytest
+
+from dowsefe import MeasureError, post
+
+ELECTRON = 1.602177e-19
+
+
+def shaped(t, start, height, tau=1e-6):
+    # CR-RC pulse of the given height, peaking tau after start, falling
+    x = np.clip((t - start) / tau, 0, None)
+    return -height * x * np.exp(1 - x)
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, rows, fmt="%.12e")
+
+
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        if " = " in line and not line.startswith("*"):
+            name, value = line.split(" = ")
+            values.setdefault(name, []).append(float(value.split()[0]))
+    return values
+
+
+def pulse_record(gains_mv_fc, leak=1e-9, polarity=1):
+    t = np.arange(0, 150e-6, 10e-9)
+    columns = {"time": t}
+    for index, gain in enumerate(gains_mv_fc):
+        v = np.full_like(t, 1.2)
+        for start, electrons in ((5e-6, 1000), (45e-6, 25000), (85e-6, 250000)):
+            v += polarity * shaped(t, start, gain * 1e12 * electrons * ELECTRON)
+        columns[f"v(out{index})"] = v
+    columns["i(vs1)"] = np.full_like(t, leak)
+    return columns
+
+
+def test_pulses_known_answer_both_channels(tmp_path, capsys):
+    write(tmp_path / "pulses.txt", pulse_record([10.0, 8.0]))
+    post.pulses(str(tmp_path))
+    values = figures(capsys.readouterr().out)
+    assert values["events_ok"] == [3, 3]
+    assert values["gain_mv_fc"] == pytest.approx([10.0, 8.0], rel=2e-3)
+    assert values["tpeak_us"] == pytest.approx([1.0, 1.0], abs=0.01)
+    # x e^(1-x) falls under 2% at x = 6.83
+    assert values["recovery_us"] == pytest.approx([6.83, 6.83], abs=0.05)
+    # largest departure 10 us after the charge: 10 e^-9 of the height
+    assert values["pz_residual_pct"] == pytest.approx([100 * 10 * np.exp(-9)] * 2, rel=1e-2)
+    assert values["leak_na"] == pytest.approx([1.0])
+
+
+def test_pulses_wrong_polarity_fails(tmp_path):
+    write(tmp_path / "pulses.txt", pulse_record([10.0, 10.0], polarity=-1))
+    with pytest.raises(MeasureError, match="wrong polarity"):
+        post.pulses(str(tmp_path))
+
+
+def test_pulses_wrong_leakage_fails(tmp_path):
+    write(tmp_path / "pulses.txt", pulse_record([10.0, 10.0], leak=0.33e-9))
+    with pytest.raises(MeasureError, match="leakage"):
+        post.pulses(str(tmp_path))
+
+
+def test_pulses_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.pulses(str(tmp_path))
+
+
+def test_inl_of_a_known_bow(tmp_path, capsys):
+    t = np.arange(0, 340e-6, 10e-9)
+    straight, bowed = np.full_like(t, 1.2), np.full_like(t, 1.2)
+    for index, electrons in enumerate(post.INL_CHARGES):
+        height = 1e13 * electrons * ELECTRON
+        straight += shaped(t, 5e-6 + 40e-6 * index, height)
+        # 1% of full scale added to the 25,000 e height only
+        extra = 0.01 * 1e13 * 250000 * ELECTRON if electrons == 25000 else 0.0
+        bowed += shaped(t, 5e-6 + 40e-6 * index, height + extra)
+    write(tmp_path / "inl.txt", {"time": t, "v(out0)": straight, "v(out1)": bowed,
+                                 "i(vs1)": np.full_like(t, 1e-9)})
+    post.inl(str(tmp_path))
+    values = figures(capsys.readouterr().out)
+    assert values["inl_pct"][0] < 0.05
+    # least-squares line through nine points with one raised by 1% FS
+    charges = np.array(post.INL_CHARGES, float)
+    heights = charges.copy()
+    heights[4] += 0.01 * 250000
+    fit = np.polyfit(charges, heights, 1)
+    expected = np.max(np.abs(heights - np.polyval(fit, charges))) / np.polyval(fit, 250000) * 100
+    assert values["inl_pct"][1] == pytest.approx(expected, rel=0.02)
+    assert 0.7 < values["inl_pct"][1] < 1.0
+
+
+def test_leakage_shift_and_gain_change(tmp_path, capsys):
+    t = np.arange(0, 40e-6, 10e-9)
+    height = 1e13 * 25000 * ELECTRON
+    write(tmp_path / "leakage.txt", {
+        "time": t,
+        "v(out0)": 1.20 + shaped(t, 20e-6, height),
+        "v(out1)": 1.185 + shaped(t, 20e-6, 0.98 * height),
+        "i(vs1)": np.full_like(t, 1e-9)})
+    post.leakage(str(tmp_path))
+    values = figures(capsys.readouterr().out)
+    assert values["baseline_shift_mv"] == pytest.approx([15.0], rel=1e-3)
+    assert values["gain_change_pct"] == pytest.approx([2.0], rel=1e-2)
+
+
+def test_power_from_supply_current(tmp_path, capsys, monkeypatch):
+    t = np.arange(0, 200e-6, 100e-9)
+    write(tmp_path / "power.txt", {"time": t, "i(vdd)": np.full_like(t, -78e-6),
+                                   "i(ven)": np.full_like(t, 1e-12)})
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    post.power(str(tmp_path))
+    values = figures(capsys.readouterr().out)
+    assert values["power_uw"] == pytest.approx([1.8 * 79.0], rel=1e-4)
+
+
+def test_power_without_supply_voltage_fails(tmp_path, monkeypatch):
+    t = np.arange(0, 200e-6, 100e-9)
+    write(tmp_path / "power.txt", {"time": t, "i(vdd)": np.full_like(t, -78e-6),
+                                   "i(ven)": np.zeros_like(t)})
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(MeasureError, match="SIGNOFF_VDD"):
+        post.power(str(tmp_path))
+
+
+def test_noise_of_a_white_density(tmp_path, capsys):
+    t = np.arange(0, 30e-6, 10e-9)
+    height = 1e13 * 25000 * ELECTRON
+    write(tmp_path / "noise_tran.txt", {
+        "time": t, "v(out0)": 1.2 + shaped(t, 20e-6, height),
+        "v(out1)": 1.2 + shaped(t, 20e-6, height / 2), "i(vs1)": np.full_like(t, 1e-9)})
+    frequency = np.logspace(1, 8, 141)
+    for name, density in (("noise_1na.txt", 100e-9), ("noise_0na.txt", 50e-9)):
+        write(tmp_path / name, {"frequency": frequency,
+                                "onoise_spectrum": np.full_like(frequency, density)})
+    post.noise(str(tmp_path))
+    values = figures(capsys.readouterr().out)
+    rms = np.sqrt(1e8 - 10)
+    assert values["enc_e"] == pytest.approx([100e-9 * rms / (height / 2 / 25000)], rel=1e-3)
+    assert values["enc_noleak_e"] == pytest.approx([50e-9 * rms / (height / 25000)], rel=1e-3)
+
+
+def test_stability_of_two_poles(tmp_path, capsys):
+    frequency = np.logspace(-1, 9, 201)
+    s = 2j * np.pi * frequency
+    # 100 / ((1 + s/w1)(1 + s/w2)) with w2 at the crossover: margin about 45 deg
+    w1, w2 = 2 * np.pi * 1e3, 2 * np.pi * 1e5
+    two_poles = 100 / ((1 + s / w1) * (1 + s / w2))
+    small = 0.3 / (1 + s / w1)
+    columns = {"frequency": frequency}
+    for name, loop in (("t_pre", two_poles), ("t_sh", two_poles), ("t_lk", small)):
+        columns[name] = loop
+    with open(tmp_path / "stability.txt", "w") as handle:
+        handle.write("frequency " + " ".join(f"{n} {n}" for n in ("t_pre", "t_sh", "t_lk")) + "\n")
+        for index, f in enumerate(frequency):
+            parts = [f"{f:.12e}"]
+            for name in ("t_pre", "t_sh", "t_lk"):
+                parts += [f"{columns[name][index].real:.12e}", f"{columns[name][index].imag:.12e}"]
+            handle.write(" ".join(parts) + "\n")
+    post.stability(str(tmp_path))
+    values = figures(capsys.readouterr().out)
+    # |T| = 1 where (f/1e3) * sqrt(1 + (f/1e5)^2) = 100: f = 78.6 kHz
+    crossing = 78.6e3
+    expected = 180 - np.degrees(np.arctan(crossing / 1e3) + np.arctan(crossing / 1e5))
+    assert values["pm_preamp_deg"] == pytest.approx([expected], abs=0.5)
+    assert values["pm_leak_deg"] == [180.0]
+
+
+def test_startup_settle_against_reference(tmp_path, capsys):
+    t = np.arange(0, 9.03e-3, 0.5e-6)
+    reference = 1.2 + shaped(t, 9e-3, 0.04)
+    late = reference + np.where(t > 10e-6, 0.3 * np.exp(-(t - 10e-6) / 0.5e-3), 0.0)
+    write(tmp_path / "startup.txt", {"time": t, "v(outr)": reference, "v(oute)": late,
+                                     "v(outs)": reference, "i(vse)": np.full_like(t, 1e-9)})
+    post.startup(str(tmp_path))
+    values = figures(capsys.readouterr().out)
+    # 0.3 exp(-t/0.5 ms) falls under 8 mV at 0.5 ms * ln(37.5)
+    assert values["settle_ms"][0] == pytest.approx(0.5 * np.log(0.3 / 0.008), abs=0.01)
+    assert values["settle_ms"][1] < 0.02
+
+
+def test_startup_that_never_settles_fails(tmp_path):
+    t = np.arange(0, 9.03e-3, 0.5e-6)
+    write(tmp_path / "startup.txt", {"time": t, "v(outr)": np.full_like(t, 1.2),
+                                     "v(oute)": np.full_like(t, 1.5), "v(outs)": np.full_like(t, 1.2),
+                                     "i(vse)": np.full_like(t, 1e-9)})
+    with pytest.raises(MeasureError):
+        post.startup(str(tmp_path))
+
+
+def test_unknown_bench_is_refused():
+    assert post.main(["post", "nosuch"]) == 2
+
+
+def test_stability_undecided_loop_prints_no_figure(tmp_path, capsys):
+    frequency = np.logspace(-1, 9, 201)
+    s = 2j * np.pi * frequency
+    good = 100 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 1e5)))
+    rising = 1e6 / (1 - s / (2 * np.pi * 10)) ** 3 / (1 + s / (2 * np.pi * 1e6))
+    with open(tmp_path / "stability.txt", "w") as handle:
+        handle.write("frequency t_pre t_pre t_sh t_sh t_lk t_lk\n")
+        for index, f in enumerate(frequency):
+            parts = [f"{f:.12e}"]
+            for loop in (rising, good, good):
+                parts += [f"{loop[index].real:.12e}", f"{loop[index].imag:.12e}"]
+            handle.write(" ".join(parts) + "\n")
+    post.stability(str(tmp_path))
+    values = figures(capsys.readouterr().out)
+    assert "pm_preamp_deg" not in values
+    assert len(values["pm_shaper_deg"]) == 1 and len(values["pm_leak_deg"]) == 1
