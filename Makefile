@@ -1,4 +1,6 @@
-# dowsefe: netlists, the main job and the tests
+# ------------------------------------------------------------------------------
+# Makefile: netlists, the main job and the tests
+# ------------------------------------------------------------------------------
 CELLS   := csa_preamp krum_fb crrc_shaper sf_buffer bias_gen
 NETLIST := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)

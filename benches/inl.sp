@@ -1,4 +1,7 @@
 inl: nine charges from 1,000 to 250,000 e, with 0 and 1 nA of leakage
+* ------------------------------------------------------------------------------
+* inl.sp: nine charges, 0 and 1 nA
+* ------------------------------------------------------------------------------
 .include ../spice/dowsefe_channel.spice
 .include ../spice/nip_sensor.spice
 

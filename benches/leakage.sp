@@ -1,4 +1,7 @@
 leakage: baseline and gain with 0 and 1 nA of sensor leakage, 25,000 e
+* ------------------------------------------------------------------------------
+* leakage.sp: leakage shift and gain change
+* ------------------------------------------------------------------------------
 .include ../spice/dowsefe_channel.spice
 .include ../spice/nip_sensor.spice
 

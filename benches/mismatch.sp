@@ -1,4 +1,7 @@
 mismatch: gain, baseline and PZ residual of one mismatch sample, 1 nA of leakage
+* ------------------------------------------------------------------------------
+* mismatch.sp: one mismatch sample
+* ------------------------------------------------------------------------------
 .include ../spice/dowsefe_channel.spice
 .include ../spice/nip_sensor.spice
 

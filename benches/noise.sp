@@ -1,4 +1,7 @@
 noise: ENC from .noise at the output, 0.2 pF sensor, 0 and 1 nA of leakage
+* ------------------------------------------------------------------------------
+* noise.sp: ENC from .noise
+* ------------------------------------------------------------------------------
 .include ../spice/dowsefe_channel.spice
 .include ../spice/nip_sensor.spice
 

@@ -1,4 +1,7 @@
 power: idle supply current of the channel, from a transient
+* ------------------------------------------------------------------------------
+* power.sp: idle supply power
+* ------------------------------------------------------------------------------
 .include ../spice/dowsefe_channel.spice
 .include ../spice/nip_sensor.spice
 

@@ -1,4 +1,7 @@
 pulses: 1,000, 25,000 and 250,000 e at 5, 45 and 85 us, with 0 and 1 nA of leakage
+* ------------------------------------------------------------------------------
+* pulses.sp: three charges, 0 and 1 nA
+* ------------------------------------------------------------------------------
 .include ../spice/dowsefe_channel.spice
 .include ../spice/nip_sensor.spice
 

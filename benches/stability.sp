@@ -1,4 +1,7 @@
 stability: loop gain of the preamp, shaper and leakage loops by double injection
+* ------------------------------------------------------------------------------
+* stability.sp: return ratios of the three loops
+* ------------------------------------------------------------------------------
 .include ../spice/dowsefe_channel.spice
 .include ../spice/nip_sensor.spice
 

@@ -1,4 +1,7 @@
 startup: en rising with the supply up, and a supply ramp with en tied high, against a running channel
+* ------------------------------------------------------------------------------
+* startup.sp: start-up against a running channel
+* ------------------------------------------------------------------------------
 .include ../spice/dowsefe_channel.spice
 .include ../spice/nip_sensor.spice
 

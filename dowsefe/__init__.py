@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# __init__.py: measurements of the dowsefe benches
+# ------------------------------------------------------------------------------
 class MeasureError(ValueError):
     """Input missing, garbled or too short, or a result that can't be decided."""
 

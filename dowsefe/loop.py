@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# loop.py: phase margin from a return ratio
+# ------------------------------------------------------------------------------
 import numpy as np
 
 from dowsefe import MeasureError

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# post.py: bench figures from run folders
+# ------------------------------------------------------------------------------
 """Figures of the benches, from the files each deck writes in its run folder.
 
 Run as `python3 -m dowsefe.post BENCH` in the run folder ($SIGNOFF_DIR); each

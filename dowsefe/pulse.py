@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# pulse.py: pulse height, baseline, recovery and events
+# ------------------------------------------------------------------------------
 import numpy as np
 
 from dowsefe import MeasureError

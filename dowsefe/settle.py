@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# settle.py: settling time against a target
+# ------------------------------------------------------------------------------
 import numpy as np
 
 from dowsefe import MeasureError

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# table.py: reader for ngspice wrdata files
+# ------------------------------------------------------------------------------
 import numpy as np
 
 from dowsefe import MeasureError

@@ -1,5 +1,6 @@
+* ------------------------------------------------------------------------------
 * dowsefe_channel.spice: the channel from its leaf cells
-*
+* ------------------------------------------------------------------------------
 * dowsefe_open holds the leaves with every loop split (cf/pre_hi, lp/lpg,
 * sfb/sho) so that the stability bench can open one; dowsefe_channel joins
 * them. The pair and its PZ replica sit on the cf side of the first split, so

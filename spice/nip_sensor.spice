@@ -1,5 +1,6 @@
-* nip_sensor.spice: bench model of the a-Si:H n-i-p sensor pixel
-*
+* ------------------------------------------------------------------------------
+* nip_sensor.spice: bench model of the a-Si:H n-i-p pixel
+* ------------------------------------------------------------------------------
 * The diode's instance temperature is fixed at 27 C: ngspice clamps EG to
 * 0.1 eV, so EG = 0 alone would still move IS by a factor of 3 between -40
 * and 85 C. Each charge is a 20 ns current pulse with 2 ns edges that sinks

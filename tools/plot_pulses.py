@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# plot_pulses.py: plot of the pulses bench at tt
+# ------------------------------------------------------------------------------
 """Plot the pulses bench's output at tt into docs/pulses_tt.png (generated file)."""
 import sys
 

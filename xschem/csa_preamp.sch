@@ -21,19 +21,19 @@ C {lab_pin.sym} 20 -470 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -440 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 -410 0 1 {name=l3 lab=fold}
 C {lab_pin.sym} 20 -440 0 1 {name=l4 lab=vdd}
-T {input, 20 uA: gm 0.3 mS, gate about 0.3 pF against 0.5 pF of sensor and Cf; lvt keeps in near vdd-0.6 for the pair's drain} 60 -460 0 0 0.2 0.2 {}
+T {input, 25 uA: gm 0.27 mS, gate about 0.3 pF against 0.5 pF of sensor and Cf; lvt keeps in near vdd-0.6 for the pair's drain} 60 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M2 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l5 lab=fold}
 C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=nsf}
 C {lab_pin.sym} 20 -270 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -300 0 1 {name=l8 lab=vss}
-T {sink, 25 uA; W/L 1 keeps its gm a third of M1's (its noise adds to the input)} 60 -320 0 0 0.2 0.2 {}
+T {sink, 29 uA; W/L 1 keeps its gm at 0.1 mS, a third of M1's (its noise adds to the input)} 60 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -160 0 0 {name=M3 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -190 0 1 {name=l9 lab=pre_hi}
 C {lab_pin.sym} -20 -160 0 0 {name=l10 lab=ncas}
 C {lab_pin.sym} 20 -130 0 1 {name=l11 lab=fold}
 C {lab_pin.sym} 20 -160 0 1 {name=l12 lab=vss}
-T {NMOS cascode, 5 uA} 60 -180 0 0 0.2 0.2 {}
+T {NMOS cascode, 4 uA} 60 -180 0 0 0.2 0.2 {}
 
 T {load} 0 -40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 40 0 0 {name=M4 L=2 W=20 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -41,13 +41,13 @@ C {lab_pin.sym} 20 10 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} -20 40 0 0 {name=l14 lab=pbf}
 C {lab_pin.sym} 20 70 0 1 {name=l15 lab=pc}
 C {lab_pin.sym} 20 40 0 1 {name=l16 lab=vdd}
-T {load source, 5 uA = 5 pb units} 60 20 0 0 0.2 0.2 {}
+T {load source, 4 uA (5 pb units)} 60 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=M5 L=0.5 W=10 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l17 lab=pc}
 C {lab_pin.sym} -20 160 0 0 {name=l18 lab=pcas}
 C {lab_pin.sym} 20 190 0 1 {name=l19 lab=pre_hi}
 C {lab_pin.sym} 20 160 0 1 {name=l20 lab=vdd}
-T {PMOS cascode, 5 uA} 60 140 0 0 0.2 0.2 {}
+T {PMOS cascode, 4 uA} 60 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=12 L=12.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 1 {name=l21 lab=cf}
 C {lab_pin.sym} 0 330 0 1 {name=l22 lab=in}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 720 -470 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 680 -440 0 0 {name=l24 lab=pbf}
 C {lab_pin.sym} 720 -410 0 1 {name=l25 lab=pre}
 C {lab_pin.sym} 720 -440 0 1 {name=l26 lab=vdd}
-T {follower source, 15 uA: C1 draws up to 2 uA through R1} 760 -460 0 0 0.2 0.2 {}
+T {follower source, 12 uA: C1 draws up to 2 uA through R1} 760 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -300 0 0 {name=M7 L=0.35 W=60 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 1 {name=l27 lab=pre}
 C {lab_pin.sym} 680 -300 0 0 {name=l29 lab=pre_hi}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 720 70 0 1 {name=l36 lab=nsr}
 C {lab_pin.sym} 680 100 0 0 {name=l37 lab=nsr}
 C {lab_pin.sym} 720 130 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 720 100 0 1 {name=l39 lab=vss}
-T {sink replica, W/L 1/25 of M2's: 25 uA in M2} 760 80 0 0 0.2 0.2 {}
+T {sink replica, W/L 1/24 of M2's: about 29 uA in M2} 760 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 240 0 0 {name=M10 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 210 0 1 {name=l40 lab=nsr}
 C {lab_pin.sym} 680 240 0 0 {name=l41 lab=vss}
