@@ -60,17 +60,22 @@ def last_crossing(t, v, center, band):
     return t[last] + fraction * (t[last + 1] - t[last])
 
 
+def window(t, v, low, high, what):
+    # samples of [low, high], which must lie inside the record and hold at least one
+    if high <= low:
+        raise MeasureError(f"empty {what} window [{low:g}, {high:g}]")
+    covered(t, low, high)
+    inside = (t >= low) & (t <= high)
+    if not np.any(inside):
+        raise MeasureError(f"no samples in [{low:g}, {high:g}]")
+    return t[inside], v[inside]
+
+
 def recovery_time(t, v, t0, base, band, t_end):
     """Time from t0 until v is last outside base +- band in [t0, t_end]: (seconds, recovered)."""
     t, v = trace(t, v)
     t0, base, band, t_end = number(t0, "t0"), number(base, "base"), positive(band, "band"), number(t_end, "t_end")
-    if t_end <= t0:
-        raise MeasureError(f"empty recovery window [{t0:g}, {t_end:g}]")
-    covered(t, t0, t_end)
-    inside = (t >= t0) & (t <= t_end)
-    if not np.any(inside):
-        raise MeasureError(f"no samples in [{t0:g}, {t_end:g}]")
-    t, v = t[inside], v[inside]
+    t, v = window(t, v, t0, t_end, "recovery")
     if abs(v[-1] - base) > band:
         return t_end - t0, False
     crossing = last_crossing(t, v, base, band)
@@ -83,13 +88,8 @@ def residual_pct(t, v, t0, base, full_scale, start, stop):
     t0, base = number(t0, "t0"), number(base, "base")
     full_scale = positive(full_scale, "full_scale")
     low, high = t0 + number(start, "start"), t0 + number(stop, "stop")
-    if high <= low:
-        raise MeasureError(f"empty residual window [{low:g}, {high:g}]")
-    covered(t, low, high)
-    inside = (t >= low) & (t <= high)
-    if not np.any(inside):
-        raise MeasureError(f"no samples in [{low:g}, {high:g}]")
-    return float(100 * np.max(np.abs(v[inside] - base)) / full_scale)
+    _, v = window(t, v, low, high, "residual")
+    return float(100 * np.max(np.abs(v - base)) / full_scale)
 
 
 def count_events(t, v, events, gain_v_per_coulomb, polarity, full_scale, span):
