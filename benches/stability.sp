@@ -39,7 +39,7 @@ Ib3 0 ibias3 1u
 Rb3 ibias3 0 100meg
 Xs3 in3 sens3 nip_sensor leak=1n
 Vs3 sens3 0 0
-Xc3 in3 out3 ibias3 en prehi3 prehi3 lpg3 lp3 sho3 sho3 vdd 0 dowsefe_open
+Xc3 in3 out3 ibias3 en prehi3 prehi3 lp3 lpg3 sho3 sho3 vdd 0 dowsefe_open
 Cl3 out3 0 1p
 Vj3 lpg3 lp3 dc 0 ac {vinj}
 Ij3 0 lpg3 dc 0 ac {iinj}

@@ -6,13 +6,18 @@ import numpy as np
 from dowsefe import MeasureError
 from dowsefe.checks import trace
 
+# a negative-feedback loop's T at the lowest frequency of the sweep
+LOW_PHASE_DEG = 10.0
+
 
 def phase_margin(frequency, loop_gain):
     """Phase margin of return ratio T: (pm_degrees, crossover_hz_or_dc_gain, crossed).
 
     PM = 180 + phase of T where |T| first falls through 1; phase unwrapped from
     the lowest frequency, starting in (-180, 180]. If |T| < 1 everywhere:
-    (180.0, |T| at the lowest frequency, False).
+    (180.0, |T| at the lowest frequency, False). T must be positive and real
+    at the lowest frequency (within LOW_PHASE_DEG): a loop opened the wrong
+    way round gives -T/(1+2T), which is negative there.
     """
     frequency, loop_gain = trace(frequency, loop_gain, 2, "frequency", "loop_gain", complex)
     if frequency[0] <= 0:
@@ -20,6 +25,10 @@ def phase_margin(frequency, loop_gain):
     magnitude = np.abs(loop_gain)
     if np.any(magnitude == 0):
         raise MeasureError("loop gain is zero")
+    start = np.degrees(np.angle(loop_gain[0]))
+    if abs(start) > LOW_PHASE_DEG:
+        raise MeasureError(f"the return ratio is not positive and real at {frequency[0]:g} Hz "
+                           f"(phase {start:.1f} deg): the loop is opened backwards or starts too high")
     if np.all(magnitude < 1):
         return 180.0, float(magnitude[0]), False
     falls = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))

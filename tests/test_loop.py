@@ -71,3 +71,29 @@ def test_right_half_plane_pole_is_undecided():
     loop = 1e6 / (1 - s / (2 * np.pi * 10)) ** 3 / (1 + s / (2 * np.pi * 1e6))
     with pytest.raises(MeasureError, match="180"):
         phase_margin(frequency, loop)
+
+
+def test_loop_opened_backwards_is_refused():
+    # opened the right way the loop reads T; the reverse opening reads -T/(1+2T), negative at DC
+    frequency = np.logspace(-1, 6, 141)
+    s = 2j * np.pi * frequency
+    loop = 1.03 / (1 + s / (2 * np.pi * 2.0)) / (1 + s / (2 * np.pi * 1e4))
+    margin, crossover, crossed = phase_margin(frequency, 30 * loop)
+    assert crossed and 80 < margin < 100
+    assert phase_margin(frequency, 0.5 * loop) == (180.0, pytest.approx(0.515, rel=3e-3), False)
+    for reverse in (-loop / (1 + 2 * loop), -30 * loop / (1 + 60 * loop)):
+        with pytest.raises(MeasureError, match="backwards"):
+            phase_margin(frequency, reverse)
+
+
+def test_phase_limit_at_low_frequency_both_ways():
+    # a lag of 9 deg at the first point passes, 11 deg either way fails
+    frequency = np.logspace(0, 6, 121)
+    loop = 100 / (1 + 1j * frequency / 1e3) ** 2
+    for tilt, refused in ((9, False), (-9, False), (11, True), (-11, True)):
+        tilted = loop * np.exp(1j * np.radians(tilt))
+        if refused:
+            with pytest.raises(MeasureError):
+                phase_margin(frequency, tilted)
+        else:
+            phase_margin(frequency, tilted)
