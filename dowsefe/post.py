@@ -14,6 +14,7 @@ import numpy as np
 
 from dowsefe import MeasureError, baseline, count_events, enc_electrons, inl_pct, peak, phase_margin
 from dowsefe import read_table, recovery_time, residual_pct, settle_time
+from dowsefe.linear import transconductance_ratio
 
 ELECTRON = 1.602177e-19
 GAIN_V_PER_C = 10e-3 / 1e-15
@@ -167,6 +168,21 @@ def startup(folder):
         show("tpeak_us", (times[25000] - charge) * 1e6, label)
 
 
+def linear(folder):
+    step = read_table(os.path.join(folder, "linear_step.txt"), ["time", "v(xc1.pre_hi)"])
+    t, v = step["time"], step["v(xc1.pre_hi)"]
+    rest = baseline(t, v, 1e-6, 0.5e-6)
+    excursion = float(np.max(v[t > 1e-6])) - rest
+    if excursion <= 0:
+        raise MeasureError("pre_hi does not rise on the 250,000 e charge")
+    sweep = read_table(os.path.join(folder, "linear.txt"), ["time", "v(gate2)", "i(vhold)"])
+    near, far, ratio = transconductance_ratio(sweep["v(gate2)"], sweep["i(vhold)"], rest, excursion)
+    show("excursion_mv", excursion * 1e3, "pre_hi, 250,000 e with 1 nA")
+    show("gm_rest_ns", abs(near) * 1e9)
+    show("gm_fs_ns", abs(far) * 1e9)
+    show("gm_ratio_pct", ratio * 100, "at full scale against rest")
+
+
 def mismatch(folder):
     data = read_table(os.path.join(folder, "mismatch.txt"), ["time", "v(out)", "i(vs)"])
     t, v = data["time"], data["v(out)"]
@@ -179,7 +195,7 @@ def mismatch(folder):
 
 
 BENCHES = {"pulses": pulses, "inl": inl, "leakage": leakage, "power": power, "noise": noise,
-           "stability": stability, "startup": startup,
+           "stability": stability, "startup": startup, "linear": linear,
            "mismatch": mismatch}
 
 
