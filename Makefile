@@ -6,7 +6,7 @@ NETLIST := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON  ?= python3
 
-.PHONY: all setup netlist channel check test signoff clean
+.PHONY: all setup netlist channel check test signoff crossings clean
 
 all: channel
 
@@ -37,6 +37,10 @@ signoff: setup netlist
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+# outside CI: each block's shortest bench at the crossings, into docs/crossings.md
+crossings: setup netlist
+	$(PYTHON) tools/crossings.py
 
 check: test signoff
 	@echo "---- signoff/pending ----"; cat signoff/pending

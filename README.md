@@ -139,5 +139,5 @@ leakage checks that the sensor diode gives 1 nA within 1%.
 | startup | startup, startup_gain, startup_peaking | en rising, and a supply ramp with en high, against a channel started from its operating point; then 25k e |
 | mismatch | gain_mc, baseline_mc, pz_mc | 25k and 250k e on 16 fixed-seed samples |
 
-The design review record is `doc/design_review.rst`, and the design failures
+The design review record is `docs/design_review.rst`, and the design failures
 met so far, with cause and fix, are in `docs/failures.md`.
