@@ -14,6 +14,7 @@ import numpy as np
 
 from dowsefe import MeasureError, baseline, count_events, enc_electrons, inl_pct, peak, phase_margin
 from dowsefe import read_table, recovery_time, residual_pct, settle_time
+from dowsefe.noise import contributions, largest, noise_part, read_raw
 
 ELECTRON = 1.602177e-19
 GAIN_V_PER_C = 10e-3 / 1e-15
@@ -121,18 +122,68 @@ def power(folder):
     show("power_uw", volts * (supply + 1e-6) * 1e6)
 
 
+NOISE_BANDS = [(10.0, 5e3), (5e3, 1e6), (1e6, 100e6)]
+NOISE_PARTS_SHOWN = 10
+NOISE_PARTS_LISTED = 25
+NOISE_RSS_TOLERANCE = 0.01
+
+
 def noise(folder):
     data = read_table(os.path.join(folder, "noise_tran.txt"), ["time", "v(out0)", "v(out1)", "i(vs1)"])
     t = data["time"]
     check_leakage(idle_leakage(data, 19e-6))
     start = 20e-6
-    for label, column, name, figure in (("1 nA", "v(out1)", "noise_1na.txt", "enc_e"),
-                                        ("0 nA", "v(out0)", "noise_0na.txt", "enc_noleak_e")):
+    parts = {}
+    for label, column, stem, figure in (("1 nA", "v(out1)", "noise_1na", "enc_e"),
+                                        ("0 nA", "v(out0)", "noise_0na", "enc_noleak_e")):
         height = pulse_heights(t, data[column], [(start, 25000)])[0][25000]
         if height <= 0:
             raise MeasureError(f"{label}: the 25,000 e pulse has the wrong polarity")
-        spectrum = read_table(os.path.join(folder, name), ["frequency", "onoise_spectrum"])
-        show(figure, enc_electrons(spectrum["frequency"], spectrum["onoise_spectrum"], height / 25000), label)
+        spectrum = read_table(os.path.join(folder, stem + ".txt"), ["frequency", "onoise_spectrum"])
+        enc = enc_electrons(spectrum["frequency"], spectrum["onoise_spectrum"], height / 25000)
+        show(figure, enc, label)
+        parts[label] = noise_parts(os.path.join(folder, stem + ".raw"), height / 25000, enc, label)
+    noise_change(parts["0 nA"], parts["1 nA"])
+
+
+def noise_parts(path, volts_per_electron, enc, label):
+    """Print one channel's contributions, in e rms over the band of enc_e; the rss must give enc."""
+    names, data = read_raw(path)
+    _, parts = contributions(names, data, volts_per_electron)
+    tag = label.replace(" ", "").lower()
+    rss = float(np.sqrt(sum(value**2 for value, _ in parts.values())))
+    show(f"enc_parts_rss_{tag}_e", rss, f"{label}, rss of every contribution against enc {enc:.4g}")
+    if abs(rss - enc) > NOISE_RSS_TOLERANCE * enc:
+        raise MeasureError(f"{label}: contributions give {rss:.4g} e rms, the total {enc:.4g}")
+
+    frequency = data[:, names.index("frequency")]
+    print(f"* {label}: group, e rms, of which 1/f, then by band: " +
+          ", ".join(f"{low:g}-{high:g} Hz" for low, high in NOISE_BANDS))
+    blocks = {}
+    for rank, (group, (value, flicker)) in enumerate(largest(parts, len(parts))):
+        blocks[group.split("_")[0]] = blocks.get(group.split("_")[0], 0.0) + value**2
+        if rank >= NOISE_PARTS_LISTED:
+            continue
+        spectrum = np.sqrt(sum(data[:, index]**2 for index, name in enumerate(names)
+                               if noise_part(name) == (group, "total")))
+        bands = [enc_electrons(frequency, spectrum, volts_per_electron, low, high) for low, high in NOISE_BANDS]
+        print(f"*   {group:16s} {value:7.1f} {flicker:7.1f}   " + " ".join(f"{band:7.1f}" for band in bands))
+    print(f"* {label} by block: " + ", ".join(f"{block} {np.sqrt(power):.1f}"
+                                              for block, power in sorted(blocks.items(), key=lambda item: -item[1])))
+    for group, (value, flicker) in largest(parts, NOISE_PARTS_SHOWN):
+        show(f"enc_part_{tag}_{group.lower()}", value, f"{label}, 1/f {flicker:.1f}")
+    return parts
+
+
+def noise_change(before, after):
+    # the change in power from 0 to 1 nA, group by group: the sensor's shot noise less what falls
+    changes = {group: after.get(group, (0.0, 0.0))[0]**2 - before.get(group, (0.0, 0.0))[0]**2
+               for group in set(before) | set(after)}
+    total = sum(changes.values())
+    print(f"* 0 -> 1 nA: total power changes by {total:+.0f} e^2; largest changes:")
+    for group in sorted(changes, key=lambda name: -abs(changes[name]))[:8]:
+        print(f"*   {group:16s} {before.get(group, (0.0, 0.0))[0]:7.1f} -> {after.get(group, (0.0, 0.0))[0]:7.1f} e"
+              f"   {changes[group]:+8.0f} e^2")
 
 
 def stability(folder):
@@ -167,8 +218,11 @@ def startup(folder):
         show("tpeak_us", (times[25000] - charge) * 1e6, label)
 
 
+MISMATCH_NODES = ["v(out)", "v(xc.sho)", "v(xc.pre_hi)", "v(xc.xopen.vref_sh)", "v(xc.xopen.vref_pre)"]
+
+
 def mismatch(folder):
-    data = read_table(os.path.join(folder, "mismatch.txt"), ["time", "v(out)", "i(vs)"])
+    data = read_table(os.path.join(folder, "mismatch.txt"), ["time", "i(vs)"] + MISMATCH_NODES)
     t, v = data["time"], data["v(out)"]
     check_leakage(float(np.mean(data["i(vs)"][t < 4e-6])))
     heights, _ = pulse_heights(t, v, [(5e-6, 25000), (25e-6, 250000)])
@@ -176,6 +230,13 @@ def mismatch(folder):
     show("gain_mv_fc", gain_mv_fc(heights[25000], 25000))
     show("baseline_mv", baseline(t, v, 5e-6, BASELINE_SPAN) * 1e3)
     show("pz_residual_pct", residual_pct(t, v, 25e-6, base, heights[250000], 10e-6, 50e-6))
+
+    # baseline terms: out = vref_sh + (sho - vref_sh) + (out - sho)
+    rest = {node: baseline(t, data[node], 5e-6, BASELINE_SPAN) for node in MISMATCH_NODES}
+    show("vref_sh_mv", rest["v(xc.xopen.vref_sh)"] * 1e3)
+    show("sho_vref_mv", (rest["v(xc.sho)"] - rest["v(xc.xopen.vref_sh)"]) * 1e3, "R2 x DC current into pz")
+    show("out_sho_mv", (rest["v(out)"] - rest["v(xc.sho)"]) * 1e3, "output follower")
+    show("pair_offset_mv", (rest["v(xc.pre_hi)"] - rest["v(xc.xopen.vref_pre)"]) * 1e3, "pre_hi - vref_pre")
 
 
 BENCHES = {"pulses": pulses, "inl": inl, "leakage": leakage, "power": power, "noise": noise,

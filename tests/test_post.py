@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from dowsefe import MeasureError, post
+from test_noise_parts import write_raw
 
 ELECTRON = 1.602177e-19
 
@@ -132,21 +133,85 @@ def test_power_without_supply_voltage_fails(tmp_path, monkeypatch):
         post.power(str(tmp_path))
 
 
-def test_noise_of_a_white_density(tmp_path, capsys):
+def noise_record(folder, total_scale=1.0):
+    # 25k e pulses of two heights; white parts whose rss is the total (times total_scale)
     t = np.arange(0, 30e-6, 10e-9)
     height = 1e13 * 25000 * ELECTRON
-    write(tmp_path / "noise_tran.txt", {
+    write(folder / "noise_tran.txt", {
         "time": t, "v(out0)": 1.2 + shaped(t, 20e-6, height),
         "v(out1)": 1.2 + shaped(t, 20e-6, height / 2), "i(vs1)": np.full_like(t, 1e-9)})
     frequency = np.logspace(1, 8, 141)
-    for name, density in (("noise_1na.txt", 100e-9), ("noise_0na.txt", 50e-9)):
-        write(tmp_path / name, {"frequency": frequency,
-                                "onoise_spectrum": np.full_like(frequency, density)})
+    mos = "onoise.m.xc{}.xopen.xfb.xm3.msky130_fd_pr__nfet_01v8"
+    for stem, channel, parts in (("noise_1na", 1, {"onoise_d.xs1.dl": 80e-9, mos: 60e-9}),
+                                 ("noise_0na", 0, {mos: 40e-9, "onoise_r.xc0.xopen.xsh.xr1.rbody": 30e-9})):
+        parts = {name.format(channel): value for name, value in parts.items()}
+        total = total_scale * np.sqrt(sum(value**2 for value in parts.values()))
+        write(folder / (stem + ".txt"), {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, total)})
+        names = ["frequency"] + list(parts) + ["onoise_spectrum"]
+        columns = [frequency] + [np.full_like(frequency, value) for value in parts.values()]
+        write_raw(folder / (stem + ".raw"), names, np.column_stack(columns + [np.full_like(frequency, total)]))
+    return height
+
+
+def test_noise_of_a_white_density(tmp_path, capsys):
+    height = noise_record(tmp_path)
     post.noise(str(tmp_path))
-    values = figures(capsys.readouterr().out)
+    output = capsys.readouterr().out
+    values = figures(output)
     rms = np.sqrt(1e8 - 10)
     assert values["enc_e"] == pytest.approx([100e-9 * rms / (height / 2 / 25000)], rel=1e-3)
     assert values["enc_noleak_e"] == pytest.approx([50e-9 * rms / (height / 25000)], rel=1e-3)
+    assert values["enc_parts_rss_1na_e"] == pytest.approx(values["enc_e"], rel=1e-9)
+    assert values["enc_part_1na_sensor_diode"] == pytest.approx([80e-9 * rms / (height / 2 / 25000)], rel=1e-3)
+    assert values["enc_part_1na_fb_m3"] == pytest.approx([60e-9 * rms / (height / 2 / 25000)], rel=1e-3)
+    assert values["enc_part_0na_fb_m3"] == pytest.approx([40e-9 * rms / (height / 25000)], rel=1e-3)
+    assert values["enc_part_0na_sh_r1"] == pytest.approx([30e-9 * rms / (height / 25000)], rel=1e-3)
+    # the tail's power falls from 0 to 1 nA in this record as well: 40 nV at twice the gain, 60 nV at once
+    assert "fb_M3" in output.split("0 -> 1 nA")[1]
+
+
+def test_noise_parts_that_miss_the_total_fail(tmp_path):
+    noise_record(tmp_path, total_scale=1.05)
+    with pytest.raises(MeasureError, match="contributions"):
+        post.noise(str(tmp_path))
+
+
+def test_noise_without_parts_fails(tmp_path):
+    noise_record(tmp_path)
+    (tmp_path / "noise_0na.raw").unlink()
+    with pytest.raises(MeasureError):
+        post.noise(str(tmp_path))
+
+
+def mismatch_record(folder, vref_sh=0.7, sho=0.69, out=1.2, pre_hi=0.95, vref_pre=0.92):
+    t = np.arange(0, 80e-6, 10e-9)
+    v = np.full_like(t, out)
+    for start, electrons in ((5e-6, 25000), (25e-6, 250000)):
+        v += shaped(t, start, 1e13 * electrons * ELECTRON)
+    level = lambda value: np.full_like(t, value)  # noqa: E731
+    write(folder / "mismatch.txt", {"time": t, "v(out)": v, "i(vs)": level(1e-9), "v(xc.sho)": level(sho),
+                                    "v(xc.pre_hi)": level(pre_hi), "v(xc.xopen.vref_sh)": level(vref_sh),
+                                    "v(xc.xopen.vref_pre)": level(vref_pre)})
+
+
+def test_mismatch_baseline_terms(tmp_path, capsys):
+    mismatch_record(tmp_path)
+    post.mismatch(str(tmp_path))
+    values = figures(capsys.readouterr().out)
+    assert values["gain_mv_fc"] == pytest.approx([10.0], rel=2e-3)
+    assert values["baseline_mv"] == pytest.approx([1200.0], abs=0.01)
+    assert values["vref_sh_mv"] == pytest.approx([700.0])
+    assert values["sho_vref_mv"] == pytest.approx([-10.0])
+    assert values["out_sho_mv"] == pytest.approx([510.0])
+    assert values["pair_offset_mv"] == pytest.approx([30.0])
+
+
+def test_mismatch_without_a_term_fails(tmp_path):
+    mismatch_record(tmp_path)
+    text = (tmp_path / "mismatch.txt").read_text().replace("v(xc.sho)", "v(xc.shx)")
+    (tmp_path / "mismatch.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        post.mismatch(str(tmp_path))
 
 
 def test_stability_of_two_poles(tmp_path, capsys):
