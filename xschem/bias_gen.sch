@@ -113,29 +113,49 @@ C {lab_pin.sym} 1180 400 0 0 {name=l60 lab=nbu}
 C {lab_pin.sym} 1220 430 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 1220 400 0 1 {name=l62 lab=vss}
 T {1 uA, nb unit} 1260 380 0 0 0.2 0.2 {}
-T {vref stack} 1580 -80 0 0 0.3 0.3 {}
+T {vref_pre stack} 1580 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M8 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 1580 0 0 0 {name=l64 lab=pbu}
 C {lab_pin.sym} 1620 30 0 1 {name=l65 lab=vr2}
 C {lab_pin.sym} 1620 0 0 1 {name=l66 lab=vdd}
 T {1 uA, pb unit} 1660 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1620 200 0 0 {name=R4 W=0.35 L=30 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 1620 200 0 0 {name=R4 W=0.35 L=23.6 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1620 170 0 1 {name=l67 lab=vr2}
-C {lab_pin.sym} 1620 230 0 1 {name=l68 lab=vr1}
+C {lab_pin.sym} 1620 230 0 1 {name=l68 lab=vrm}
 C {lab_pin.sym} 1600 200 0 0 {name=l69 lab=vss}
-T {215 k: vref_pre 0.22 V above vref_sh, so the pair tail keeps headroom at -40 C} 1660 180 0 0 0.2 0.2 {}
+T {170 k: vref_pre 0.88 V, which splits the room under in between the pair (vds_pair) and its tail} 1660 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 1620 400 0 0 {name=R3 W=0.35 L=6.9 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1620 370 0 1 {name=l70 lab=vr1}
+C {lab_pin.sym} 1620 370 0 1 {name=l70 lab=vrm}
 C {lab_pin.sym} 1620 430 0 1 {name=l71 lab=vr0}
 C {lab_pin.sym} 1600 400 0 0 {name=l72 lab=vss}
-T {51 k: lifts the 0.645 V diode to 0.70 V at 1.09 uA} 1660 380 0 0 0.2 0.2 {}
+T {51 k: with R4, lifts the 0.645 V diode to vref_pre at 1.09 uA} 1660 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=M9 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 1 {name=l73 lab=vr0}
 C {lab_pin.sym} 1580 600 0 0 {name=l74 lab=vr0}
 C {lab_pin.sym} 1620 630 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1620 600 0 1 {name=l76 lab=vss}
 T {diode, nb unit: 0.64 V at 1 uA} 1660 580 0 0 0.2 0.2 {}
+T {vref_sh source (vr1)} 1580 720 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 800 0 0 {name=M46 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 770 0 1 {name=l137 lab=vdd}
+C {lab_pin.sym} 1580 800 0 0 {name=l138 lab=enb}
+C {lab_pin.sym} 1620 830 0 1 {name=l139 lab=vr5}
+C {lab_pin.sym} 1620 800 0 1 {name=l140 lab=vdd}
+T {switch: no current with en low} 1660 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1620 1000 0 0 {name=R5 W=0.35 L=190 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1620 970 0 1 {name=l141 lab=vr5}
+C {lab_pin.sym} 1620 1030 0 1 {name=l142 lab=vr1}
+C {lab_pin.sym} 1600 1000 0 0 {name=l143 lab=vss}
+T {1.1 M from vdd: about 1 uA with no transistor in its path, so neither the
+mismatch nor the 1/f noise of the bias mirrors reaches vref_sh} 1660 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=M47 L=16 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 1 {name=l144 lab=vr1}
+C {lab_pin.sym} 1580 1200 0 0 {name=l145 lab=vr1}
+C {lab_pin.sym} 1620 1230 0 1 {name=l146 lab=vss}
+C {lab_pin.sym} 1620 1200 0 1 {name=l147 lab=vss}
+T {diode 3.5/16: 0.70 V at 1 uA; 56 um2 for matching (0.45 mV) and low 1/f; a
+weak-inversion diode moves only 11 mV for the 30% change of its current over supply} 1660 1180 0 0 0.2 0.2 {}
 T {vref_pre filter} 1980 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=M18 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l77 lab=vr2}

@@ -58,13 +58,14 @@ C {lab_pin.sym} 1080 0 0 0 {name=l25 lab=vss}
 T {6 x 89.6k in series = 537k: R2 C2 = 0.895 us = tau1,
 same trim as R1; segments spread the body capacitance} 600 60 0 0 0.2 0.2 {}
 T {OTA: two-stage Miller, PMOS input} 0 290 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M7 L=2 W=4 nf=1 mult=12 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M7 L=2 W=4 nf=1 mult=24 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l27 lab=pb}
 C {lab_pin.sym} 20 430 0 1 {name=l28 lab=tail}
 C {lab_pin.sym} 20 400 0 1 {name=l29 lab=vdd}
-T {tail 12 uA: 12 pb units (unit copies
-keep the ratio exact)} -100 450 0 0 0.2 0.2 {}
+T {tail 24 uA: 24 pb units (unit copies
+keep the ratio exact); twice the pair's gm
+halves the OTA's share of the noise} -100 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=M1 L=1 W=120 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 370 0 1 {name=l30 lab=tail}
 C {lab_pin.sym} 180 400 0 0 {name=l31 lab=sum}
@@ -75,7 +76,7 @@ C {lab_pin.sym} 420 370 0 1 {name=l34 lab=tail}
 C {lab_pin.sym} 380 400 0 0 {name=l35 lab=vref_sh}
 C {lab_pin.sym} 420 430 0 1 {name=l36 lab=o1}
 C {lab_pin.sym} 420 400 0 1 {name=l37 lab=tail}
-T {input pair 120/1: gm 100 uS at 6 uA,
+T {input pair 120/1: weak inversion at 12 uA,
 120 um2 against 1/f; n-well on tail} 240 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M3 L=4 W=32 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 570 0 1 {name=l38 lab=d1}
