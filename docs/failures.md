@@ -87,3 +87,66 @@ the 30 MHz crossover and passed the row. Fix: a margin is not read when the
 phase passes +180 degrees with |T| above 1, or leads at the crossover; the
 bench then prints no figure for that loop and its row fails as not measured.
 The cause at ss_cold is open (see `signoff/pending`).
+
+## 11. Feedback noise that falls when leakage flows
+
+The noise bench at tt gave 229 e rms with no leakage and 240 e with 1 nA, a
+rise of only 72 e in quadrature where 1 nA of shot noise alone gives 105 e.
+The contributions of both channels account for it: the tail M3 fell from
+117 to 80 e (-7,100 e^2) and the pair's pre_hi side M4, M5 from 66 to 52 e,
+while the sensor diode added 11,000 e^2 and the mirror M10, M11 and the in
+side M6, M7 rose by 2,700 e^2. The tail's noise reaches `in` through M6 in
+the proportion I6/I_K, which falls from 1/2 to 1/3 when 1 nA flows; M4's
+noise reaches `in` through the tail node in the same proportion. The
+feedback is also noisier than its currents suggest: in weak inversion the
+kit's nfet_01v8 and nfet_01v8_lvt models give 1.6 to 2.0 times 2qI, long
+pfet_01v8_lvt about 0.5 times and short ones 0.9 times (single-device .noise
+runs), and at 0 nA pair, tail and mirror together equal 2.8 nA of full shot
+noise. Fix: I_K 2 nA instead of 3 (below), and the bench now prints every
+group's part for both channels and the largest changes between them.
+
+## 12. ENC above the limit at ss_hot, much of it outside the shaper band
+
+The noise bench at ss_hot gave 273 e rms (tt 240). Split by band at tt, 86 e
+lay below 5 kHz and 80 e above 1 MHz. Below 5 kHz the 1/f noise of the small
+bias units (bias_gen M1, M2, 4 um2 each) moved `vref_sh` through the
+current of M8 (about 100 kOhm from current to `vref_sh`) and `out` through
+the follower's current; above 1 MHz the output follower's kT/C on 1 pF and
+the shaper OTA's noise up to its 7 MHz crossover reached `out` unfiltered.
+Fix: `vref_sh` from 1.1 MOhm off vdd into a 3.5/16 diode, a 20 kOhm, 2 pF
+low-pass after the follower, the OTA's tail doubled to 24 uA, and the
+feedback tail 2 nA. ENC became 194 e at tt and 220 e at ss_hot.
+
+## 13. Baseline spread traced to the low-pass mirror and the PZ mirror
+
+The mismatch bench (16 samples, tt) gave 15.6 mV sigma. The terms it now
+prints showed `vref_sh` 7.4 mV, sho - vref_sh 7.8 mV, out - sho 4.3 mV and
+the pair's operating point (pre_hi - vref_pre) 28 mV. The low-pass mirror
+M9, M11 (pfet_01v8_lvt 0.42/2, 15 mV sigma each) unbalanced the pair by up
+to a third of I_K; the replica, driven by the same pre_hi, copied that into
+`pz`, and its PZ mirror M19, M20 (3 mV each, in weak inversion) added about
+10% of its 80 nA. Fix: M9, M11 2/10, M8, M10 20/0.5, pair units 2/2, 1 MOhm
+under each PZ mirror device, and `vref_sh` free of the bias mirrors:
+3.3 mV sigma.
+
+## 14. PZ residual over 2% in single mismatch samples
+
+After the first of those fixes one sample of 16 gave a PZ residual of 2.5%
+FS (mismatch, tt). The residual followed the pair's operating point
+(-0.04% FS per mV) and the nominal already over-cancelled: 50 replica units
+against C1/Cf of 48 left the output 0.8% FS past baseline 10 us after
+250,000 e (pulses, tt). Fix: 46 replica units and 2/2 pair units; the
+largest residual over 16 samples is 0.5%.
+
+## 15. A longer mirror degeneration diode raised the mirror's noise
+
+M10 at W=40 L=2 (for matching) raised M11's part of the ENC from 61 to 83 e
+(noise, tt), and W=40 L=1 cost 7 mV of the mirror's V_SD margin (pulses, tt).
+The short diode keeps both; M8 and M10 are 20/0.5.
+
+## 16. Mismatch samples differ between netlists
+
+A device added to a cell changes the draws of every device after it, so
+sample 6 of one netlist is not sample 6 of the next (its pair offset went
+from 46 to 53 mV with no change in krum_fb). Compare the sigmas and the
+extremes of the 16 samples, never single samples.
