@@ -122,8 +122,8 @@ moves the Miller zero to the left} 820 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 500 0 0 {name=CC model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 470 0 1 {name=l57 lab=cz}
 C {lab_pin.sym} 1000 530 0 1 {name=l58 lab=sho}
-T {1.37 pF: loop crossover 7 MHz, PM 74 deg;
-low crossover cuts OTA noise above the band} 1020 420 0 0 0.2 0.2 {}
+T {1.37 pF: loop crossover 13 MHz, PM 68 deg at tt (stability bench);
+the low-pass after the output follower cuts what lies above the band} 1020 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 500 0 0 {name=CL model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 470 0 1 {name=l59 lab=sho}
 C {lab_pin.sym} 1200 530 0 1 {name=l60 lab=vss}
