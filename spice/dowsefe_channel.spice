@@ -8,8 +8,8 @@
 * leaf's ports once that leaf is drawn and extracted.
 
 .subckt dowsefe_open in out ibias en cf pre_hi lp lpg sfb sho vdd vss
-Xbias ibias en pb ncas pcas vref_pre vref_sh ik vdd vss bias_gen
-Xpre  in pre pre_hi cf vdd vss pb ncas pcas csa_preamp
+Xbias ibias en nb nsink pb pbgate ncas pcas vref_pre vref_sh ik vdd vss bias_gen
+Xpre  in pre pre_hi cf vdd vss nb nsink pb pbgate ncas pcas csa_preamp
 Xfb   in cf vref_pre ik lp lpg pz vdd vss krum_fb
 Xsh   pre pz sho sfb vref_sh pb vdd vss crrc_shaper
 Xbuf  sho out en pb vdd vss sf_buffer
@@ -26,6 +26,9 @@ Cw_sho     sho      vss  30f
 Cw_sfb     sfb      vss  10f
 Cw_out     out      vss  30f
 Cw_pb      pb       vss  60f
+Cw_pbgate  pbgate   vss  20f
+Cw_nb      nb       vss  20f
+Cw_nsink   nsink    vss  20f
 Cw_ncas    ncas     vss  20f
 Cw_pcas    pcas     vss  20f
 Cw_vrefpre vref_pre vss  20f

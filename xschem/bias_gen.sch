@@ -6,9 +6,12 @@ S {}
 E {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=ibias}
 C {ipin.sym} -600 -360 0 0 {name=p2 lab=en}
+C {opin.sym} -500 -360 0 0 {name=p13 lab=nb}
+C {opin.sym} -500 -320 0 0 {name=p3 lab=nsink}
 C {opin.sym} -500 -280 0 0 {name=p4 lab=pb}
-C {opin.sym} -500 -240 0 0 {name=p5 lab=ncas}
-C {opin.sym} -500 -200 0 0 {name=p6 lab=pcas}
+C {opin.sym} -500 -250 0 0 {name=p12 lab=pbgate}
+C {opin.sym} -500 -220 0 0 {name=p5 lab=ncas}
+C {opin.sym} -500 -190 0 0 {name=p6 lab=pcas}
 C {opin.sym} -500 -160 0 0 {name=p7 lab=vref_pre}
 C {opin.sym} -500 -120 0 0 {name=p8 lab=vref_sh}
 C {opin.sym} -500 -80 0 0 {name=p9 lab=ik}
@@ -47,12 +50,12 @@ C {lab_pin.sym} 20 430 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l20 lab=vss}
 T {nbu to vss when off, minimum size} 60 380 0 0 0.2 0.2 {}
 T {pb} 380 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -250 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -250 0 0 {name=M15 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -280 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 380 -250 0 0 {name=l22 lab=en}
 C {lab_pin.sym} 420 -220 0 1 {name=l23 lab=pb}
 C {lab_pin.sym} 420 -250 0 1 {name=l24 lab=vdd}
-T {pb to vdd when off, minimum size} 460 -270 0 0 0.2 0.2 {}
+T {pb to vdd when off; L=1: its leakage at 85 C would offset pb across the 30 M filter} 460 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M3 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l26 lab=pbu}
@@ -83,24 +86,24 @@ C {lab_pin.sym} 820 370 0 1 {name=l41 lab=nc1}
 C {lab_pin.sym} 820 430 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 800 400 0 0 {name=l43 lab=vss}
 T {500 k: 0.5 V across the sink under the cascode, enough for a sink at 0.45 V overdrive} 860 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 570 0 1 {name=l44 lab=ncas}
-C {lab_pin.sym} 780 600 0 0 {name=l45 lab=enb}
-C {lab_pin.sym} 820 630 0 1 {name=l46 lab=vss}
-C {lab_pin.sym} 820 600 0 1 {name=l47 lab=vss}
-T {ncas to vss when off, minimum size} 860 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=M16 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 570 0 1 {name=lg1 lab=vdd}
+C {lab_pin.sym} 780 600 0 0 {name=lg2 lab=en}
+C {lab_pin.sym} 820 630 0 1 {name=lg3 lab=ncas}
+C {lab_pin.sym} 820 600 0 1 {name=lg4 lab=vdd}
+T {ncas to vdd when off: the side its PMOS filter recovers from quickly} 860 580 0 0 0.2 0.2 {}
 T {pcas} 1180 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -250 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -280 0 1 {name=l48 lab=vdd}
-C {lab_pin.sym} 1180 -250 0 0 {name=l49 lab=en}
-C {lab_pin.sym} 1220 -220 0 1 {name=l50 lab=pcas}
-C {lab_pin.sym} 1220 -250 0 1 {name=l51 lab=vdd}
-T {pcas to vdd when off, minimum size} 1260 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1220 0 0 0 {name=R2 W=0.35 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -250 0 0 {name=M17 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -280 0 1 {name=lg5 lab=pcas}
+C {lab_pin.sym} 1180 -250 0 0 {name=lg6 lab=enb}
+C {lab_pin.sym} 1220 -220 0 1 {name=lg7 lab=vss}
+C {lab_pin.sym} 1220 -250 0 1 {name=lg8 lab=vss}
+T {pcas to vss when off: the side its NMOS filter recovers from quickly (pb is at vdd)} 1260 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1220 0 0 0 {name=R2 W=0.35 L=18.5 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1220 -30 0 1 {name=l52 lab=vdd}
 C {lab_pin.sym} 1220 30 0 1 {name=l53 lab=pc1}
 C {lab_pin.sym} 1200 0 0 0 {name=l54 lab=vss}
-T {250 k: 0.25 V across the source under the cascode} 1260 -20 0 0 0.2 0.2 {}
+T {135 k: 0.15 V across the load source M4 under the cascode at -40 C, so the cascode keeps 0.2 V at full scale with 1 nA (see the preamp's headroom note)} 1260 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=M6 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l55 lab=pc1}
 C {lab_pin.sym} 1180 200 0 0 {name=l56 lab=pcasu}
@@ -136,76 +139,6 @@ C {lab_pin.sym} 1580 600 0 0 {name=l74 lab=vr0}
 C {lab_pin.sym} 1620 630 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1620 600 0 1 {name=l76 lab=vss}
 T {diode, nb unit: 0.64 V at 1 uA} 1660 580 0 0 0.2 0.2 {}
-T {vref_pre filter} 1980 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=M18 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 1 {name=l77 lab=vr2}
-C {lab_pin.sym} 1980 0 0 0 {name=l78 lab=vss}
-C {lab_pin.sym} 2020 30 0 1 {name=l79 lab=fp1}
-C {lab_pin.sym} 2020 0 0 1 {name=l80 lab=vref_pre}
-T {filter R: gate on vss, about 3 M per W=0.42 L=20; well on the output speeds the start} 2060 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 200 0 0 {name=M19 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 170 0 1 {name=l81 lab=fp1}
-C {lab_pin.sym} 1980 200 0 0 {name=l82 lab=vss}
-C {lab_pin.sym} 2020 230 0 1 {name=l83 lab=fp2}
-C {lab_pin.sym} 2020 200 0 1 {name=l84 lab=vref_pre}
-T {filter R, as above} 2060 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 400 0 0 {name=M20 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 370 0 1 {name=l85 lab=fp2}
-C {lab_pin.sym} 1980 400 0 0 {name=l86 lab=vss}
-C {lab_pin.sym} 2020 430 0 1 {name=l87 lab=fp3}
-C {lab_pin.sym} 2020 400 0 1 {name=l88 lab=vref_pre}
-T {filter R, as above} 2060 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=M21 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 570 0 1 {name=l89 lab=fp3}
-C {lab_pin.sym} 1980 600 0 0 {name=l90 lab=vss}
-C {lab_pin.sym} 2020 630 0 1 {name=l91 lab=vref_pre}
-C {lab_pin.sym} 2020 600 0 1 {name=l92 lab=vref_pre}
-T {filter R, as above; four give about 12 M} 2060 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 800 0 0 {name=C1 W=70 L=70 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2000 770 0 1 {name=l93 lab=vref_pre}
-C {lab_pin.sym} 2000 830 0 1 {name=l94 lab=vss}
-T {10 pF: with 12 M, corner about 1.3 kHz} 2040 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1000 0 0 {name=M22 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 970 0 1 {name=l95 lab=vref_pre}
-C {lab_pin.sym} 1980 1000 0 0 {name=l96 lab=enb}
-C {lab_pin.sym} 2020 1030 0 1 {name=l97 lab=vss}
-C {lab_pin.sym} 2020 1000 0 1 {name=l98 lab=vss}
-T {vref_pre to vss when off; L=1: low leakage into the 12 M node} 2060 980 0 0 0.2 0.2 {}
-T {vref_sh filter} 2380 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=M23 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 -30 0 1 {name=l99 lab=vr1}
-C {lab_pin.sym} 2380 0 0 0 {name=l100 lab=vss}
-C {lab_pin.sym} 2420 30 0 1 {name=l101 lab=fs1}
-C {lab_pin.sym} 2420 0 0 1 {name=l102 lab=vref_sh}
-T {filter R: gate on vss, about 3 M per W=0.42 L=20; well on the output speeds the start} 2460 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 200 0 0 {name=M24 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 170 0 1 {name=l103 lab=fs1}
-C {lab_pin.sym} 2380 200 0 0 {name=l104 lab=vss}
-C {lab_pin.sym} 2420 230 0 1 {name=l105 lab=fs2}
-C {lab_pin.sym} 2420 200 0 1 {name=l106 lab=vref_sh}
-T {filter R, as above} 2460 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 400 0 0 {name=M25 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 370 0 1 {name=l107 lab=fs2}
-C {lab_pin.sym} 2380 400 0 0 {name=l108 lab=vss}
-C {lab_pin.sym} 2420 430 0 1 {name=l109 lab=fs3}
-C {lab_pin.sym} 2420 400 0 1 {name=l110 lab=vref_sh}
-T {filter R, as above} 2460 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 600 0 0 {name=M26 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 570 0 1 {name=l111 lab=fs3}
-C {lab_pin.sym} 2380 600 0 0 {name=l112 lab=vss}
-C {lab_pin.sym} 2420 630 0 1 {name=l113 lab=vref_sh}
-C {lab_pin.sym} 2420 600 0 1 {name=l114 lab=vref_sh}
-T {filter R, as above; four give about 12 M} 2460 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 800 0 0 {name=C2 W=70 L=70 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2400 770 0 1 {name=l115 lab=vref_sh}
-C {lab_pin.sym} 2400 830 0 1 {name=l116 lab=vss}
-T {10 pF: with 12 M, corner about 1.3 kHz} 2440 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=M27 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 970 0 1 {name=l117 lab=vref_sh}
-C {lab_pin.sym} 2380 1000 0 0 {name=l118 lab=enb}
-C {lab_pin.sym} 2420 1030 0 1 {name=l119 lab=vss}
-C {lab_pin.sym} 2420 1000 0 1 {name=l120 lab=vss}
-T {vref_sh to vss when off; L=1: low leakage into the 12 M node} 2460 980 0 0 0.2 0.2 {}
 T {ik} 2780 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 -250 0 0 {name=M28 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -280 0 1 {name=l121 lab=vdd}
@@ -231,71 +164,248 @@ C {lab_pin.sym} 2780 400 0 0 {name=l134 lab=nbu}
 C {lab_pin.sym} 2820 430 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 2820 400 0 1 {name=l136 lab=vss}
 T {first step: nb unit stretched to L=20, about 150 nA} 2860 380 0 0 0.2 0.2 {}
-T {pb low-pass: bias noise stays off the signal path above about 1 kHz} 3600 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -400 0 0 {name=M34 L=20 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 -430 0 1 {name=lf21 lab=pbu}
-C {lab_pin.sym} 3980 -400 0 0 {name=lf22 lab=vss}
-C {lab_pin.sym} 4020 -370 0 1 {name=lf23 lab=pf1}
-C {lab_pin.sym} 4020 -400 0 1 {name=lf24 lab=vdd}
-T {pb filter R: regular-Vt gate on vss, near threshold at pb, some MOhm each} 4060 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -280 0 0 {name=M35 L=20 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 -310 0 1 {name=lf25 lab=pf1}
-C {lab_pin.sym} 3980 -280 0 0 {name=lf26 lab=vss}
-C {lab_pin.sym} 4020 -250 0 1 {name=lf27 lab=pf2}
-C {lab_pin.sym} 4020 -280 0 1 {name=lf28 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -160 0 0 {name=M36 L=20 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 -190 0 1 {name=lf29 lab=pf2}
-C {lab_pin.sym} 3980 -160 0 0 {name=lf30 lab=vss}
-C {lab_pin.sym} 4020 -130 0 1 {name=lf31 lab=pb}
-C {lab_pin.sym} 4020 -160 0 1 {name=lf32 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 100 0 0 {name=M37 L=20 W=20 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 70 0 1 {name=lf33 lab=vss}
-C {lab_pin.sym} 3980 100 0 0 {name=lf34 lab=pb}
-C {lab_pin.sym} 4020 130 0 1 {name=lf35 lab=vss}
-C {lab_pin.sym} 4020 100 0 1 {name=lf36 lab=vss}
-T {pb capacitor to vss, 9 pF (inverted: pb sits 1.2 V above vss)} 4060 80 0 0 0.2 0.2 {}
-T {ncas and pcas low-pass: a cascode gate moves its source a little, so its noise is kept out too} 4400 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 -400 0 0 {name=M38 L=20 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420 -430 0 1 {name=lf37 lab=ncasu}
-C {lab_pin.sym} 4380 -400 0 0 {name=lf38 lab=vss}
-C {lab_pin.sym} 4420 -370 0 1 {name=lf39 lab=ncf1}
-C {lab_pin.sym} 4420 -400 0 1 {name=lf40 lab=vdd}
-T {ncas filter R: regular-Vt gate on vss, near threshold at 1.2 V, some MOhm each} 4460 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 -280 0 0 {name=M39 L=20 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420 -310 0 1 {name=lf41 lab=ncf1}
-C {lab_pin.sym} 4380 -280 0 0 {name=lf42 lab=vss}
-C {lab_pin.sym} 4420 -250 0 1 {name=lf43 lab=ncas}
-C {lab_pin.sym} 4420 -280 0 1 {name=lf44 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 -100 0 0 {name=M40 L=20 W=20 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420 -130 0 1 {name=lf45 lab=vss}
-C {lab_pin.sym} 4380 -100 0 0 {name=lf46 lab=ncas}
-C {lab_pin.sym} 4420 -70 0 1 {name=lf47 lab=vss}
-C {lab_pin.sym} 4420 -100 0 1 {name=lf48 lab=vss}
-T {ncas capacitor to vss, 9 pF} 4460 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 -400 0 0 {name=M41 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4820 -430 0 1 {name=lf49 lab=pcasu}
-C {lab_pin.sym} 4780 -400 0 0 {name=lf50 lab=vss}
-C {lab_pin.sym} 4820 -370 0 1 {name=lf51 lab=pcf1}
-C {lab_pin.sym} 4820 -400 0 1 {name=lf52 lab=pcas}
-T {pcas filter R: lvt, gate on vss, about 1 M each at 0.9 V} 4860 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 -280 0 0 {name=M42 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4820 -310 0 1 {name=lf53 lab=pcf1}
-C {lab_pin.sym} 4780 -280 0 0 {name=lf54 lab=vss}
-C {lab_pin.sym} 4820 -250 0 1 {name=lf55 lab=pcf2}
-C {lab_pin.sym} 4820 -280 0 1 {name=lf56 lab=pcas}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 -160 0 0 {name=M43 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4820 -190 0 1 {name=lf57 lab=pcf2}
-C {lab_pin.sym} 4780 -160 0 0 {name=lf58 lab=vss}
-C {lab_pin.sym} 4820 -130 0 1 {name=lf59 lab=pcf3}
-C {lab_pin.sym} 4820 -160 0 1 {name=lf60 lab=pcas}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 -40 0 0 {name=M44 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4820 -70 0 1 {name=lf61 lab=pcf3}
-C {lab_pin.sym} 4780 -40 0 0 {name=lf62 lab=vss}
-C {lab_pin.sym} 4820 -10 0 1 {name=lf63 lab=pcas}
-C {lab_pin.sym} 4820 -40 0 1 {name=lf64 lab=pcas}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 100 0 0 {name=M45 L=20 W=20 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4820 70 0 1 {name=lf65 lab=vss}
-C {lab_pin.sym} 4780 100 0 0 {name=lf66 lab=pcas}
-C {lab_pin.sym} 4820 130 0 1 {name=lf67 lab=vss}
-C {lab_pin.sym} 4820 100 0 1 {name=lf68 lab=vss}
-T {pcas capacitor to vss, 9 pF} 4860 80 0 0 0.2 0.2 {}
+T {Bias filters: each R is a MOS at V_DS = 0 whose gate is held by a diode-connected replica of it at 3 nA, source on the unfiltered node, so R is about n Vt / 3 nA (12 M) at every corner; a gate on a rail gave 2 M at ff_hot and 49 G at ss_cold. Poly would need 6,000 squares of xhigh_po per 12 M (and xhigh_po is noiseless in ngspice); lvt or a body on source alone still leaves the drive to the corner. PMOS filters serve nodes near vdd and NMOS filters low nodes, so each gate stays 0.2 V inside the rails at -40 C. Off-state pulls and capacitors sit on the side a filter recovers from at full current (a PMOS filter slews at only 3 nA when its output is low); where that rail conflicts with the generator, the filter gate is pulled off too.} 3580 -620 0 0 0.2 0.2 {}
+T {filter gate bias: 3 nA units of the ik chain} 3580 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 -400 0 0 {name=M50 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3620 -430 0 1 {name=lg9 lab=vdd}
+C {lab_pin.sym} 3580 -400 0 0 {name=lg10 lab=kd}
+C {lab_pin.sym} 3620 -370 0 1 {name=lg11 lab=kn}
+C {lab_pin.sym} 3620 -400 0 1 {name=lg12 lab=vdd}
+T {3 nA, ik unit, into the kn diode} 3660 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -250 0 0 {name=M51 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 -280 0 1 {name=lg13 lab=kn}
+C {lab_pin.sym} 3580 -250 0 0 {name=lg14 lab=kn}
+C {lab_pin.sym} 3620 -220 0 1 {name=lg15 lab=vss}
+C {lab_pin.sym} 3620 -250 0 1 {name=lg16 lab=vss}
+T {kn diode, as the ik diode in krum_fb} 3660 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -100 0 0 {name=M52 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 -130 0 1 {name=lg17 lab=pbgate}
+C {lab_pin.sym} 3580 -100 0 0 {name=lg18 lab=kn}
+C {lab_pin.sym} 3620 -70 0 1 {name=lg19 lab=vss}
+C {lab_pin.sym} 3620 -100 0 1 {name=lg20 lab=vss}
+T {3 nA out of pbgate; weak inversion, 0.1 V is enough} 3660 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 50 0 0 {name=M53 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 20 0 1 {name=lg21 lab=ncgate}
+C {lab_pin.sym} 3580 50 0 0 {name=lg22 lab=kn}
+C {lab_pin.sym} 3620 80 0 1 {name=lg23 lab=vss}
+C {lab_pin.sym} 3620 50 0 1 {name=lg24 lab=vss}
+T {3 nA out of ncgate} 3660 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 200 0 0 {name=M54 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 170 0 1 {name=lg25 lab=vpgate}
+C {lab_pin.sym} 3580 200 0 0 {name=lg26 lab=kn}
+C {lab_pin.sym} 3620 230 0 1 {name=lg27 lab=vss}
+C {lab_pin.sym} 3620 200 0 1 {name=lg28 lab=vss}
+T {3 nA out of vpgate} 3660 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 350 0 0 {name=M55 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3620 320 0 1 {name=lg29 lab=vdd}
+C {lab_pin.sym} 3580 350 0 0 {name=lg30 lab=kd}
+C {lab_pin.sym} 3620 380 0 1 {name=lg31 lab=pcgate}
+C {lab_pin.sym} 3620 350 0 1 {name=lg32 lab=vdd}
+T {3 nA into pcgate} 3660 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 500 0 0 {name=M56 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3620 470 0 1 {name=lg33 lab=vdd}
+C {lab_pin.sym} 3580 500 0 0 {name=lg34 lab=kd}
+C {lab_pin.sym} 3620 530 0 1 {name=lg35 lab=vsgate}
+C {lab_pin.sym} 3620 500 0 1 {name=lg36 lab=vdd}
+T {3 nA into vsgate} 3660 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 650 0 0 {name=M57 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3620 620 0 1 {name=lg37 lab=vdd}
+C {lab_pin.sym} 3580 650 0 0 {name=lg38 lab=kd}
+C {lab_pin.sym} 3620 680 0 1 {name=lg39 lab=nbgate}
+C {lab_pin.sym} 3620 650 0 1 {name=lg40 lab=vdd}
+T {3 nA into nbgate} 3660 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 800 0 0 {name=M58 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3620 770 0 1 {name=lg41 lab=vdd}
+C {lab_pin.sym} 3580 800 0 0 {name=lg42 lab=kd}
+C {lab_pin.sym} 3620 830 0 1 {name=lg43 lab=nsgate}
+C {lab_pin.sym} 3620 800 0 1 {name=lg44 lab=vdd}
+T {3 nA into nsgate} 3660 780 0 0 0.2 0.2 {}
+T {pb filter: PMOS, gate held by a replica} 4380 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 -400 0 0 {name=M30 L=2 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4420 -430 0 1 {name=lg45 lab=pbu}
+C {lab_pin.sym} 4380 -400 0 0 {name=lg46 lab=pbgate}
+C {lab_pin.sym} 4420 -370 0 1 {name=lg47 lab=pbgate}
+C {lab_pin.sym} 4420 -400 0 1 {name=lg48 lab=pbu}
+T {replica at pbu: V_SG at 3 nA, so each filter device with this gate is about n Vt / 3 nA at V_DS = 0} 4460 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 -250 0 0 {name=M34 L=6 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4420 -280 0 1 {name=lg49 lab=pbu}
+C {lab_pin.sym} 4380 -250 0 0 {name=lg50 lab=pbgate}
+C {lab_pin.sym} 4420 -220 0 1 {name=lg51 lab=pb}
+C {lab_pin.sym} 4420 -250 0 1 {name=lg52 lab=pb}
+T {filter R: the replica's V_SG on L=6, so 3 times its 12 M; well on the output} 4460 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 -100 0 0 {name=M37 L=20 W=20 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4420 -130 0 1 {name=lg53 lab=vdd}
+C {lab_pin.sym} 4380 -100 0 0 {name=lg54 lab=pb}
+C {lab_pin.sym} 4420 -70 0 1 {name=lg55 lab=vdd}
+C {lab_pin.sym} 4420 -100 0 1 {name=lg56 lab=vdd}
+T {pb capacitor to vdd, 3 x W=20 L=20, about 5 pF at 0.6 to 0.8 V of V_SG; pb starts high in a supply ramp} 4460 -120 0 0 0.2 0.2 {}
+T {ncas filter} 5180 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5200 -400 0 0 {name=M31 L=2 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5220 -430 0 1 {name=lg57 lab=ncasu}
+C {lab_pin.sym} 5180 -400 0 0 {name=lg58 lab=ncgate}
+C {lab_pin.sym} 5220 -370 0 1 {name=lg59 lab=ncgate}
+C {lab_pin.sym} 5220 -400 0 1 {name=lg60 lab=vdd}
+T {replica at ncasu: V_SG at 3 nA, so each filter device with this gate is about n Vt / 3 nA at V_DS = 0; well on vdd as the filter's, so the gate can be pulled to vdd when off} 5260 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5200 -250 0 0 {name=M38 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5220 -280 0 1 {name=lg61 lab=ncasu}
+C {lab_pin.sym} 5180 -250 0 0 {name=lg62 lab=ncgate}
+C {lab_pin.sym} 5220 -220 0 1 {name=lg63 lab=ncas}
+C {lab_pin.sym} 5220 -250 0 1 {name=lg64 lab=vdd}
+T {filter R 4 to 6 M: the replica's V_SG on 4 times its width; the output starts low in a supply ramp and then slews at 12 nA; well on vdd, as the replica's} 5260 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 -100 0 0 {name=M40 L=20 W=20 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 -130 0 1 {name=lg65 lab=vss}
+C {lab_pin.sym} 5180 -100 0 0 {name=lg66 lab=ncas}
+C {lab_pin.sym} 5220 -70 0 1 {name=lg67 lab=vss}
+C {lab_pin.sym} 5220 -100 0 1 {name=lg68 lab=vss}
+T {ncas capacitor to vss, 9 pF: 3 to 5 kHz, and cascode gate noise reaches the input at under 1/400} 5260 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 50 0 0 {name=M43 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 20 0 1 {name=lg69 lab=vdd}
+C {lab_pin.sym} 5180 50 0 0 {name=lg70 lab=en}
+C {lab_pin.sym} 5220 80 0 1 {name=lg71 lab=ncgate}
+C {lab_pin.sym} 5220 50 0 1 {name=lg72 lab=vdd}
+T {ncgate to vdd when off: M38 opens, so ncas held at vdd draws nothing through ncasu} 5260 30 0 0 0.2 0.2 {}
+T {pcas filter: NMOS, pcas too low for a PMOS gate at -40 C} 5980 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6000 -400 0 0 {name=M32 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6020 -430 0 1 {name=lg73 lab=pcgate}
+C {lab_pin.sym} 5980 -400 0 0 {name=lg74 lab=pcgate}
+C {lab_pin.sym} 6020 -370 0 1 {name=lg75 lab=pcasu}
+C {lab_pin.sym} 6020 -400 0 1 {name=lg76 lab=vss}
+T {replica at pcasu: V_GS at 3 nA} 6060 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6000 -250 0 0 {name=M41 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6020 -280 0 1 {name=lg77 lab=pcasu}
+C {lab_pin.sym} 5980 -250 0 0 {name=lg78 lab=pcgate}
+C {lab_pin.sym} 6020 -220 0 1 {name=lg79 lab=pcas}
+C {lab_pin.sym} 6020 -250 0 1 {name=lg80 lab=vss}
+T {filter R, 12 M, as the replica} 6060 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6000 -100 0 0 {name=M45 L=20 W=20 nf=1 mult=3 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6020 -130 0 1 {name=lg81 lab=vss}
+C {lab_pin.sym} 5980 -100 0 0 {name=lg82 lab=pcas}
+C {lab_pin.sym} 6020 -70 0 1 {name=lg83 lab=vss}
+C {lab_pin.sym} 6020 -100 0 1 {name=lg84 lab=vss}
+T {pcas capacitor to vss, 3 x 3.4 pF} 6060 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 50 0 0 {name=M44 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6020 20 0 1 {name=lg85 lab=pcgate}
+C {lab_pin.sym} 5980 50 0 0 {name=lg86 lab=enb}
+C {lab_pin.sym} 6020 80 0 1 {name=lg87 lab=vss}
+C {lab_pin.sym} 6020 50 0 1 {name=lg88 lab=vss}
+T {pcgate to vss when off: M41 opens, so pcas held at vss draws nothing from R2 and M6} 6060 30 0 0 0.2 0.2 {}
+T {vref_pre filter} 6780 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6800 -400 0 0 {name=M33 L=2 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6820 -430 0 1 {name=lg89 lab=vr2}
+C {lab_pin.sym} 6780 -400 0 0 {name=lg90 lab=vpgate}
+C {lab_pin.sym} 6820 -370 0 1 {name=lg91 lab=vpgate}
+C {lab_pin.sym} 6820 -400 0 1 {name=lg92 lab=vdd}
+T {replica at vr2: V_SG at 3 nA, so each filter device with this gate is about n Vt / 3 nA at V_DS = 0; well on vdd as the filter's, so the gate can be pulled to vdd when off} 6860 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6800 -250 0 0 {name=M18 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6820 -280 0 1 {name=lg93 lab=vr2}
+C {lab_pin.sym} 6780 -250 0 0 {name=lg94 lab=vpgate}
+C {lab_pin.sym} 6820 -220 0 1 {name=lg95 lab=vref_pre}
+C {lab_pin.sym} 6820 -250 0 1 {name=lg96 lab=vdd}
+T {filter R 4 to 6 M: the replica's V_SG on 4 times its width; the output starts low in a supply ramp and then slews at 12 nA; well on vdd, as the replica's} 6860 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6800 -100 0 0 {name=C1 W=70 L=70 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 6800 -130 0 1 {name=lg97 lab=vref_pre}
+C {lab_pin.sym} 6800 -70 0 1 {name=lg98 lab=vss}
+T {10 pF: 3 to 4 kHz; vref_pre noise moves only the 3 nA pair and the replica} 6840 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6800 50 0 0 {name=M22 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6820 20 0 1 {name=lg99 lab=vdd}
+C {lab_pin.sym} 6780 50 0 0 {name=lg100 lab=en}
+C {lab_pin.sym} 6820 80 0 1 {name=lg101 lab=vref_pre}
+C {lab_pin.sym} 6820 50 0 1 {name=lg102 lab=vdd}
+T {vref_pre to vdd when off; L=1: low leakage into the 12 M node} 6860 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6800 200 0 0 {name=M46 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6820 170 0 1 {name=lg103 lab=vdd}
+C {lab_pin.sym} 6780 200 0 0 {name=lg104 lab=en}
+C {lab_pin.sym} 6820 230 0 1 {name=lg105 lab=vpgate}
+C {lab_pin.sym} 6820 200 0 1 {name=lg106 lab=vdd}
+T {vpgate to vdd when off: M18 opens, so vref_pre held at vdd draws nothing through the vref stack} 6860 180 0 0 0.2 0.2 {}
+T {vref_sh filter} 7580 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 7600 -400 0 0 {name=M29 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 7620 -430 0 1 {name=lg107 lab=vsgate}
+C {lab_pin.sym} 7580 -400 0 0 {name=lg108 lab=vsgate}
+C {lab_pin.sym} 7620 -370 0 1 {name=lg109 lab=vr1}
+C {lab_pin.sym} 7620 -400 0 1 {name=lg110 lab=vss}
+T {replica at vr1: V_GS at 3 nA} 7660 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 7600 -250 0 0 {name=M23 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 7620 -280 0 1 {name=lg111 lab=vr1}
+C {lab_pin.sym} 7580 -250 0 0 {name=lg112 lab=vsgate}
+C {lab_pin.sym} 7620 -220 0 1 {name=lg113 lab=vref_sh_1}
+C {lab_pin.sym} 7620 -250 0 1 {name=lg114 lab=vss}
+T {filter R, 12 M, as the replica} 7660 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 7600 -100 0 0 {name=M24 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 7620 -130 0 1 {name=lg115 lab=vref_sh_1}
+C {lab_pin.sym} 7580 -100 0 0 {name=lg116 lab=vsgate}
+C {lab_pin.sym} 7620 -70 0 1 {name=lg117 lab=vref_sh}
+C {lab_pin.sym} 7620 -100 0 1 {name=lg118 lab=vss}
+T {filter R, 12 M} 7660 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7600 80 0 0 {name=C2 W=70 L=70 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 7600 50 0 1 {name=lg119 lab=vref_sh}
+C {lab_pin.sym} 7600 110 0 1 {name=lg120 lab=vss}
+T {10 pF: 0.7 kHz with 24 M, since the OTA's noise gain from vref_sh is about C1/C2} 7640 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7600 230 0 0 {name=M27 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7620 200 0 1 {name=lg121 lab=vref_sh}
+C {lab_pin.sym} 7580 230 0 0 {name=lg122 lab=enb}
+C {lab_pin.sym} 7620 260 0 1 {name=lg123 lab=vss}
+C {lab_pin.sym} 7620 230 0 1 {name=lg124 lab=vss}
+T {vref_sh to vss when off; L=1: low leakage into the 24 M node} 7660 210 0 0 0.2 0.2 {}
+T {nb: nbu filtered, for the preamp's follower sink} 8380 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 8400 -400 0 0 {name=M35 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 8420 -430 0 1 {name=lg125 lab=nbgate}
+C {lab_pin.sym} 8380 -400 0 0 {name=lg126 lab=nbgate}
+C {lab_pin.sym} 8420 -370 0 1 {name=lg127 lab=nbu}
+C {lab_pin.sym} 8420 -400 0 1 {name=lg128 lab=vss}
+T {replica at nbu: V_GS at 3 nA} 8460 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 8400 -250 0 0 {name=M36 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 8420 -280 0 1 {name=lg129 lab=nbu}
+C {lab_pin.sym} 8380 -250 0 0 {name=lg130 lab=nbgate}
+C {lab_pin.sym} 8420 -220 0 1 {name=lg131 lab=nb}
+C {lab_pin.sym} 8420 -250 0 1 {name=lg132 lab=vss}
+T {filter R, 12 M, as the replica} 8460 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 8400 -100 0 0 {name=M39 L=20 W=20 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 8420 -130 0 1 {name=lg133 lab=vss}
+C {lab_pin.sym} 8380 -100 0 0 {name=lg134 lab=nb}
+C {lab_pin.sym} 8420 -70 0 1 {name=lg135 lab=vss}
+C {lab_pin.sym} 8420 -100 0 1 {name=lg136 lab=vss}
+T {nb capacitor to vss, 2 x 3.4 pF} 8460 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8400 50 0 0 {name=M42 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8420 20 0 1 {name=lg137 lab=nb}
+C {lab_pin.sym} 8380 50 0 0 {name=lg138 lab=enb}
+C {lab_pin.sym} 8420 80 0 1 {name=lg139 lab=vss}
+C {lab_pin.sym} 8420 50 0 1 {name=lg140 lab=vss}
+T {nb to vss when off} 8460 30 0 0 0.2 0.2 {}
+T {nsink: the preamp sink's bias, filtered} 9180 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 9200 -550 0 0 {name=M60 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 9220 -580 0 1 {name=lg141 lab=vdd}
+C {lab_pin.sym} 9180 -550 0 0 {name=lg142 lab=pbu}
+C {lab_pin.sym} 9220 -520 0 1 {name=lg143 lab=nsr}
+C {lab_pin.sym} 9220 -550 0 1 {name=lg144 lab=vdd}
+T {1 uA, pb unit} 9260 -570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9200 -700 0 0 {name=M61 L=10 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 9220 -730 0 1 {name=lg145 lab=nsr}
+C {lab_pin.sym} 9180 -700 0 0 {name=lg146 lab=nsr}
+C {lab_pin.sym} 9220 -670 0 1 {name=lg147 lab=vss}
+C {lab_pin.sym} 9220 -700 0 1 {name=lg148 lab=vss}
+T {sink replica, W/L 1/24 of the preamp sink M2 (W=4 L=4): about 25 uA there} 9260 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 9200 -400 0 0 {name=M62 L=1 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 9220 -430 0 1 {name=lg149 lab=nsgate}
+C {lab_pin.sym} 9180 -400 0 0 {name=lg150 lab=nsgate}
+C {lab_pin.sym} 9220 -370 0 1 {name=lg151 lab=nsr}
+C {lab_pin.sym} 9220 -400 0 1 {name=lg152 lab=nsr}
+T {replica at nsr: V_GS at 3 nA; body on source (isolated p-well), so the gate stays 0.2 V under vdd at -40 C} 9260 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 9200 -250 0 0 {name=M63 L=1 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 9220 -280 0 1 {name=lg153 lab=nsr}
+C {lab_pin.sym} 9180 -250 0 0 {name=lg154 lab=nsgate}
+C {lab_pin.sym} 9220 -220 0 1 {name=lg155 lab=nsink}
+C {lab_pin.sym} 9220 -250 0 1 {name=lg156 lab=nsink}
+T {filter R, 12 M; body on the output} 9260 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 9200 -100 0 0 {name=M64 L=20 W=20 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 9220 -130 0 1 {name=lg157 lab=vss}
+C {lab_pin.sym} 9180 -100 0 0 {name=lg158 lab=nsink}
+C {lab_pin.sym} 9220 -70 0 1 {name=lg159 lab=vss}
+C {lab_pin.sym} 9220 -100 0 1 {name=lg160 lab=vss}
+T {nsink capacitor to vss, 2 x 3.4 pF} 9260 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9200 50 0 0 {name=M65 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 9220 20 0 1 {name=lg161 lab=nsink}
+C {lab_pin.sym} 9180 50 0 0 {name=lg162 lab=enb}
+C {lab_pin.sym} 9220 80 0 1 {name=lg163 lab=vss}
+C {lab_pin.sym} 9220 50 0 1 {name=lg164 lab=vss}
+T {nsink to vss when off: preamp sinks off} 9260 30 0 0 0.2 0.2 {}
