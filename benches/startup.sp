@@ -42,12 +42,23 @@ Xcs ins outs ibiass ens vdds 0 dowsefe_channel
 Cls outs 0 1p
 
 .save v(outr) v(oute) v(outs) i(vse)
+* bias nodes of each channel, against the running one
+.save v(xcr.xopen.pb) v(xce.xopen.pb) v(xcs.xopen.pb)
+.save v(xcr.xopen.pbgate) v(xce.xopen.pbgate) v(xcs.xopen.pbgate)
+.save v(xcr.xopen.ncas) v(xce.xopen.ncas) v(xcs.xopen.ncas)
+.save v(xcr.xopen.pcas) v(xce.xopen.pcas) v(xcs.xopen.pcas)
+.save v(xcr.xopen.vref_pre) v(xce.xopen.vref_pre) v(xcs.xopen.vref_pre)
+.save v(xcr.xopen.vref_sh) v(xce.xopen.vref_sh) v(xcs.xopen.vref_sh)
+.save v(xcr.xopen.nb) v(xce.xopen.nb) v(xcs.xopen.nb)
+.save v(xcr.xopen.nsink) v(xce.xopen.nsink) v(xcs.xopen.nsink)
+.save v(xcr.xopen.ik) v(xce.xopen.ik) v(xcs.xopen.ik)
+.save v(xcr.xopen.xpre.pbf) v(xce.xopen.xpre.pbf) v(xcs.xopen.xpre.pbf)
 
 .control
 set wr_singlescale
 set wr_vecnames
 set num_threads=1
 tran 0.5u 9.03m 0 0.5u
-wrdata startup.txt v(outr) v(oute) v(outs) i(vse)
+wrdata startup.txt v(outr) v(oute) v(outs) i(vse) v(xcr.xopen.pb) v(xce.xopen.pb) v(xcs.xopen.pb) v(xcr.xopen.pbgate) v(xce.xopen.pbgate) v(xcs.xopen.pbgate) v(xcr.xopen.ncas) v(xce.xopen.ncas) v(xcs.xopen.ncas) v(xcr.xopen.pcas) v(xce.xopen.pcas) v(xcs.xopen.pcas) v(xcr.xopen.vref_pre) v(xce.xopen.vref_pre) v(xcs.xopen.vref_pre) v(xcr.xopen.vref_sh) v(xce.xopen.vref_sh) v(xcs.xopen.vref_sh) v(xcr.xopen.nb) v(xce.xopen.nb) v(xcs.xopen.nb) v(xcr.xopen.nsink) v(xce.xopen.nsink) v(xcs.xopen.nsink) v(xcr.xopen.ik) v(xce.xopen.ik) v(xcs.xopen.ik) v(xcr.xopen.xpre.pbf) v(xce.xopen.xpre.pbf) v(xcs.xopen.xpre.pbf)
 .endc
 .end

@@ -14,6 +14,7 @@ import numpy as np
 
 from dowsefe import MeasureError, baseline, count_events, enc_electrons, inl_pct, peak, phase_margin
 from dowsefe import read_table, recovery_time, residual_pct, settle_time
+from dowsefe.tracking import step_ratio
 
 ELECTRON = 1.602177e-19
 GAIN_V_PER_C = 10e-3 / 1e-15
@@ -49,11 +50,15 @@ def idle_leakage(data, before):
 
 
 def pulses(folder):
-    names = ["time", "v(out0)", "v(out1)", "i(vs1)"]
+    names = ["time", "v(out0)", "v(out1)", "i(vs1)", "v(xc1.pre_hi)", "v(xc1.xopen.pre)"]
     data = read_table(os.path.join(folder, "pulses.txt"), names)
     t = data["time"]
     check_leakage(idle_leakage(data, 4e-6))
     events = [(5e-6, 1000), (45e-6, 25000), (85e-6, 250000)]
+    # pre must follow pre_hi at one ratio over the range, or the PZ replica (on pre_hi) mis-cancels
+    for start, electrons, figure in ((45e-6, 25000, "follower_ratio_25k"), (85e-6, 250000, "follower_ratio_fs")):
+        ratio = step_ratio(t, data["v(xc1.xopen.pre)"], data["v(xc1.pre_hi)"], start, BASELINE_SPAN, 10e-6)
+        show(figure, ratio, "1 nA, pre over pre_hi 10 us after the charge")
     for label, column in (("0 nA", "v(out0)"), ("1 nA", "v(out1)")):
         v = data[column]
         heights, times = pulse_heights(t, v, events)
@@ -105,12 +110,27 @@ def leakage(folder):
     show("gain_change_pct", abs(gains[1] - gains[0]) / gains[0] * 100)
 
 
+# figure, column of power.txt, scale; the deck names each device current
+BIAS_CURRENTS = [("ib_pb_unit_ua", "i_pb_unit", 1e6), ("ib_pre_input_ua", "i_pre_input", 1e6),
+                 ("ib_pre_sink_ua", "i_pre_sink", 1e6), ("ib_pre_load_ua", "i_pre_load", 1e6),
+                 ("ib_follower_ua", "i_follower", 1e6), ("ib_shaper_tail_ua", "i_shaper_tail", 1e6),
+                 ("ib_shaper_out_ua", "i_shaper_out", 1e6), ("ib_buffer_ua", "i_buffer", 1e6),
+                 ("ik_na", "i_ik", 1e9), ("ib_pair_tail_na", "i_pair_tail", 1e9)]
+
+
 def power(folder):
-    data = read_table(os.path.join(folder, "power.txt"), ["time", "i(vdd)", "i(ven)"])
+    columns = ["time", "i(vdd)", "i(ven)"] + [column for _, column, _ in BIAS_CURRENTS]
+    data = read_table(os.path.join(folder, "power.txt"), columns)
     t = data["time"]
     idle = t > t[-1] - 20e-6
     if np.count_nonzero(idle) < 3:
         raise MeasureError("fewer than 3 samples in the last 20 us")
+    for figure, column, scale in BIAS_CURRENTS:
+        # device current signs differ by type; every bias current must flow
+        current = abs(float(np.mean(data[column][idle])))
+        if current * scale < 1e-3:
+            raise MeasureError(f"{column} is {current:.3g} A: that bias is off")
+        show(figure, current * scale)
     supply = -float(np.mean(data["i(vdd)"][idle])) - float(np.mean(data["i(ven)"][idle]))
     volts = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not np.isfinite(volts) or volts <= 0:
@@ -150,21 +170,40 @@ def stability(folder):
             show(figure, margin, f"|T| under 1 everywhere, DC loop gain {where:.4g}")
 
 
+# bias nodes whose settling the startup bench prints, as named in the channel, and the band
+BIAS_NODES = ["pb", "pbgate", "ncas", "pcas", "vref_pre", "vref_sh", "nb", "nsink", "ik", "xpre.pbf"]
+BIAS_BAND = 2e-3
+
+
 def startup(folder):
     names = ["time", "v(outr)", "v(oute)", "v(outs)", "i(vse)"]
+    names += [f"v(xc{channel}.xopen.{node})" for node in BIAS_NODES for channel in "res"]
     data = read_table(os.path.join(folder, "startup.txt"), names)
     t = data["time"]
     charge = 9e-3
     check_leakage(float(np.mean(data["i(vse)"][(t > charge - 0.1e-3) & (t < charge)])))
     reference = data["v(outr)"]
     band = 0.02 * 0.4
-    for label, column in (("en rising", "v(oute)"), ("supply ramp, en high", "v(outs)")):
-        quiet = t < charge
-        settle = settle_time(t[quiet], (data[column] - reference)[quiet], 10e-6, 0.0, band)
+    quiet = t < charge
+    unsettled = []
+    for label, channel in (("en rising", "e"), ("supply ramp, en high", "s")):
+        settle = settle_time(t[quiet], (data[f"v(out{channel})"] - reference)[quiet], 10e-6, 0.0, band)
         show("settle_ms", settle * 1e3, label + ", against the running channel")
-        heights, times = pulse_heights(t, data[column], [(charge, 25000)])
+        heights, times = pulse_heights(t, data[f"v(out{channel})"], [(charge, 25000)])
         show("gain_mv_fc", gain_mv_fc(heights[25000], 25000), label)
         show("tpeak_us", (times[25000] - charge) * 1e6, label)
+        for node in BIAS_NODES:
+            difference = data[f"v(xc{channel}.xopen.{node})"] - data[f"v(xcr.xopen.{node})"]
+            figure = f"settle_{node.split('.')[-1]}_ms"
+            try:
+                node_settle = settle_time(t[quiet], difference[quiet], 10e-6, 0.0, BIAS_BAND)
+            except MeasureError as error:
+                print(f"* {figure} {label}: {error}")
+                unsettled.append(f"{node} ({label})")
+                continue
+            show(figure, node_settle * 1e3, f"{label}, within {BIAS_BAND * 1e3:g} mV of the running channel")
+    if unsettled:
+        raise MeasureError("bias nodes not settled before the charge: " + ", ".join(unsettled))
 
 
 def mismatch(folder):

@@ -41,6 +41,12 @@ def pulse_record(gains_mv_fc, leak=1e-9, polarity=1):
             v += polarity * shaped(t, start, gain * 1e12 * electrons * ELECTRON)
         columns[f"v(out{index})"] = v
     columns["i(vs1)"] = np.full_like(t, leak)
+    # pre_hi steps up by Q/Cf and decays; pre follows it at 0.98
+    pre_hi = np.full_like(t, 1.06)
+    for start, electrons in ((5e-6, 1000), (45e-6, 25000), (85e-6, 250000)):
+        pre_hi += np.where(t >= start, electrons * ELECTRON / 0.345e-12 * np.exp(-(t - start) / 80e-6), 0.0)
+    columns["v(xc1.pre_hi)"] = pre_hi
+    columns["v(xc1.xopen.pre)"] = 0.98 * pre_hi - 0.4
     return columns
 
 
@@ -56,6 +62,16 @@ def test_pulses_known_answer_both_channels(tmp_path, capsys):
     # largest departure 10 us after the charge: 10 e^-9 of the height
     assert values["pz_residual_pct"] == pytest.approx([100 * 10 * np.exp(-9)] * 2, rel=1e-2)
     assert values["leak_na"] == pytest.approx([1.0])
+    assert values["follower_ratio_25k"] == pytest.approx([0.98], rel=1e-6)
+    assert values["follower_ratio_fs"] == pytest.approx([0.98], rel=1e-6)
+
+
+def test_pulses_without_preamp_nodes_fails(tmp_path):
+    columns = pulse_record([10.0, 10.0])
+    del columns["v(xc1.xopen.pre)"]
+    write(tmp_path / "pulses.txt", columns)
+    with pytest.raises(MeasureError, match="xopen.pre"):
+        post.pulses(str(tmp_path))
 
 
 def test_pulses_wrong_polarity_fails(tmp_path):
@@ -113,20 +129,38 @@ def test_leakage_shift_and_gain_change(tmp_path, capsys):
     assert values["gain_change_pct"] == pytest.approx([2.0], rel=1e-2)
 
 
+def power_record(t, supply=-78e-6):
+    columns = {"time": t, "i(vdd)": np.full_like(t, supply), "i(ven)": np.full_like(t, 1e-12)}
+    # bias currents of both signs, each a distinct value: k uA or k nA for the k-th column
+    for index, (_, column, scale) in enumerate(post.BIAS_CURRENTS, start=1):
+        columns[column] = np.full_like(t, (-1) ** index * index / scale)
+    return columns
+
+
 def test_power_from_supply_current(tmp_path, capsys, monkeypatch):
     t = np.arange(0, 200e-6, 100e-9)
-    write(tmp_path / "power.txt", {"time": t, "i(vdd)": np.full_like(t, -78e-6),
-                                   "i(ven)": np.full_like(t, 1e-12)})
+    write(tmp_path / "power.txt", power_record(t))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     post.power(str(tmp_path))
     values = figures(capsys.readouterr().out)
     assert values["power_uw"] == pytest.approx([1.8 * 79.0], rel=1e-4)
+    for index, (figure, _, _) in enumerate(post.BIAS_CURRENTS, start=1):
+        assert values[figure] == pytest.approx([index], rel=1e-9)
+
+
+def test_power_with_a_bias_off_fails(tmp_path, monkeypatch):
+    t = np.arange(0, 200e-6, 100e-9)
+    columns = power_record(t)
+    columns["i_pre_load"] = np.where(t < 150e-6, 5e-6, 1e-12)
+    write(tmp_path / "power.txt", columns)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(MeasureError, match="i_pre_load"):
+        post.power(str(tmp_path))
 
 
 def test_power_without_supply_voltage_fails(tmp_path, monkeypatch):
     t = np.arange(0, 200e-6, 100e-9)
-    write(tmp_path / "power.txt", {"time": t, "i(vdd)": np.full_like(t, -78e-6),
-                                   "i(ven)": np.zeros_like(t)})
+    write(tmp_path / "power.txt", power_record(t))
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     with pytest.raises(MeasureError, match="SIGNOFF_VDD"):
         post.power(str(tmp_path))
@@ -175,25 +209,60 @@ def test_stability_of_two_poles(tmp_path, capsys):
     assert values["pm_leak_deg"] == [180.0]
 
 
+def startup_record(t, late_node=None, late=None):
+    reference = 1.2 + shaped(t, 9e-3, 0.04)
+    columns = {"time": t, "v(outr)": reference, "v(oute)": reference, "v(outs)": reference,
+               "i(vse)": np.full_like(t, 1e-9)}
+    for level, node in enumerate(post.BIAS_NODES):
+        for channel in "res":
+            columns[f"v(xc{channel}.xopen.{node})"] = np.full_like(t, 0.5 + 0.05 * level)
+    if late_node is not None:
+        columns[late_node] = columns[late_node] + late
+    return columns
+
+
 def test_startup_settle_against_reference(tmp_path, capsys):
     t = np.arange(0, 9.03e-3, 0.5e-6)
-    reference = 1.2 + shaped(t, 9e-3, 0.04)
-    late = reference + np.where(t > 10e-6, 0.3 * np.exp(-(t - 10e-6) / 0.5e-3), 0.0)
-    write(tmp_path / "startup.txt", {"time": t, "v(outr)": reference, "v(oute)": late,
-                                     "v(outs)": reference, "i(vse)": np.full_like(t, 1e-9)})
+    tail = np.where(t > 10e-6, 0.3 * np.exp(-(t - 10e-6) / 0.5e-3), 0.0)
+    columns = startup_record(t, "v(xcs.xopen.vref_pre)", -tail)
+    columns["v(oute)"] = columns["v(outr)"] + tail
+    write(tmp_path / "startup.txt", columns)
     post.startup(str(tmp_path))
     values = figures(capsys.readouterr().out)
     # 0.3 exp(-t/0.5 ms) falls under 8 mV at 0.5 ms * ln(37.5)
     assert values["settle_ms"][0] == pytest.approx(0.5 * np.log(0.3 / 0.008), abs=0.01)
     assert values["settle_ms"][1] < 0.02
+    # the same tail below the running vref_pre, supply-ramp channel only: under 2 mV at 0.5 ms * ln(150)
+    assert values["settle_vref_pre_ms"] == pytest.approx([0.0, 0.5 * np.log(0.3 / 0.002)], abs=0.01)
+    assert values["settle_pbf_ms"] == [0.0, 0.0]
 
 
 def test_startup_that_never_settles_fails(tmp_path):
     t = np.arange(0, 9.03e-3, 0.5e-6)
-    write(tmp_path / "startup.txt", {"time": t, "v(outr)": np.full_like(t, 1.2),
-                                     "v(oute)": np.full_like(t, 1.5), "v(outs)": np.full_like(t, 1.2),
-                                     "i(vse)": np.full_like(t, 1e-9)})
+    columns = startup_record(t)
+    columns["v(oute)"] = columns["v(outr)"] + 0.3
+    write(tmp_path / "startup.txt", columns)
     with pytest.raises(MeasureError):
+        post.startup(str(tmp_path))
+
+
+def test_startup_with_a_bias_node_off_fails(tmp_path, capsys):
+    t = np.arange(0, 9.03e-3, 0.5e-6)
+    write(tmp_path / "startup.txt", startup_record(t, "v(xce.xopen.nsink)", 0.05))
+    with pytest.raises(MeasureError, match="nsink"):
+        post.startup(str(tmp_path))
+    # every other figure is still printed
+    values = figures(capsys.readouterr().out)
+    assert len(values["settle_ms"]) == 2 and len(values["settle_pb_ms"]) == 2
+    assert len(values["settle_nsink_ms"]) == 1
+
+
+def test_startup_without_bias_nodes_fails(tmp_path):
+    t = np.arange(0, 9.03e-3, 0.5e-6)
+    columns = startup_record(t)
+    del columns["v(xcr.xopen.pb)"]
+    write(tmp_path / "startup.txt", columns)
+    with pytest.raises(MeasureError, match="pb"):
         post.startup(str(tmp_path))
 
 
