@@ -87,3 +87,73 @@ the 30 MHz crossover and passed the row. Fix: a margin is not read when the
 phase passes +180 degrees with |T| above 1, or leads at the crossover; the
 bench then prints no figure for that loop and its row fails as not measured.
 The cause at ss_cold is open (see `signoff/pending`).
+
+## 11. Bias filters off at ss_cold
+
+At ss_cold the channel drew 26.9 uA against 82 uA at tt (power bench), the
+startup bench never settled, and no preamp margin could be read. The filter
+MOS resistors had their gates on vss, so their resistance followed the
+threshold: 0.9 MOhm at ff_hot, 49 GOhm at ss_cold (op). `pb` rested 80 mV from
+`pbu`, set by leakage, and every `pb` copy fell to a quarter. Fix: each filter
+gate is held by a diode-connected replica of the filter device carrying 3 nA
+from the unfiltered node, so R is about n Vt / 3 nA at every corner (op: 7 to
+16 MOhm; 31 to 35 MOhm for `pb` and the preamp's `pbf` with L=6; 4 to 6 MOhm
+for `ncas` and `vref_pre`, four times wider so that they slew at 12 nA when a
+supply ramp leaves them low). PMOS filters serve nodes near vdd and NMOS ones
+low nodes. Power ss_cold 82.6 uA, start-up 2.0 ms, preamp margin 78 degrees
+(schematic).
+
+## 12. Preamp follower out of headroom at ss_cold
+
+The PMOS follower put `pre` 0.41 V above `pre_hi`, leaving its source 0.15 V
+at ss_cold; on 250,000 e with 1 nA `pre` followed `pre_hi` at 75% and the PZ
+replica over-cancelled (pulses: recovery 42 us; inl: 8.0%). Fix: an NMOS
+follower with its body on its source (isolated p-well), so `pre` sits a V_GS
+below `pre_hi`, and 0.15 V across the load source instead of 0.28 V so that
+the PMOS cascode keeps 0.2 V at full scale. At ss_cold with 1 nA: follower
+ratio 0.985 at 25,000 and 250,000 e, INL 0.51%, cascode margin over V_dsat
+0.13 V.
+
+## 13. Follower sink on the high-overdrive sink bias
+
+The first NMOS follower took its sink from `nsink`, the preamp sink's gate at
+1.04 to 1.12 V: V_dsat 0.36 to 0.51 V against `pre` at 0.44 to 0.50 V, 4 mV
+from triode at ss_hot (op). Fix: a second filtered line, `nb`, at the unit
+density of `nbu`, for the follower sink (V_dsat about 0.08 V).
+
+## 14. pb offset by its own off-state switch at ff_hot
+
+With the 30 MOhm `pb` filter, the minimum-length pull-up M15 leaked 0.2 nA at
+ff_hot and held `pb` 8 mV above `pbu`, 20% off every `pb` copy (op). Fix: L=1,
+as the other off-state pulls.
+
+## 15. Standby current through the conducting filters
+
+With the off-state pulls moved to the side each filter recovers from, `en` low
+drew 6.3 uA at tt: `ncas` and `vref_pre` were held at vdd and `pcas` at vss
+against their own generators through filters that now conduct, and pulling a
+PMOS replica's gate to vdd forward-biased its drain into a well tied to its
+low source. Fix: the gates of those three filters are pulled off in standby
+and the two PMOS ones have their wells on vdd; standby 1.7 nA at tt, 94 nA at
+ff_hot (op, 1 nA on the input).
+
+## 16. Scratch decks without the sign-off's ngspice mode
+
+A scratch op deck gave 20% less current in every multi-finger device (nf > 1)
+than the benches, and a scratch return ratio at ss_cold showed a
+right-half-plane excursion near 300 Hz that the stability bench does not.
+`signoff sim` runs ngspice with `ngbehavior=hsa` from its own start-up file;
+the scratch decks ran without it. Fix: scratch decks run with the same
+start-up file.
+
+## 17. Pair device on pre_hi in triode at ss_cold (open)
+
+Pulses at ss_cold with 1 nA: recovery 26 us and PZ residual 3.0%, against 8.4
+us and 1.4% with no leakage; `vds_pair_hi_min_v` -0.003 V. The pair device M4
+in `krum_fb` has its drain on `lp`, two mirror diodes below vdd (0.60 V at
+ss_cold), and its source at 0.56 V at rest and 0.62 V at full scale, so it
+leaves saturation and the main pair splits its tail less than its replica
+(82% against 93% 10 us after 250,000 e): the replica over-cancels. A scratch
+copy of `krum_fb` with the mirror devices M9 and M11 at W=4 L=0.5 puts `lp` at
+0.80 V: M4 keeps 0.12 V over V_dsat, recovery 8.0 us, residual 1.1%. Not yet
+fixed in `krum_fb`.
