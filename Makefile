@@ -4,9 +4,11 @@
 CELLS   := csa_preamp krum_fb crrc_shaper sf_buffer bias_gen
 NETLIST := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
+LAYOUTS := $(wildcard layout/*.tcl)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON  ?= python3
 
-.PHONY: all setup netlist channel check test signoff crossings clean
+.PHONY: all setup netlist channel check test signoff crossings layout layout-png clean
 
 all: channel
 
@@ -36,6 +38,29 @@ signoff: setup netlist
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
+	done
+
+# drawn cells: each layout/CELL.tcl writes CELL.mag and its device cells into
+# build/layout/, emptied first
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	@for script in $(LAYOUTS); do \
+	  cell=$$(basename $$script .tcl); \
+	  echo "magic $$script -> build/layout/$$cell.mag"; \
+	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$$script </dev/null >$$cell.log 2>&1); \
+	  if grep -q '^Error\|invalid command\|can.t read' build/layout/$$cell.log || test ! -f build/layout/$$cell.mag; then \
+	    cat build/layout/$$cell.log; echo "layout of $$cell failed"; exit 1; fi; \
+	done
+
+# pictures of the drawn cells, from the GDS that signoff writes of each .mag
+# (its drc group alone is enough); the PNGs are generated files
+layout-png: layout
+	@for script in $(LAYOUTS); do \
+	  cell=$$(basename $$script .tcl); \
+	  signoff run signoff/$$cell.toml --only drc >build/layout/$$cell.drc.log 2>&1; \
+	  test -f build/signoff/$$cell/cells/$$cell/layout.gds || { cat build/layout/$$cell.drc.log; exit 1; }; \
+	  klayout -zz -r tools/plot_layout.py -rd cell=$$cell || exit 1; \
 	done
 
 # outside CI: each block's shortest bench at the crossings, into docs/crossings.md
