@@ -220,3 +220,15 @@ leaves saturation and the main pair splits its tail less than its replica
 copy of `krum_fb` with the mirror devices M9 and M11 at W=4 L=0.5 puts `lp` at
 0.80 V: M4 keeps 0.12 V over V_dsat, recovery 8.0 us, residual 1.1%. Not yet
 fixed in `krum_fb`.
+
+## 24. Cf's plates exchanged in the schematic (open)
+
+LVS of the drawn `csa_preamp` (signoff/csa_preamp.toml): C1's two plates
+exchanged between `in` and `cf`. The schematic gives C1 `cf` on its first
+pin, which the kit and the LVS take as the MIM's top plate, so `in` would sit
+on the metal3 bottom plate: 4.9 fF to the substrate in Magic's extraction of
+the MIM alone, against 1.2 fF for the top plate, and the substrate's noise on
+the most sensitive node. The layout puts `in` on the top plate. Fix (not made
+here): swap C1's two pin labels in xschem/csa_preamp.sch; a patched copy of
+the netlist matches the layout, and the simulation is the same but for the
+MIM model's few ohms of series resistance.
