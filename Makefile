@@ -34,7 +34,7 @@ channel: setup netlist
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlist
+signoff: setup netlist layout
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
