@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 CELLS   := csa_preamp krum_fb crrc_shaper sf_buffer bias_gen
 NETLIST := $(CELLS:%=build/xschem/%.spice)
+FIXTURE := build/fixtures/bias_gen.spice
 CONFIGS := $(wildcard signoff/*.toml)
 LAYOUTS := $(wildcard layout/*.tcl)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -19,12 +20,17 @@ build/setup.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-netlist: $(NETLIST)
+netlist: $(NETLIST) $(FIXTURE)
 
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; exit 1; }
+
+# a leaf's netlist as a plain subcircuit, for the benches of other drawn cells
+build/fixtures/%.spice: build/xschem/%.spice
+	@mkdir -p build/fixtures
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $< >$@
 
 channel: setup netlist
 	signoff sim signoff/dowsefe.toml pulses --corner tt >build/pulses.log || { cat build/pulses.log; exit 1; }

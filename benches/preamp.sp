@@ -3,8 +3,10 @@ preamp: charge step at pre of csa_preamp alone, 25,000 e on the 0.2 pF sensor
 * preamp.sp: the preamplifier's charge step, for its drawn layout
 * ------------------------------------------------------------------------------
 .include ../spice/nip_sensor.spice
+.include ../build/fixtures/bias_gen.spice
 
-* krum_fb is not in this configuration: a 10 GOhm bench resistor across Cf
+* bias_gen's schematic is a bench fixture here, not a cell of this
+* configuration. krum_fb is not in it either: a 10 GOhm bench resistor across Cf
 * sets the DC (pre_hi = in) and drains 0.3% of the step in the 10 us read
 * (R Cf = 3 ms). pre carries the shaper's input, C1 15 pF in series with R1
 * 56 kOhm into its virtual ground at vref_sh.

@@ -52,9 +52,9 @@ C {lab_pin.sym} 20 190 0 1 {name=l19 lab=pre_hi}
 C {lab_pin.sym} 20 160 0 1 {name=l20 lab=vdd}
 T {PMOS cascode, 5 uA} 60 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=12 L=12.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 270 0 1 {name=l21 lab=cf}
-C {lab_pin.sym} 0 330 0 1 {name=l22 lab=in}
-T {Cf 0.31 pF: 1/Cf sets the charge gain} 40 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 270 0 1 {name=l21 lab=in}
+C {lab_pin.sym} 0 330 0 1 {name=l22 lab=cf}
+T {Cf 0.31 pF: 1/Cf sets the charge gain; in on the top plate, which has a quarter of the bottom plate's capacitance to the substrate} 40 290 0 0 0.2 0.2 {}
 
 
 T {follower to the shaper, outside the Cf loop} 700 -520 0 0 0.3 0.3 {}
