@@ -37,7 +37,10 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.zoom_fit()
-    view.save_image(PICTURE, 1100, 700)
+    # a tall cell gets a tall picture of the same height
+    box = layout.top_cell().dbbox()
+    width = 1100 if box.width() * 700 >= box.height() * 1100 else round(700 * box.width() / box.height()) + 40
+    view.save_image(PICTURE, width, 700)
     print(f"wrote {PICTURE}")
 
 
