@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # Makefile: netlists, the main job and the tests
 # ------------------------------------------------------------------------------
-CELLS   := csa_preamp krum_fb crrc_shaper sf_buffer bias_gen
+CELLS   := csa_preamp krum_fb crrc_shaper sf_buffer bias_gen ref_tune
 NETLIST := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON  ?= python3

@@ -18,7 +18,7 @@ Vs sens 0 0
 Xc in out ibias en vdd 0 dowsefe_channel
 Cl out 0 1p
 
-.save i(vdd) i(ven) v(out)
+.save i(vdd) i(ven) v(out) v(xc.vtune) v(xc.xopen.xtune.c) v(xc.xopen.xtune.b) v(xc.xopen.xtune.a)
 
 .control
 set wr_singlescale
@@ -26,5 +26,11 @@ set wr_vecnames
 set num_threads=1
 tran 100n 200u
 wrdata power.txt i(vdd) i(ven) v(out)
+* reference and tune state at the end of the run
+let vref = 1000*(v(xc.xopen.xtune.c)-v(xc.xopen.xtune.b))
+let vrep = 1000*(v(xc.xopen.xtune.a)-v(xc.xopen.xtune.b))
+meas tran vref_mv avg vref from=180u to=200u
+meas tran vrep_mv avg vrep from=180u to=200u
+meas tran vtune_v avg v(xc.vtune) from=180u to=200u
 .endc
 .end

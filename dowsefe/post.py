@@ -135,19 +135,27 @@ def noise(folder):
         show(figure, enc_electrons(spectrum["frequency"], spectrum["onoise_spectrum"], height / 25000), label)
 
 
+STABILITY_LOOPS = [("t_pre", "pm_preamp_deg", ""), ("t_sh", "pm_shaper_deg", ""), ("t_lk", "pm_leak_deg", ""),
+                   ("t_tune", "pm_tune_deg", "tune loop, vtg against vtune"),
+                   ("t_bg", "pm_tune_deg", "ref_tune bandgap amplifier"),
+                   ("t_reg", "pm_tune_deg", "ref_tune replica regulator")]
+
+
 def stability(folder):
-    data = read_table(os.path.join(folder, "stability.txt"), ["frequency", "t_pre", "t_sh", "t_lk"])
-    # an undecided loop prints no figure, so its row fails as not measured while the others are judged
-    for column, figure in (("t_pre", "pm_preamp_deg"), ("t_sh", "pm_shaper_deg"), ("t_lk", "pm_leak_deg")):
+    data = read_table(os.path.join(folder, "stability.txt"), ["frequency"] + [loop[0] for loop in STABILITY_LOOPS])
+    # an undecided loop prints no figure, so its row fails as not measured while the others are judged;
+    # pm_tune_deg carries the tune loop and the two loops inside ref_tune, each judged on its own
+    for column, figure, label in STABILITY_LOOPS:
         try:
             margin, where, crossed = phase_margin(data["frequency"], data[column])
         except MeasureError as error:
-            print(f"* {figure} undecided: {error}")
+            print(f"* {figure} undecided{' (' + label + ')' if label else ''}: {error}")
             continue
+        prefix = label + ", " if label else ""
         if crossed:
-            show(figure, margin, f"crossover {where:.4g} Hz")
+            show(figure, margin, f"{prefix}crossover {where:.4g} Hz")
         else:
-            show(figure, margin, f"|T| under 1 everywhere, DC loop gain {where:.4g}")
+            show(figure, margin, f"{prefix}|T| under 1 everywhere, DC loop gain {where:.4g}")
 
 
 def startup(folder):

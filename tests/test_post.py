@@ -149,23 +149,36 @@ def test_noise_of_a_white_density(tmp_path, capsys):
     assert values["enc_noleak_e"] == pytest.approx([50e-9 * rms / (height / 25000)], rel=1e-3)
 
 
-def test_stability_of_two_poles(tmp_path, capsys):
-    frequency = np.logspace(-1, 9, 201)
-    s = 2j * np.pi * frequency
-    # 100 / ((1 + s/w1)(1 + s/w2)) with w2 at the crossover: margin about 45 deg
-    w1, w2 = 2 * np.pi * 1e3, 2 * np.pi * 1e5
-    two_poles = 100 / ((1 + s / w1) * (1 + s / w2))
-    small = 0.3 / (1 + s / w1)
-    columns = {"frequency": frequency}
-    for name, loop in (("t_pre", two_poles), ("t_sh", two_poles), ("t_lk", small)):
-        columns[name] = loop
-    with open(tmp_path / "stability.txt", "w") as handle:
-        handle.write("frequency " + " ".join(f"{n} {n}" for n in ("t_pre", "t_sh", "t_lk")) + "\n")
+STABILITY_COLUMNS = ("t_pre", "t_sh", "t_lk", "t_tune", "t_bg", "t_reg")
+
+
+def write_stability(path, frequency, loops):
+    with open(path, "w") as handle:
+        handle.write("frequency " + " ".join(f"{n} {n}" for n in STABILITY_COLUMNS) + "\n")
         for index, f in enumerate(frequency):
             parts = [f"{f:.12e}"]
-            for name in ("t_pre", "t_sh", "t_lk"):
-                parts += [f"{columns[name][index].real:.12e}", f"{columns[name][index].imag:.12e}"]
+            for name in STABILITY_COLUMNS:
+                parts += [f"{loops[name][index].real:.12e}", f"{loops[name][index].imag:.12e}"]
             handle.write(" ".join(parts) + "\n")
+
+
+def two_poles(frequency, gain, pole_1, pole_2):
+    s = 2j * np.pi * frequency
+    return gain / ((1 + s / (2 * np.pi * pole_1)) * (1 + s / (2 * np.pi * pole_2)))
+
+
+def margin_of_two_poles(gain, pole_1, pole_2):
+    # crossover where (f/p1) sqrt(1 + (f/p2)^2) = gain, for p1 << crossover
+    crossing = pole_2 * np.sqrt((np.sqrt(1 + 4 * (gain * pole_1 / pole_2) ** 2) - 1) / 2)
+    return 180 - np.degrees(np.arctan(crossing / pole_1) + np.arctan(crossing / pole_2))
+
+
+def test_stability_of_two_poles(tmp_path, capsys):
+    frequency = np.logspace(-1, 9, 201)
+    # 100 / ((1 + s/w1)(1 + s/w2)) with w2 at the crossover: margin about 45 deg
+    loops = {name: two_poles(frequency, 100, 1e3, 1e5) for name in STABILITY_COLUMNS}
+    loops["t_lk"] = 0.3 / (1 + 2j * np.pi * frequency / (2 * np.pi * 1e3))
+    write_stability(tmp_path / "stability.txt", frequency, loops)
     post.stability(str(tmp_path))
     values = figures(capsys.readouterr().out)
     # |T| = 1 where (f/1e3) * sqrt(1 + (f/1e5)^2) = 100: f = 78.6 kHz
@@ -173,6 +186,48 @@ def test_stability_of_two_poles(tmp_path, capsys):
     expected = 180 - np.degrees(np.arctan(crossing / 1e3) + np.arctan(crossing / 1e5))
     assert values["pm_preamp_deg"] == pytest.approx([expected], abs=0.5)
     assert values["pm_leak_deg"] == [180.0]
+
+
+def test_stability_prints_each_tune_loop_in_order(tmp_path, capsys):
+    frequency = np.logspace(-1, 9, 401)
+    loops = {name: two_poles(frequency, 100, 1e3, 1e5) for name in STABILITY_COLUMNS}
+    # tune loop well damped, bandgap loop under 45 deg, regulator in between
+    loops["t_tune"] = two_poles(frequency, 100, 1e2, 1e6)
+    loops["t_bg"] = two_poles(frequency, 1000, 1e2, 2e4)
+    loops["t_reg"] = two_poles(frequency, 100, 1e3, 1e6)
+    write_stability(tmp_path / "stability.txt", frequency, loops)
+    post.stability(str(tmp_path))
+    output = capsys.readouterr().out
+    values = figures(output)
+    expected = [margin_of_two_poles(100, 1e2, 1e6), margin_of_two_poles(1000, 1e2, 2e4),
+                margin_of_two_poles(100, 1e3, 1e6)]
+    assert values["pm_tune_deg"] == pytest.approx(expected, abs=0.5)
+    assert expected[1] < 45 < expected[0]
+    assert "bandgap" in [line for line in output.splitlines() if line.startswith("pm_tune_deg")][1]
+
+
+def test_stability_reversed_tune_loop_prints_no_tune_figure_for_it(tmp_path, capsys):
+    frequency = np.logspace(-1, 9, 201)
+    loops = {name: two_poles(frequency, 100, 1e3, 1e5) for name in STABILITY_COLUMNS}
+    # a tune loop opened the wrong way round reads -T/(1+2T): negative at low frequency
+    forward = two_poles(frequency, 100, 1e2, 1e6)
+    loops["t_tune"] = -forward / (1 + 2 * forward)
+    write_stability(tmp_path / "stability.txt", frequency, loops)
+    post.stability(str(tmp_path))
+    output = capsys.readouterr().out
+    assert len(figures(output)["pm_tune_deg"]) == 2
+    assert "pm_tune_deg undecided (tune loop" in output
+
+
+def test_stability_without_tune_columns_fails(tmp_path):
+    frequency = np.logspace(-1, 9, 201)
+    loop = two_poles(frequency, 100, 1e3, 1e5)
+    with open(tmp_path / "stability.txt", "w") as handle:
+        handle.write("frequency t_pre t_pre t_sh t_sh t_lk t_lk\n")
+        for index, f in enumerate(frequency):
+            handle.write(f"{f:.12e}" + f" {loop[index].real:.12e} {loop[index].imag:.12e}" * 3 + "\n")
+    with pytest.raises(MeasureError, match="t_tune"):
+        post.stability(str(tmp_path))
 
 
 def test_startup_settle_against_reference(tmp_path, capsys):
@@ -206,14 +261,11 @@ def test_stability_undecided_loop_prints_no_figure(tmp_path, capsys):
     s = 2j * np.pi * frequency
     good = 100 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 1e5)))
     rising = 1e6 / (1 - s / (2 * np.pi * 10)) ** 3 / (1 + s / (2 * np.pi * 1e6))
-    with open(tmp_path / "stability.txt", "w") as handle:
-        handle.write("frequency t_pre t_pre t_sh t_sh t_lk t_lk\n")
-        for index, f in enumerate(frequency):
-            parts = [f"{f:.12e}"]
-            for loop in (rising, good, good):
-                parts += [f"{loop[index].real:.12e}", f"{loop[index].imag:.12e}"]
-            handle.write(" ".join(parts) + "\n")
+    loops = {name: good for name in STABILITY_COLUMNS}
+    loops["t_pre"] = rising
+    write_stability(tmp_path / "stability.txt", frequency, loops)
     post.stability(str(tmp_path))
     values = figures(capsys.readouterr().out)
     assert "pm_preamp_deg" not in values
     assert len(values["pm_shaper_deg"]) == 1 and len(values["pm_leak_deg"]) == 1
+    assert len(values["pm_tune_deg"]) == 3
