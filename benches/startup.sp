@@ -41,13 +41,13 @@ Vss senss 0 0
 Xcs ins outs ibiass ens vdds 0 dowsefe_channel
 Cls outs 0 1p
 
-.save v(outr) v(oute) v(outs) i(vse)
+.save v(outr) v(oute) v(outs) i(vse) v(xcr.vtune) v(xce.vtune) v(xcs.vtune)
 
 .control
 set wr_singlescale
 set wr_vecnames
 set num_threads=1
 tran 0.5u 9.03m 0 0.5u
-wrdata startup.txt v(outr) v(oute) v(outs) i(vse)
+wrdata startup.txt v(outr) v(oute) v(outs) i(vse) v(xcr.vtune) v(xce.vtune) v(xcs.vtune)
 .endc
 .end

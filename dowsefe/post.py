@@ -141,6 +141,10 @@ STABILITY_LOOPS = [("t_pre", "pm_preamp_deg", ""), ("t_sh", "pm_shaper_deg", "")
                    ("t_reg", "pm_tune_deg", "ref_tune replica regulator")]
 
 
+# the weakest working loop, the leakage loop, has a DC loop gain near 1
+DEAD_LOOP_GAIN = 0.1
+
+
 def stability(folder):
     data = read_table(os.path.join(folder, "stability.txt"), ["frequency"] + [loop[0] for loop in STABILITY_LOOPS])
     # an undecided loop prints no figure, so its row fails as not measured while the others are judged;
@@ -148,6 +152,9 @@ def stability(folder):
     for column, figure, label in STABILITY_LOOPS:
         try:
             margin, where, crossed = phase_margin(data["frequency"], data[column])
+            if not crossed and where < DEAD_LOOP_GAIN:
+                raise MeasureError(f"DC loop gain {where:.3g} is under {DEAD_LOOP_GAIN}: the loop is not working "
+                                   "(failed operating point?)")
         except MeasureError as error:
             print(f"* {figure} undecided{' (' + label + ')' if label else ''}: {error}")
             continue
@@ -158,16 +165,23 @@ def stability(folder):
             show(figure, margin, f"{prefix}|T| under 1 everywhere, DC loop gain {where:.4g}")
 
 
+TUNE_BAND = 0.005
+
+
 def startup(folder):
-    names = ["time", "v(outr)", "v(oute)", "v(outs)", "i(vse)"]
+    names = ["time", "v(outr)", "v(oute)", "v(outs)", "i(vse)", "v(xcr.vtune)", "v(xce.vtune)", "v(xcs.vtune)"]
     data = read_table(os.path.join(folder, "startup.txt"), names)
     t = data["time"]
     charge = 9e-3
     check_leakage(float(np.mean(data["i(vse)"][(t > charge - 0.1e-3) & (t < charge)])))
     reference = data["v(outr)"]
     band = 0.02 * 0.4
+    quiet = t < charge
+    # vtune within 5 mV of the running channel's (under 1% of R1 and R2) tells that ref_tune has started
+    for label, column in (("en rising", "v(xce.vtune)"), ("supply ramp, en high", "v(xcs.vtune)")):
+        settle = settle_time(t[quiet], (data[column] - data["v(xcr.vtune)"])[quiet], 10e-6, 0.0, TUNE_BAND)
+        show("tune_settle_ms", settle * 1e3, label + f", vtune {data[column][quiet][-1]:.4g} V")
     for label, column in (("en rising", "v(oute)"), ("supply ramp, en high", "v(outs)")):
-        quiet = t < charge
         settle = settle_time(t[quiet], (data[column] - reference)[quiet], 10e-6, 0.0, band)
         show("settle_ms", settle * 1e3, label + ", against the running channel")
         heights, times = pulse_heights(t, data[column], [(charge, 25000)])

@@ -219,6 +219,21 @@ def test_stability_reversed_tune_loop_prints_no_tune_figure_for_it(tmp_path, cap
     assert "pm_tune_deg undecided (tune loop" in output
 
 
+def test_stability_refuses_a_dead_loop(tmp_path, capsys):
+    frequency = np.logspace(-1, 9, 201)
+    loops = {name: two_poles(frequency, 100, 1e3, 1e5) for name in STABILITY_COLUMNS}
+    # a loop around a failed operating point reads a tiny gain and would pass as 180 deg
+    loops["t_pre"] = 1e-6 / (1 + 2j * np.pi * frequency / 1e3)
+    loops["t_lk"] = 0.5 / (1 + 2j * np.pi * frequency / 1e3)
+    write_stability(tmp_path / "stability.txt", frequency, loops)
+    post.stability(str(tmp_path))
+    output = capsys.readouterr().out
+    values = figures(output)
+    assert "pm_preamp_deg" not in values
+    assert "pm_preamp_deg undecided" in output
+    assert values["pm_leak_deg"] == [180.0]
+
+
 def test_stability_without_tune_columns_fails(tmp_path):
     frequency = np.logspace(-1, 9, 201)
     loop = two_poles(frequency, 100, 1e3, 1e5)
@@ -230,25 +245,51 @@ def test_stability_without_tune_columns_fails(tmp_path):
         post.stability(str(tmp_path))
 
 
-def test_startup_settle_against_reference(tmp_path, capsys):
+def startup_record(late_out=0.0, late_tune=0.0, tune_end=1.3):
     t = np.arange(0, 9.03e-3, 0.5e-6)
     reference = 1.2 + shaped(t, 9e-3, 0.04)
-    late = reference + np.where(t > 10e-6, 0.3 * np.exp(-(t - 10e-6) / 0.5e-3), 0.0)
-    write(tmp_path / "startup.txt", {"time": t, "v(outr)": reference, "v(oute)": late,
-                                     "v(outs)": reference, "i(vse)": np.full_like(t, 1e-9)})
+    after = t > 10e-6
+    out_tail = np.where(after, late_out * np.exp(-(t - 10e-6) / 0.5e-3), 0.0)
+    tune = np.full_like(t, tune_end)
+    tune_tail = np.where(after, late_tune * np.exp(-(t - 10e-6) / 1e-3), 0.0)
+    return {"time": t, "v(outr)": reference, "v(oute)": reference + out_tail, "v(outs)": reference,
+            "i(vse)": np.full_like(t, 1e-9), "v(xcr.vtune)": tune, "v(xce.vtune)": tune,
+            "v(xcs.vtune)": tune - tune_tail}
+
+
+def test_startup_settle_against_reference(tmp_path, capsys):
+    write(tmp_path / "startup.txt", startup_record(late_out=0.3, late_tune=-0.8))
     post.startup(str(tmp_path))
     values = figures(capsys.readouterr().out)
     # 0.3 exp(-t/0.5 ms) falls under 8 mV at 0.5 ms * ln(37.5)
     assert values["settle_ms"][0] == pytest.approx(0.5 * np.log(0.3 / 0.008), abs=0.01)
     assert values["settle_ms"][1] < 0.02
+    # vtune 0.8 V away decays with 1 ms: under 5 mV after 1 ms * ln(160), in the supply-ramp channel only
+    assert values["tune_settle_ms"][0] < 0.02
+    assert values["tune_settle_ms"][1] == pytest.approx(np.log(0.8 / 0.005), abs=0.01)
 
 
 def test_startup_that_never_settles_fails(tmp_path):
-    t = np.arange(0, 9.03e-3, 0.5e-6)
-    write(tmp_path / "startup.txt", {"time": t, "v(outr)": np.full_like(t, 1.2),
-                                     "v(oute)": np.full_like(t, 1.5), "v(outs)": np.full_like(t, 1.2),
-                                     "i(vse)": np.full_like(t, 1e-9)})
+    record = startup_record()
+    record["v(oute)"] = np.full_like(record["time"], 1.5)
+    write(tmp_path / "startup.txt", record)
     with pytest.raises(MeasureError):
+        post.startup(str(tmp_path))
+
+
+def test_startup_with_a_stuck_tune_loop_fails(tmp_path):
+    record = startup_record()
+    record["v(xce.vtune)"] = np.zeros_like(record["time"])
+    write(tmp_path / "startup.txt", record)
+    with pytest.raises(MeasureError):
+        post.startup(str(tmp_path))
+
+
+def test_startup_without_vtune_fails(tmp_path):
+    record = startup_record()
+    del record["v(xcs.vtune)"]
+    write(tmp_path / "startup.txt", record)
+    with pytest.raises(MeasureError, match="xcs.vtune"):
         post.startup(str(tmp_path))
 
 

@@ -97,24 +97,24 @@ C {lab_pin.sym} 20 770 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 20 800 0 1 {name=l52 lab=vdd}
 T {regulator tail, PD / 4, about 0.25 uA} 40 780 0 0 0.2 0.2 {}
 T {bandgap: sum of Vbe/R1 and dVbe/R0, copied by P3 into R3} 600 -900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -800 0 0 {name=P1 L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -800 0 0 {name=P1 L=20 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -770 0 1 {name=l53 lab=x}
 C {lab_pin.sym} 580 -800 0 0 {name=l54 lab=bgg}
 C {lab_pin.sym} 620 -830 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 620 -800 0 1 {name=l56 lab=vdd}
-T {core source, 0.4 uA; lvt leaves vg room at ss_cold} 640 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -600 0 0 {name=P2 L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {core source, 0.4 uA; lvt leaves bgo room at ss_cold; 160 um2 for matching} 640 -820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -600 0 0 {name=P2 L=20 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -570 0 1 {name=l57 lab=y}
 C {lab_pin.sym} 580 -600 0 0 {name=l58 lab=bgg}
 C {lab_pin.sym} 620 -630 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 620 -600 0 1 {name=l60 lab=vdd}
 T {core source, matched to P1} 640 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=P3 L=10 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=P3 L=20 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -370 0 1 {name=l61 lab=c}
 C {lab_pin.sym} 580 -400 0 0 {name=l62 lab=bgg}
 C {lab_pin.sym} 620 -430 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 620 -400 0 1 {name=l64 lab=vdd}
-T {output copy into R3} 640 -420 0 0 0.2 0.2 {}
+T {output copy into R3: its mismatch to P1, P2 is V_REF mismatch} 640 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 600 -200 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l65 lab=x}
 C {lab_pin.sym} 580 -200 0 0 {name=l66 lab=vss}
@@ -142,13 +142,13 @@ C {lab_pin.sym} 580 600 0 0 {name=l79 lab=x}
 C {lab_pin.sym} 620 630 0 1 {name=l80 lab=tb}
 C {lab_pin.sym} 620 600 0 1 {name=l81 lab=vss}
 T {amplifier pair: x inverting} 640 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 800 0 0 {name=MA3 L=10 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 800 0 0 {name=MA3 L=20 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 830 0 1 {name=l82 lab=da}
 C {lab_pin.sym} 580 800 0 0 {name=l83 lab=da}
 C {lab_pin.sym} 620 770 0 1 {name=l84 lab=vdd}
 C {lab_pin.sym} 620 800 0 1 {name=l85 lab=vdd}
 T {load at the density of P1: balanced at bgo} 640 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=MA4 L=10 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=MA4 L=20 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 1030 0 1 {name=l86 lab=bgo}
 C {lab_pin.sym} 580 1000 0 0 {name=l87 lab=da}
 C {lab_pin.sym} 620 970 0 1 {name=l88 lab=vdd}

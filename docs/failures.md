@@ -87,3 +87,52 @@ the 30 MHz crossover and passed the row. Fix: a margin is not read when the
 phase passes +180 degrees with |T| above 1, or leads at the crossover; the
 bench then prints no figure for that loop and its row fails as not measured.
 The cause at ss_cold is open (see `signoff/pending`).
+
+## 11. Bandgap resistors of res_xhigh_po: an operating point at -27 kV
+
+The first `ref_tune` used res_xhigh_po for the bandgap's 3 MOhm strings, to
+save area. At ss_cold the transient's initial operating point put the bottom
+of the replica at 16.5 V and V_REF at -27,000 V (a scratch start-up deck of
+`ref_tune` with `bias_gen`): the model's voltage-dependent body resistance has
+a second, unphysical solution. Fix: every resistor in `ref_tune` is
+res_high_po (R1A/R1B are 15 segments of W=0.35 L=200 each).
+
+## 12. Bandgap resting with its PNPs off
+
+With R1A and R1B equal, the Banba core also balances at about 0.15 uA with
+both PNPs off: x and y then sit at the same voltage for any current, and the
+start-up (which watches x) is already released at 0.45 V. An operating point
+at ss_cold landed there, with V_REF 53 mV instead of 137 mV. Fix: R1B is 4%
+shorter than R1A, so that with the PNPs off y sits below x and the amplifier
+drives the core up; with the PNPs on the extra current only shifts dVbe by
+about 1 mV, taken up in R3.
+
+## 13. Replica midpoint floating with the trims off
+
+The regulator first sensed the node between the two replica trims. With
+vtune low the trims are open, that node floats, and a solution with the
+replica, its sink and the tune amplifier all parked at vdd exists (scratch
+operating point at ss_cold). Fix: MBL, a small PMOS with its gate on vtg,
+joins the midpoint to the sink node while vtune is low and is off (V_SG about
+-0.6 V) once the trims conduct.
+
+## 14. Tune loop margin at ff_hot
+
+With the shaper's trims on vtg (the real load) the tune loop crossed over at
+52 kHz at ff_hot with 44 deg of margin (stability bench, ff_hot): the trims
+run near threshold there, so vtune moves R the most, while the second pole
+(output stage against about 2 pF of trim gates) sits near 200 kHz. Fix: the
+first stage's tail halved (60 nA) and the Miller capacitor raised to 1.6 pF;
+crossover 18 kHz, 70 deg at ff_hot, 76 deg at tt.
+
+## 15. A failed operating point read as a stable loop
+
+At ss_cold the stability deck's operating point fails (dynamic gmin, true
+gmin and source stepping all fail, as they do for the other benches there;
+the bias filters of `bias_gen` are open at -40 C). The .ac around the
+unconverged point then gave DC loop gains of 1e-6 to 1e-8, and the bench
+printed 180 deg for the preamp, shaper and leakage loops: three rows met on a
+circuit that was not biased. Fix: the stability post refuses a loop whose
+gain stays under 1 with a DC loop gain under 0.1 (the leakage loop, the
+weakest working one, is near 1); those rows now fail as not measured at
+ss_cold until the operating point converges.
