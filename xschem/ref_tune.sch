@@ -59,7 +59,7 @@ C {lab_pin.sym} 20 -370 0 1 {name=l25 lab=pr}
 C {lab_pin.sym} -20 -400 0 0 {name=l26 lab=pr}
 C {lab_pin.sym} 20 -430 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 20 -400 0 1 {name=l28 lab=vdd}
-T {diode, W/L 1/4: V_SG 0.9 V keeps pr clear of MC} 40 -420 0 0 0.2 0.2 {}
+T {diode of the replica current; also biases MT2 and MS1} 40 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=POFF L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 1 {name=l29 lab=pr}
 C {lab_pin.sym} -20 -200 0 0 {name=l30 lab=en}
@@ -157,7 +157,7 @@ T {load, matched to MA3} 640 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1200 0 0 {name=CBG model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 1170 0 1 {name=l90 lab=bgo}
 C {lab_pin.sym} 600 1230 0 1 {name=l91 lab=vdd}
-T {dominant pole of the bandgap loop} 640 1180 0 0 0.2 0.2 {}
+T {with the gates of P1 to P3 (4 pF), the dominant pole of the bandgap loop} 640 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=MOFF L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1430 0 1 {name=l92 lab=bgo}
 C {lab_pin.sym} 580 1400 0 0 {name=l93 lab=en}
@@ -286,15 +286,15 @@ C {lab_pin.sym} 1400 570 0 1 {name=l183 lab=r1b14}
 C {lab_pin.sym} 1400 630 0 1 {name=l184 lab=vss}
 C {lab_pin.sym} 1380 600 0 0 {name=l185 lab=vss}
 T {start-up: while x is low, MS3 pulls bgo down} 1800 -900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -800 0 0 {name=MS1 L=20 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -800 0 0 {name=MS1 L=16 W=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -770 0 1 {name=l186 lab=su}
-C {lab_pin.sym} 1780 -800 0 0 {name=l187 lab=enb}
+C {lab_pin.sym} 1780 -800 0 0 {name=l187 lab=pr}
 C {lab_pin.sym} 1820 -830 0 1 {name=l188 lab=s1}
 C {lab_pin.sym} 1820 -800 0 1 {name=l189 lab=vdd}
-T {weak pull-up, two L=20 in series} 1840 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -600 0 0 {name=MS1B L=20 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {weak pull-up: PD copy, two W=0.5 L=16 in series, about 60 nA} 1840 -820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -600 0 0 {name=MS1B L=16 W=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -570 0 1 {name=l190 lab=s1}
-C {lab_pin.sym} 1780 -600 0 0 {name=l191 lab=enb}
+C {lab_pin.sym} 1780 -600 0 0 {name=l191 lab=pr}
 C {lab_pin.sym} 1820 -630 0 1 {name=l192 lab=vdd}
 C {lab_pin.sym} 1820 -600 0 1 {name=l193 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -400 0 0 {name=MS2 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
