@@ -37,8 +37,11 @@ before design.
      - R1 C1 moves +31% and -23% over corners, beyond the 20% peaking window.
      - binding row
      - Shaper resistors tuned against a PNP reference by ``ref_tune``.
-     - ``peaking`` row: 1.03 us at tt, met. ``ref_tune`` and the tuned
-       resistors are not built; ss_cold and ss_hot miss (pending).
+     - ``peaking`` row: 0.99 us at tt, 1.13 us at ss_hot, 0.87 us at
+       ff_hot with ``ref_tune`` tuning R1 and R2 (pulses bench). ss_cold is
+       not measured while the channel's operating point fails there
+       (pending); with the bias filters bypassed in a scratch run it is
+       1.13 us.
    * - R3
      - pfet_01v8's threshold near -1.0 V leaves the pair and its mirror no
        headroom; ``pre_hi`` must also carry the leakage offset.
@@ -135,8 +138,9 @@ held for the plan; the column on the right says how it now stands.
      - binding row
      - ``ref_tune`` gets a ``vref_sh`` input and holds its replica trim at
        that potential, in the shaper's orientation.
-     - Not built yet: the rule is in the ``ref_tune`` entry of
-       ``signoff/pending``.
+     - Built: the regulator in ``ref_tune`` holds the midpoint of the
+       replica trim (two halves, drain on the poly side, body on vss, as in
+       the shaper) at ``vref_sh`` within 0.4 mV at every corner.
    * - S2
      - The start-up row compares ``out`` only with its own final value, so a
        dead reference or a latched baseline passes, and a supply ramp with
@@ -160,8 +164,11 @@ held for the plan; the column on the right says how it now stands.
      - stability
      - ``ref_tune`` gets a split port and a row of 45 degrees at every
        corner with the real ``vtune`` load.
-     - Not built yet: the rule is in the ``ref_tune`` entry of
-       ``signoff/pending``.
+     - ``pm_tune`` row, stability bench: the tune loop opened at
+       ``vtg``/``vtune`` with the shaper's trims on ``vtg``, and the bandgap
+       amplifier and replica regulator inside ``ref_tune``, all printed as
+       ``pm_tune_deg``: at least 68 deg at tt, 67 at ss_hot and ff_hot. Not
+       read at ss_cold while the operating point fails there.
    * - S5
      - ngspice clamps EG to 0.1 eV, so the sensor diode gives 0.33 nA at
        -40 C and 1.87 nA at 85 C.

@@ -148,7 +148,9 @@ DEAD_LOOP_GAIN = 0.1
 def stability(folder):
     data = read_table(os.path.join(folder, "stability.txt"), ["frequency"] + [loop[0] for loop in STABILITY_LOOPS])
     # an undecided loop prints no figure, so its row fails as not measured while the others are judged;
-    # pm_tune_deg carries the tune loop and the two loops inside ref_tune, each judged on its own
+    # pm_tune_deg carries the tune loop and the two loops inside ref_tune: each is judged, and one
+    # undecided loop withholds all three
+    results, undecided = [], set()
     for column, figure, label in STABILITY_LOOPS:
         try:
             margin, where, crossed = phase_margin(data["frequency"], data[column])
@@ -157,12 +159,18 @@ def stability(folder):
                                    "(failed operating point?)")
         except MeasureError as error:
             print(f"* {figure} undecided{' (' + label + ')' if label else ''}: {error}")
+            undecided.add(figure)
             continue
         prefix = label + ", " if label else ""
         if crossed:
-            show(figure, margin, f"{prefix}crossover {where:.4g} Hz")
+            results.append((figure, margin, f"{prefix}crossover {where:.4g} Hz"))
         else:
-            show(figure, margin, f"{prefix}|T| under 1 everywhere, DC loop gain {where:.4g}")
+            results.append((figure, margin, f"{prefix}|T| under 1 everywhere, DC loop gain {where:.4g}"))
+    for figure, margin, note in results:
+        if figure in undecided:
+            print(f"* {figure} withheld: {margin:.4g} deg, {note}")
+        else:
+            show(figure, margin, note)
 
 
 TUNE_BAND = 0.005

@@ -3,10 +3,13 @@
 * ------------------------------------------------------------------------------
 * dowsefe_open holds the leaves with every loop split (cf/pre_hi, lp/lpg,
 * sfb/sho, and in ref_tune vtg/vtune, bgg/bgo, rmg/rm) so that the stability
-* bench can open one; dowsefe_channel joins them. The shaper's trims hang on
-* vtg, the load side of the tune loop. The pair and its PZ replica sit on the cf side of the first split, so
-* that opening it opens both feedback paths of the preamp. Capacitors named Cw are estimated wire loads, to be dropped from a
-* leaf's ports once that leaf is drawn and extracted.
+* bench can open one; dowsefe_channel joins them. The pair and its PZ replica
+* sit on the cf side of the first split, so that opening it opens both
+* feedback paths of the preamp. The shaper's trims hang on vtg, the load side
+* of the tune loop. ref_tune takes its copy of the bench current from ibias,
+* the gate of bias_gen's unit diode. Capacitors named Cw are estimated wire
+* loads, to be dropped from a leaf's ports once that leaf is drawn and
+* extracted.
 
 .subckt dowsefe_open in out ibias en cf pre_hi lp lpg sfb sho vtg vtune bgg bgo rmg rm vdd vss
 Xbias ibias en pb ncas pcas vref_pre vref_sh ik vdd vss bias_gen

@@ -206,7 +206,7 @@ def test_stability_prints_each_tune_loop_in_order(tmp_path, capsys):
     assert "bandgap" in [line for line in output.splitlines() if line.startswith("pm_tune_deg")][1]
 
 
-def test_stability_reversed_tune_loop_prints_no_tune_figure_for_it(tmp_path, capsys):
+def test_stability_reversed_tune_loop_withholds_every_tune_figure(tmp_path, capsys):
     frequency = np.logspace(-1, 9, 201)
     loops = {name: two_poles(frequency, 100, 1e3, 1e5) for name in STABILITY_COLUMNS}
     # a tune loop opened the wrong way round reads -T/(1+2T): negative at low frequency
@@ -215,8 +215,11 @@ def test_stability_reversed_tune_loop_prints_no_tune_figure_for_it(tmp_path, cap
     write_stability(tmp_path / "stability.txt", frequency, loops)
     post.stability(str(tmp_path))
     output = capsys.readouterr().out
-    assert len(figures(output)["pm_tune_deg"]) == 2
+    # the two loops inside ref_tune are shown but withheld, so the row fails as not measured
+    assert "pm_tune_deg" not in figures(output)
     assert "pm_tune_deg undecided (tune loop" in output
+    assert output.count("pm_tune_deg withheld") == 2
+    assert len(figures(output)["pm_preamp_deg"]) == 1
 
 
 def test_stability_refuses_a_dead_loop(tmp_path, capsys):

@@ -134,5 +134,20 @@ unconverged point then gave DC loop gains of 1e-6 to 1e-8, and the bench
 printed 180 deg for the preamp, shaper and leakage loops: three rows met on a
 circuit that was not biased. Fix: the stability post refuses a loop whose
 gain stays under 1 with a DC loop gain under 0.1 (the leakage loop, the
-weakest working one, is near 1); those rows now fail as not measured at
-ss_cold until the operating point converges.
+weakest working one, is near 1), and when one of the loops printed as
+pm_tune_deg is undecided it withholds the other two; those rows now fail as
+not measured at ss_cold until the operating point converges.
+
+## 16. ss_cold benches start from a failed operating point
+
+With `ref_tune` in, pulses and inl at ss_cold stop at the leakage check: the
+sensor current over the first 4 us is 0.84 to 1.13 nA. The operating point
+fails (dynamic gmin, true gmin and source stepping), and the transient
+operating point that ngspice falls back to leaves `vref_sh` at 0.27 V and
+`pre_hi` at the rail, so the channel is still moving at t = 0. Scratch decks
+show the same failure without `ref_tune` and with the untrimmed shaper, so the
+cause is the open bias filters of `bias_gen` at -40 C (design review V1);
+only where the fallback lands has changed. With 1 MOhm diagnostic resistors
+across those filters (scratch decks, ss_cold) the operating point converges:
+peaking 1.13 us, pm_tune_deg 80, 61 and 74 deg, and vtune 1.448 V (0.17 V
+below vdd). Open until the bias filters conduct at every corner.
