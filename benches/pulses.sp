@@ -27,6 +27,7 @@ Cl1 out1 0 1p
 
 .save v(out0) v(out1) v(xc0.pre_hi) v(xc1.pre_hi) v(in0) v(in1) i(vs1)
 .save v(xc1.xopen.xfb.s2) v(xc1.xopen.xfb.n4) v(xc1.xopen.xfb.tail) v(xc1.lp)
+.save v(xc1.vtune) v(xc1.xopen.xtune.a) v(xc1.xopen.xtune.b) v(xc1.xopen.xtune.c)
 
 .control
 set wr_singlescale
@@ -40,5 +41,11 @@ let vds_tail = v(xc1.xopen.xfb.tail)
 meas tran vds_pair_min_v min vds_pair
 meas tran vsd_mirror_min_v min vsd_mirror
 meas tran vds_tail_min_v min vds_tail
+* ref_tune before the first charge: V_REF, the replica's drop and vtune
+let vref = 1000*(v(xc1.xopen.xtune.c)-v(xc1.xopen.xtune.b))
+let vrep = 1000*(v(xc1.xopen.xtune.a)-v(xc1.xopen.xtune.b))
+meas tran vref_mv avg vref from=1u to=4u
+meas tran vrep_mv avg vrep from=1u to=4u
+meas tran vtune_v avg v(xc1.vtune) from=1u to=4u
 .endc
 .end
