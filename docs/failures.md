@@ -122,7 +122,7 @@ With the shaper's trims on vtg (the real load) the tune loop crossed over at
 52 kHz at ff_hot with 44 deg of margin (stability bench, ff_hot): the trims
 run near threshold there, so vtune moves R the most, while the second pole
 (output stage against about 2 pF of trim gates) sits near 200 kHz. Fix: the
-first stage's tail halved (60 nA) and the Miller capacitor raised to 1.6 pF;
+first stage's tail halved (60 nA) and the Miller capacitor raised from 2.2 to 3.2 pF;
 crossover 18 kHz, 70 deg at ff_hot, 76 deg at tt.
 
 ## 15. A failed operating point read as a stable loop
