@@ -33,6 +33,7 @@ Cl1 out1 0 1p
 .save @m.xc1.xopen.xpre.xm6.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc1.xopen.xpre.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xc1.xopen.xpre.xm7.msky130_fd_pr__nfet_01v8[vds] @m.xc1.xopen.xpre.xm7.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xc1.xopen.xfb.xm4.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc1.xopen.xfb.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save v(xc1.vtune) v(xc1.xopen.xtune.a) v(xc1.xopen.xtune.b) v(xc1.xopen.xtune.c)
 
 .control
 set wr_singlescale
@@ -68,5 +69,11 @@ meas tran pcas_margin_v min over_pcas
 meas tran follower_margin_v min over_follower
 meas tran fsink_margin_v min over_fsink
 meas tran pair_hi_margin_v min over_pair_hi
+* ref_tune before the first charge: V_REF, the replica's drop and vtune
+let vref = 1000*(v(xc1.xopen.xtune.c)-v(xc1.xopen.xtune.b))
+let vrep = 1000*(v(xc1.xopen.xtune.a)-v(xc1.xopen.xtune.b))
+meas tran vref_mv avg vref from=1u to=4u
+meas tran vrep_mv avg vrep from=1u to=4u
+meas tran vtune_v avg v(xc1.vtune) from=1u to=4u
 .endc
 .end

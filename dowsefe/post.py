@@ -207,19 +207,45 @@ def noise_change(before, after):
               f"   {changes[group]:+8.0f} e^2")
 
 
+STABILITY_LOOPS = [("t_pre", "pm_preamp_deg", ""), ("t_sh", "pm_shaper_deg", ""), ("t_lk", "pm_leak_deg", ""),
+                   ("t_tune", "pm_tune_deg", "tune loop, vtg against vtune"),
+                   ("t_bg", "pm_tune_deg", "ref_tune bandgap amplifier"),
+                   ("t_reg", "pm_tune_deg", "ref_tune replica regulator")]
+
+
+# the weakest working loop, the leakage loop, has a DC loop gain near 1
+DEAD_LOOP_GAIN = 0.1
+
+
 def stability(folder):
-    data = read_table(os.path.join(folder, "stability.txt"), ["frequency", "t_pre", "t_sh", "t_lk"])
-    # an undecided loop prints no figure, so its row fails as not measured while the others are judged
-    for column, figure in (("t_pre", "pm_preamp_deg"), ("t_sh", "pm_shaper_deg"), ("t_lk", "pm_leak_deg")):
+    data = read_table(os.path.join(folder, "stability.txt"), ["frequency"] + [loop[0] for loop in STABILITY_LOOPS])
+    # an undecided loop prints no figure, so its row fails as not measured while the others are judged;
+    # pm_tune_deg carries the tune loop and the two loops inside ref_tune: each is judged, and one
+    # undecided loop withholds all three
+    results, undecided = [], set()
+    for column, figure, label in STABILITY_LOOPS:
         try:
             margin, where, crossed = phase_margin(data["frequency"], data[column])
+            if not crossed and where < DEAD_LOOP_GAIN:
+                raise MeasureError(f"DC loop gain {where:.3g} is under {DEAD_LOOP_GAIN}: the loop is not working "
+                                   "(failed operating point?)")
         except MeasureError as error:
-            print(f"* {figure} undecided: {error}")
+            print(f"* {figure} undecided{' (' + label + ')' if label else ''}: {error}")
+            undecided.add(figure)
             continue
+        prefix = label + ", " if label else ""
         if crossed:
-            show(figure, margin, f"crossover {where:.4g} Hz")
+            results.append((figure, margin, f"{prefix}crossover {where:.4g} Hz"))
         else:
-            show(figure, margin, f"|T| under 1 everywhere, DC loop gain {where:.4g}")
+            results.append((figure, margin, f"{prefix}|T| under 1 everywhere, DC loop gain {where:.4g}"))
+    for figure, margin, note in results:
+        if figure in undecided:
+            print(f"* {figure} withheld: {margin:.4g} deg, {note}")
+        else:
+            show(figure, margin, note)
+
+
+TUNE_BAND = 0.005
 
 
 # bias nodes whose settling the startup bench prints, as named in the channel, and the band
@@ -228,7 +254,7 @@ BIAS_BAND = 2e-3
 
 
 def startup(folder):
-    names = ["time", "v(outr)", "v(oute)", "v(outs)", "i(vse)"]
+    names = ["time", "v(outr)", "v(oute)", "v(outs)", "i(vse)", "v(xcr.vtune)", "v(xce.vtune)", "v(xcs.vtune)"]
     names += [f"v(xc{channel}.xopen.{node})" for node in BIAS_NODES for channel in "res"]
     data = read_table(os.path.join(folder, "startup.txt"), names)
     t = data["time"]
@@ -239,6 +265,10 @@ def startup(folder):
     quiet = t < charge
     unsettled = []
     for label, channel in (("en rising", "e"), ("supply ramp, en high", "s")):
+        # vtune within 5 mV of the running channel's (under 1% of R1 and R2) tells that ref_tune has started
+        column = f"v(xc{channel}.vtune)"
+        settle = settle_time(t[quiet], (data[column] - data["v(xcr.vtune)"])[quiet], 10e-6, 0.0, TUNE_BAND)
+        show("tune_settle_ms", settle * 1e3, label + f", vtune {data[column][quiet][-1]:.4g} V")
         settle = settle_time(t[quiet], (data[f"v(out{channel})"] - reference)[quiet], 10e-6, 0.0, band)
         show("settle_ms", settle * 1e3, label + ", against the running channel")
         heights, times = pulse_heights(t, data[f"v(out{channel})"], [(charge, 25000)])
