@@ -48,7 +48,10 @@ def gain_mv_fc(height, electrons):
 
 
 def idle_leakage(data, before):
-    return float(np.mean(data["i(vs1)"][data["time"] < before]))
+    # the last three quarters before the first charge: an operating point taken
+    # from a transient (optran) leaves a displacement current at t = 0
+    t = data["time"]
+    return float(np.mean(data["i(vs1)"][(t >= before / 4) & (t < before)]))
 
 
 def pulses(folder):
@@ -309,7 +312,7 @@ MISMATCH_NODES = ["v(out)", "v(xc.sho)", "v(xc.pre_hi)", "v(xc.xopen.vref_sh)", 
 def mismatch(folder):
     data = read_table(os.path.join(folder, "mismatch.txt"), ["time", "i(vs)"] + MISMATCH_NODES)
     t, v = data["time"], data["v(out)"]
-    check_leakage(float(np.mean(data["i(vs)"][t < 4e-6])))
+    check_leakage(float(np.mean(data["i(vs)"][(t >= 1e-6) & (t < 4e-6)])))
     heights, _ = pulse_heights(t, v, [(5e-6, 25000), (25e-6, 250000)])
     base = baseline(t, v, 25e-6, BASELINE_SPAN)
     show("gain_mv_fc", gain_mv_fc(heights[25000], 25000))

@@ -79,7 +79,7 @@ proc label_port {name layer x1 y1 x2 y2 n} {
 
 # ---- devices (generator w is one finger's width) -----------------------------
 set c17 {10.94 32.56 54.18}
-dev xc1  cap_mim_m3_1   6.6   7.8  {w 12 l 12.5} h
+dev xc1  cap_mim_m3_1   6.6   7.8  {w 12 l 12.5 ccov 20} h
 dev xm1  pfet_01v8_lvt 20.5  12.0  {w 10 l 1 nf 4 topc 0 botc 1} 90
 dev xm2  nfet_01v8     18.0   3.4  {w 4 l 4 nf 1 topc 1 botc 0}
 dev xm3  nfet_01v8     22.0   5.4  {w 5 l 0.5 nf 2 topc 1 botc 0}
@@ -114,7 +114,7 @@ tap p [expr {$cx-2.1}] [expr {$cy-3.45}] [expr {$cx+2.1}] [expr {$cy-2.85}]
 
 # ---- in: Cf's top plate (metal4) to M1's gate bar, one via stack ----------------
 set yin 12.0
-r metal4 13.0 [expr {$yin-0.25}] 15.2 [expr {$yin+0.25}]
+r metal4 8.0 [expr {$yin-0.25}] 15.2 [expr {$yin+0.25}]
 v3 15.0 $yin
 v2 15.0 $yin
 v1 15.0 $yin
