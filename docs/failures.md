@@ -220,3 +220,23 @@ leaves saturation and the main pair splits its tail less than its replica
 copy of `krum_fb` with the mirror devices M9 and M11 at W=4 L=0.5 puts `lp` at
 0.80 V: M4 keeps 0.12 V over V_dsat, recovery 8.0 us, residual 1.1%. Not yet
 fixed in `krum_fb`.
+
+## 24. Pair headroom at ss_cold against the mirror input at ff_hot
+
+Entry 23 came back after the low-pass mirror was made long (M9, M11 W=2
+L=10): pulses at ss_cold printed `pair_hi_margin_v` -0.027 V (M4 at 9 mV
+V_DS at full scale with 1 nA), while `lp` sat at 0.64 V. Widening M9 and M11
+lifts `lp` but fails elsewhere. At W=20 L=1 the margin was 0.13 V, but the ENC
+at ss_hot rose from 221 to 235 e (noise, M11 and M10), because the kit's short
+devices are noisier in weak inversion. At W=5 L=4 with the wells on the
+sources the margin was 0.12 V and the ENC 224 e, but at ff_hot the diode M9
+sat at 39 mV, under 4 Vt. It left saturation, the mirror gained 1.44, the pair
+moved towards balance, the tail's noise reached `in` (ENC 204 to 215 e) and the
+leakage loop's DC gain fell to 0.90 (op, stability). The diode's V_SG must be
+small at ss_cold and stay above about 0.1 V at ff_hot, and the width ratio
+moves both ends alike. Fix: two changes that act at the cold end only. M9 and
+M11 (W=3 L=10) have their wells on their sources, which removes the body
+effect of M8's drop (0.09 V of threshold at ss_cold, nothing at ff_hot, where
+M8 drops nothing), and M8 and M10 are L=0.35 W=10 (0.27 V instead of 0.34 V at
+ss_cold). Pulses at ss_cold: margin 0.113 V, recovery 7.6 us. M9 keeps 0.11 V
+at ff_hot (mirror gain 1.07). ENC 224 e at ss_hot, pm_leak 160 deg or more.
