@@ -14,7 +14,7 @@ import numpy as np
 
 from dowsefe import MeasureError, baseline, count_events, enc_electrons, inl_pct, peak, phase_margin
 from dowsefe import read_table, recovery_time, residual_pct, settle_time
-from dowsefe.linear import transconductance_ratio
+from dowsefe.linear import transconductance_ratio, transconductance_span
 from dowsefe.noise import contributions, largest, noise_part, read_raw
 from dowsefe.tracking import step_ratio
 
@@ -267,10 +267,13 @@ def linear(folder):
         raise MeasureError("pre_hi does not rise on the 250,000 e charge")
     sweep = read_table(os.path.join(folder, "linear.txt"), ["time", "v(gate2)", "i(vhold)"])
     near, far, ratio = transconductance_ratio(sweep["v(gate2)"], sweep["i(vhold)"], rest, excursion)
+    lowest, highest = transconductance_span(sweep["v(gate2)"], sweep["i(vhold)"], rest, excursion)
     show("excursion_mv", excursion * 1e3, "pre_hi, 250,000 e with 1 nA")
     show("gm_rest_ns", abs(near) * 1e9)
     show("gm_fs_ns", abs(far) * 1e9)
     show("gm_ratio_pct", ratio * 100, "at full scale against rest")
+    show("gm_span_min_pct", lowest * 100, "lowest over the excursion against rest")
+    show("gm_span_max_pct", highest * 100, "highest over the excursion against rest")
 
 
 MISMATCH_NODES = ["v(out)", "v(xc.sho)", "v(xc.pre_hi)", "v(xc.xopen.vref_sh)", "v(xc.xopen.vref_pre)"]

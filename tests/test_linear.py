@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from dowsefe import MeasureError
-from dowsefe.linear import transconductance_ratio
+from dowsefe.linear import transconductance_ratio, transconductance_span
 
 GATE = np.linspace(0.9, 1.3, 801)
 
@@ -45,3 +45,57 @@ def test_bad_input():
     broken[5] = np.nan
     with pytest.raises(MeasureError):
         transconductance_ratio(GATE, broken, 1.0, 0.1)
+
+
+def test_sample_crowding_does_not_move_the_slope():
+    # a transient puts samples 0.16 uV apart at its breakpoints
+    current = 2e-9 * np.tanh((GATE - 0.98) / 0.05)
+    crowded = np.sort(np.concatenate([GATE, [1.0000002, 1.0800002]]))
+    bumped = 2e-9 * np.tanh((crowded - 0.98) / 0.05)
+    bumped[np.searchsorted(crowded, 1.0000002)] += 1e-14
+    clean = transconductance_ratio(GATE, current, 1.0, 0.08)
+    noisy = transconductance_ratio(crowded, bumped, 1.0, 0.08)
+    assert noisy[0] == pytest.approx(clean[0], rel=1e-3)
+    assert noisy[2] == pytest.approx(clean[2], rel=1e-3)
+
+
+def test_span_of_one_pair_is_its_two_ends():
+    current = 2e-9 * np.tanh((GATE - 0.98) / 0.05)
+    lowest, highest = transconductance_span(GATE, current, 0.98, 0.1)
+    assert lowest == pytest.approx(1 / np.cosh(0.1 / 0.05) ** 2, rel=1e-3)
+    assert highest == pytest.approx(1.0, rel=1e-6)
+
+
+def test_span_finds_the_dip_between_offset_pairs():
+    # two pairs 0.12 V apart: the ends sit on the two humps, the dip lies between
+    scale, offset = 0.05, 0.06
+    current = np.tanh((GATE - 1.1 + offset) / scale) + np.tanh((GATE - 1.1 - offset) / scale)
+    ratio = transconductance_ratio(GATE, current, 1.1 - offset, 2 * offset)[2]
+    lowest, highest = transconductance_span(GATE, current, 1.1 - offset, 2 * offset)
+    hump = 1 + 1 / np.cosh(2 * offset / scale) ** 2
+    dip = 2 / np.cosh(offset / scale) ** 2
+    assert ratio == pytest.approx(1.0, rel=1e-3)
+    assert lowest == pytest.approx(dip / hump, rel=2e-3) and lowest < 0.6
+    assert highest == pytest.approx(1.0, abs=2e-3)
+
+
+def test_span_through_the_peak_in_either_direction():
+    # from below the centre of a pair through it: the slope rises, then falls back
+    current = np.tanh((GATE - 1.1) / 0.05)
+    lowest, highest = transconductance_span(GATE, current, 1.06, 0.08)
+    assert lowest == pytest.approx(1.0, abs=2e-3)
+    assert highest == pytest.approx(np.cosh(0.04 / 0.05) ** 2, rel=2e-3)
+    lowest, highest = transconductance_span(GATE, -current, 1.06, 0.08)
+    assert highest == pytest.approx(np.cosh(0.04 / 0.05) ** 2, rel=2e-3)
+
+
+def test_span_refuses_bad_input():
+    current = np.tanh((GATE - 1.0) / 0.05)
+    with pytest.raises(MeasureError):
+        transconductance_span(GATE, current, 1.0, 0.5)
+    with pytest.raises(MeasureError):
+        transconductance_span(GATE, current, 1.0, 0.0)
+    with pytest.raises(MeasureError):
+        transconductance_span(GATE, np.zeros_like(GATE), 1.0, 0.1)
+    with pytest.raises(MeasureError):
+        transconductance_span(GATE[:3], current[:3], 1.0, 0.1)

@@ -351,3 +351,37 @@ def test_stability_undecided_loop_prints_no_figure(tmp_path, capsys):
     values = figures(capsys.readouterr().out)
     assert "pm_preamp_deg" not in values
     assert len(values["pm_shaper_deg"]) == 1 and len(values["pm_leak_deg"]) == 1
+
+
+def linear_record(folder, step=0.1, scale=0.14):
+    # pre_hi rests at 1.0 V and steps by `step`; the held pair is a tanh centred 40 mV below rest
+    t = np.arange(0, 4e-6, 2e-9)
+    write(folder / "linear_step.txt", {"time": t, "v(xc1.pre_hi)": 1.0 + np.where(t > 1e-6, step, 0.0)})
+    sweep = np.arange(20e-6, 420e-6, 0.1e-6)
+    gate = 0.95 + (sweep - 20e-6) / 400e-6 * 0.4
+    write(folder / "linear.txt", {"time": sweep, "v(gate2)": gate, "i(vhold)": -1e-9 * np.tanh((gate - 0.96) / scale)})
+
+
+def test_linear_of_a_tanh_pair(tmp_path, capsys):
+    linear_record(tmp_path)
+    post.linear(str(tmp_path))
+    values = figures(capsys.readouterr().out)
+    expected = (np.cosh(0.04 / 0.14) / np.cosh(0.14 / 0.14)) ** 2
+    assert values["excursion_mv"] == pytest.approx([100.0], rel=1e-6)
+    assert values["gm_rest_ns"] == pytest.approx([1 / 0.14 / np.cosh(0.04 / 0.14) ** 2], rel=1e-3)
+    assert values["gm_ratio_pct"] == pytest.approx([100 * expected], rel=1e-3)
+    assert values["gm_span_min_pct"] == pytest.approx([100 * expected], rel=1e-3)
+    assert values["gm_span_max_pct"] == pytest.approx([100.0], rel=1e-3)
+
+
+def test_linear_without_a_step_fails(tmp_path):
+    linear_record(tmp_path, step=0.0)
+    with pytest.raises(MeasureError):
+        post.linear(str(tmp_path))
+
+
+def test_linear_without_the_sweep_fails(tmp_path):
+    linear_record(tmp_path)
+    (tmp_path / "linear.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.linear(str(tmp_path))
