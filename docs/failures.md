@@ -240,3 +240,14 @@ effect of M8's drop (0.09 V of threshold at ss_cold, nothing at ff_hot, where
 M8 drops nothing), and M8 and M10 are L=0.35 W=10 (0.27 V instead of 0.34 V at
 ss_cold). Pulses at ss_cold: margin 0.113 V, recovery 7.6 us. M9 keeps 0.11 V
 at ff_hot (mirror gain 1.07). ENC 224 e at ss_hot, pm_leak 160 deg or more.
+
+## 25. Slopes of the linear bench taken sample to sample
+
+The linear bench's figure took dI/dV with a sample-to-sample gradient of the
+swept transient. The transient crowds its samples at breakpoints (gate steps
+of 0.16 uV against 0.1 mV elsewhere), where single slopes jumped by up to
+135% of the rest value (linear, ss_cold, an attempt's run). The row's two
+points happened to miss those places, so no printed figure moved, but a
+search over the whole excursion picked them. Fix: every slope is a central
+difference over 0.5 mV of the interpolated sweep, and a test puts a crowded,
+bumped sample beside the rest point.
