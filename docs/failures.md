@@ -249,5 +249,5 @@ of 0.16 uV against 0.1 mV elsewhere), where single slopes jumped by up to
 135% of the rest value (linear, ss_cold, an attempt's run). The row's two
 points happened to miss those places, so no printed figure moved, but a
 search over the whole excursion picked them. Fix: every slope is a central
-difference over 0.5 mV of the interpolated sweep, and a test puts a crowded,
+difference 0.5 mV either side on the interpolated sweep, and a test puts a crowded,
 bumped sample beside the rest point.
