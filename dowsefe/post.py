@@ -14,7 +14,7 @@ import numpy as np
 
 from dowsefe import MeasureError, baseline, count_events, enc_electrons, inl_pct, peak, phase_margin
 from dowsefe import read_table, recovery_time, residual_pct, settle_time
-from dowsefe.linear import transconductance_ratio
+from dowsefe.linear import transconductance_ratio, transconductance_span
 from dowsefe.noise import contributions, largest, noise_part, read_raw
 from dowsefe.tracking import step_ratio
 
@@ -48,7 +48,10 @@ def gain_mv_fc(height, electrons):
 
 
 def idle_leakage(data, before):
-    return float(np.mean(data["i(vs1)"][data["time"] < before]))
+    # the last three quarters before the first charge: an operating point taken
+    # from a transient (optran) leaves a displacement current at t = 0
+    t = data["time"]
+    return float(np.mean(data["i(vs1)"][(t >= before / 4) & (t < before)]))
 
 
 def pulses(folder):
@@ -207,19 +210,45 @@ def noise_change(before, after):
               f"   {changes[group]:+8.0f} e^2")
 
 
+STABILITY_LOOPS = [("t_pre", "pm_preamp_deg", ""), ("t_sh", "pm_shaper_deg", ""), ("t_lk", "pm_leak_deg", ""),
+                   ("t_tune", "pm_tune_deg", "tune loop, vtg against vtune"),
+                   ("t_bg", "pm_tune_deg", "ref_tune bandgap amplifier"),
+                   ("t_reg", "pm_tune_deg", "ref_tune replica regulator")]
+
+
+# the weakest working loop, the leakage loop, has a DC loop gain near 1
+DEAD_LOOP_GAIN = 0.1
+
+
 def stability(folder):
-    data = read_table(os.path.join(folder, "stability.txt"), ["frequency", "t_pre", "t_sh", "t_lk"])
-    # an undecided loop prints no figure, so its row fails as not measured while the others are judged
-    for column, figure in (("t_pre", "pm_preamp_deg"), ("t_sh", "pm_shaper_deg"), ("t_lk", "pm_leak_deg")):
+    data = read_table(os.path.join(folder, "stability.txt"), ["frequency"] + [loop[0] for loop in STABILITY_LOOPS])
+    # an undecided loop prints no figure, so its row fails as not measured while the others are judged;
+    # pm_tune_deg carries the tune loop and the two loops inside ref_tune: each is judged, and one
+    # undecided loop withholds all three
+    results, undecided = [], set()
+    for column, figure, label in STABILITY_LOOPS:
         try:
             margin, where, crossed = phase_margin(data["frequency"], data[column])
+            if not crossed and where < DEAD_LOOP_GAIN:
+                raise MeasureError(f"DC loop gain {where:.3g} is under {DEAD_LOOP_GAIN}: the loop is not working "
+                                   "(failed operating point?)")
         except MeasureError as error:
-            print(f"* {figure} undecided: {error}")
+            print(f"* {figure} undecided{' (' + label + ')' if label else ''}: {error}")
+            undecided.add(figure)
             continue
+        prefix = label + ", " if label else ""
         if crossed:
-            show(figure, margin, f"crossover {where:.4g} Hz")
+            results.append((figure, margin, f"{prefix}crossover {where:.4g} Hz"))
         else:
-            show(figure, margin, f"|T| under 1 everywhere, DC loop gain {where:.4g}")
+            results.append((figure, margin, f"{prefix}|T| under 1 everywhere, DC loop gain {where:.4g}"))
+    for figure, margin, note in results:
+        if figure in undecided:
+            print(f"* {figure} withheld: {margin:.4g} deg, {note}")
+        else:
+            show(figure, margin, note)
+
+
+TUNE_BAND = 0.005
 
 
 # bias nodes whose settling the startup bench prints, as named in the channel, and the band
@@ -228,7 +257,7 @@ BIAS_BAND = 2e-3
 
 
 def startup(folder):
-    names = ["time", "v(outr)", "v(oute)", "v(outs)", "i(vse)"]
+    names = ["time", "v(outr)", "v(oute)", "v(outs)", "i(vse)", "v(xcr.vtune)", "v(xce.vtune)", "v(xcs.vtune)"]
     names += [f"v(xc{channel}.xopen.{node})" for node in BIAS_NODES for channel in "res"]
     data = read_table(os.path.join(folder, "startup.txt"), names)
     t = data["time"]
@@ -239,6 +268,10 @@ def startup(folder):
     quiet = t < charge
     unsettled = []
     for label, channel in (("en rising", "e"), ("supply ramp, en high", "s")):
+        # vtune within 5 mV of the running channel's (under 1% of R1 and R2) tells that ref_tune has started
+        column = f"v(xc{channel}.vtune)"
+        settle = settle_time(t[quiet], (data[column] - data["v(xcr.vtune)"])[quiet], 10e-6, 0.0, TUNE_BAND)
+        show("tune_settle_ms", settle * 1e3, label + f", vtune {data[column][quiet][-1]:.4g} V")
         settle = settle_time(t[quiet], (data[f"v(out{channel})"] - reference)[quiet], 10e-6, 0.0, band)
         show("settle_ms", settle * 1e3, label + ", against the running channel")
         heights, times = pulse_heights(t, data[f"v(out{channel})"], [(charge, 25000)])
@@ -267,10 +300,13 @@ def linear(folder):
         raise MeasureError("pre_hi does not rise on the 250,000 e charge")
     sweep = read_table(os.path.join(folder, "linear.txt"), ["time", "v(gate2)", "i(vhold)"])
     near, far, ratio = transconductance_ratio(sweep["v(gate2)"], sweep["i(vhold)"], rest, excursion)
+    lowest, highest = transconductance_span(sweep["v(gate2)"], sweep["i(vhold)"], rest, excursion)
     show("excursion_mv", excursion * 1e3, "pre_hi, 250,000 e with 1 nA")
     show("gm_rest_ns", abs(near) * 1e9)
     show("gm_fs_ns", abs(far) * 1e9)
     show("gm_ratio_pct", ratio * 100, "at full scale against rest")
+    show("gm_span_min_pct", lowest * 100, "lowest over the excursion against rest")
+    show("gm_span_max_pct", highest * 100, "highest over the excursion against rest")
 
 
 MISMATCH_NODES = ["v(out)", "v(xc.sho)", "v(xc.pre_hi)", "v(xc.xopen.vref_sh)", "v(xc.xopen.vref_pre)"]
@@ -279,7 +315,7 @@ MISMATCH_NODES = ["v(out)", "v(xc.sho)", "v(xc.pre_hi)", "v(xc.xopen.vref_sh)", 
 def mismatch(folder):
     data = read_table(os.path.join(folder, "mismatch.txt"), ["time", "i(vs)"] + MISMATCH_NODES)
     t, v = data["time"], data["v(out)"]
-    check_leakage(float(np.mean(data["i(vs)"][t < 4e-6])))
+    check_leakage(float(np.mean(data["i(vs)"][(t >= 1e-6) & (t < 4e-6)])))
     heights, _ = pulse_heights(t, v, [(5e-6, 25000), (25e-6, 250000)])
     base = baseline(t, v, 25e-6, BASELINE_SPAN)
     show("gain_mv_fc", gain_mv_fc(heights[25000], 25000))

@@ -248,23 +248,36 @@ def test_mismatch_without_a_term_fails(tmp_path):
         post.mismatch(str(tmp_path))
 
 
-def test_stability_of_two_poles(tmp_path, capsys):
-    frequency = np.logspace(-1, 9, 201)
-    s = 2j * np.pi * frequency
-    # 100 / ((1 + s/w1)(1 + s/w2)) with w2 at the crossover: margin about 45 deg
-    w1, w2 = 2 * np.pi * 1e3, 2 * np.pi * 1e5
-    two_poles = 100 / ((1 + s / w1) * (1 + s / w2))
-    small = 0.3 / (1 + s / w1)
-    columns = {"frequency": frequency}
-    for name, loop in (("t_pre", two_poles), ("t_sh", two_poles), ("t_lk", small)):
-        columns[name] = loop
-    with open(tmp_path / "stability.txt", "w") as handle:
-        handle.write("frequency " + " ".join(f"{n} {n}" for n in ("t_pre", "t_sh", "t_lk")) + "\n")
+STABILITY_COLUMNS = ("t_pre", "t_sh", "t_lk", "t_tune", "t_bg", "t_reg")
+
+
+def write_stability(path, frequency, loops):
+    with open(path, "w") as handle:
+        handle.write("frequency " + " ".join(f"{n} {n}" for n in STABILITY_COLUMNS) + "\n")
         for index, f in enumerate(frequency):
             parts = [f"{f:.12e}"]
-            for name in ("t_pre", "t_sh", "t_lk"):
-                parts += [f"{columns[name][index].real:.12e}", f"{columns[name][index].imag:.12e}"]
+            for name in STABILITY_COLUMNS:
+                parts += [f"{loops[name][index].real:.12e}", f"{loops[name][index].imag:.12e}"]
             handle.write(" ".join(parts) + "\n")
+
+
+def two_poles(frequency, gain, pole_1, pole_2):
+    s = 2j * np.pi * frequency
+    return gain / ((1 + s / (2 * np.pi * pole_1)) * (1 + s / (2 * np.pi * pole_2)))
+
+
+def margin_of_two_poles(gain, pole_1, pole_2):
+    # crossover where (f/p1) sqrt(1 + (f/p2)^2) = gain, for p1 << crossover
+    crossing = pole_2 * np.sqrt((np.sqrt(1 + 4 * (gain * pole_1 / pole_2) ** 2) - 1) / 2)
+    return 180 - np.degrees(np.arctan(crossing / pole_1) + np.arctan(crossing / pole_2))
+
+
+def test_stability_of_two_poles(tmp_path, capsys):
+    frequency = np.logspace(-1, 9, 201)
+    # 100 / ((1 + s/w1)(1 + s/w2)) with w2 at the crossover: margin about 45 deg
+    loops = {name: two_poles(frequency, 100, 1e3, 1e5) for name in STABILITY_COLUMNS}
+    loops["t_lk"] = 0.3 / (1 + 2j * np.pi * frequency / (2 * np.pi * 1e3))
+    write_stability(tmp_path / "stability.txt", frequency, loops)
     post.stability(str(tmp_path))
     values = figures(capsys.readouterr().out)
     # |T| = 1 where (f/1e3) * sqrt(1 + (f/1e5)^2) = 100: f = 78.6 kHz
@@ -274,10 +287,73 @@ def test_stability_of_two_poles(tmp_path, capsys):
     assert values["pm_leak_deg"] == [180.0]
 
 
-def startup_record(t, late_node=None, late=None):
+def test_stability_prints_each_tune_loop_in_order(tmp_path, capsys):
+    frequency = np.logspace(-1, 9, 401)
+    loops = {name: two_poles(frequency, 100, 1e3, 1e5) for name in STABILITY_COLUMNS}
+    # tune loop well damped, bandgap loop under 45 deg, regulator in between
+    loops["t_tune"] = two_poles(frequency, 100, 1e2, 1e6)
+    loops["t_bg"] = two_poles(frequency, 1000, 1e2, 2e4)
+    loops["t_reg"] = two_poles(frequency, 100, 1e3, 1e6)
+    write_stability(tmp_path / "stability.txt", frequency, loops)
+    post.stability(str(tmp_path))
+    output = capsys.readouterr().out
+    values = figures(output)
+    expected = [margin_of_two_poles(100, 1e2, 1e6), margin_of_two_poles(1000, 1e2, 2e4),
+                margin_of_two_poles(100, 1e3, 1e6)]
+    assert values["pm_tune_deg"] == pytest.approx(expected, abs=0.5)
+    assert expected[1] < 45 < expected[0]
+    assert "bandgap" in [line for line in output.splitlines() if line.startswith("pm_tune_deg")][1]
+
+
+def test_stability_reversed_tune_loop_withholds_every_tune_figure(tmp_path, capsys):
+    frequency = np.logspace(-1, 9, 201)
+    loops = {name: two_poles(frequency, 100, 1e3, 1e5) for name in STABILITY_COLUMNS}
+    # a tune loop opened the wrong way round reads -T/(1+2T): negative at low frequency
+    forward = two_poles(frequency, 100, 1e2, 1e6)
+    loops["t_tune"] = -forward / (1 + 2 * forward)
+    write_stability(tmp_path / "stability.txt", frequency, loops)
+    post.stability(str(tmp_path))
+    output = capsys.readouterr().out
+    # the two loops inside ref_tune are shown but withheld, so the row fails as not measured
+    assert "pm_tune_deg" not in figures(output)
+    assert "pm_tune_deg undecided (tune loop" in output
+    assert output.count("pm_tune_deg withheld") == 2
+    assert len(figures(output)["pm_preamp_deg"]) == 1
+
+
+def test_stability_refuses_a_dead_loop(tmp_path, capsys):
+    frequency = np.logspace(-1, 9, 201)
+    loops = {name: two_poles(frequency, 100, 1e3, 1e5) for name in STABILITY_COLUMNS}
+    # a loop around a failed operating point reads a tiny gain and would pass as 180 deg
+    loops["t_pre"] = 1e-6 / (1 + 2j * np.pi * frequency / 1e3)
+    loops["t_lk"] = 0.5 / (1 + 2j * np.pi * frequency / 1e3)
+    write_stability(tmp_path / "stability.txt", frequency, loops)
+    post.stability(str(tmp_path))
+    output = capsys.readouterr().out
+    values = figures(output)
+    assert "pm_preamp_deg" not in values
+    assert "pm_preamp_deg undecided" in output
+    assert values["pm_leak_deg"] == [180.0]
+
+
+def test_stability_without_tune_columns_fails(tmp_path):
+    frequency = np.logspace(-1, 9, 201)
+    loop = two_poles(frequency, 100, 1e3, 1e5)
+    with open(tmp_path / "stability.txt", "w") as handle:
+        handle.write("frequency t_pre t_pre t_sh t_sh t_lk t_lk\n")
+        for index, f in enumerate(frequency):
+            handle.write(f"{f:.12e}" + f" {loop[index].real:.12e} {loop[index].imag:.12e}" * 3 + "\n")
+    with pytest.raises(MeasureError, match="t_tune"):
+        post.stability(str(tmp_path))
+
+
+def startup_record(t, late_node=None, late=None, late_tune=0.0):
     reference = 1.2 + shaped(t, 9e-3, 0.04)
+    tune = np.full_like(t, 1.3)
+    tune_tail = np.where(t > 10e-6, late_tune * np.exp(-(t - 10e-6) / 1e-3), 0.0)
     columns = {"time": t, "v(outr)": reference, "v(oute)": reference, "v(outs)": reference,
-               "i(vse)": np.full_like(t, 1e-9)}
+               "i(vse)": np.full_like(t, 1e-9), "v(xcr.vtune)": tune, "v(xce.vtune)": tune,
+               "v(xcs.vtune)": tune - tune_tail}
     for level, node in enumerate(post.BIAS_NODES):
         for channel in "res":
             columns[f"v(xc{channel}.xopen.{node})"] = np.full_like(t, 0.5 + 0.05 * level)
@@ -289,7 +365,7 @@ def startup_record(t, late_node=None, late=None):
 def test_startup_settle_against_reference(tmp_path, capsys):
     t = np.arange(0, 9.03e-3, 0.5e-6)
     tail = np.where(t > 10e-6, 0.3 * np.exp(-(t - 10e-6) / 0.5e-3), 0.0)
-    columns = startup_record(t, "v(xcs.xopen.vref_pre)", -tail)
+    columns = startup_record(t, "v(xcs.xopen.vref_pre)", -tail, late_tune=-0.8)
     columns["v(oute)"] = columns["v(outr)"] + tail
     write(tmp_path / "startup.txt", columns)
     post.startup(str(tmp_path))
@@ -300,6 +376,9 @@ def test_startup_settle_against_reference(tmp_path, capsys):
     # the same tail below the running vref_pre, supply-ramp channel only: under 2 mV at 0.5 ms * ln(150)
     assert values["settle_vref_pre_ms"] == pytest.approx([0.0, 0.5 * np.log(0.3 / 0.002)], abs=0.01)
     assert values["settle_pbf_ms"] == [0.0, 0.0]
+    # vtune 0.8 V away decays with 1 ms: under 5 mV after 1 ms * ln(160), in the supply-ramp channel only
+    assert values["tune_settle_ms"][0] < 0.02
+    assert values["tune_settle_ms"][1] == pytest.approx(np.log(0.8 / 0.005), abs=0.01)
 
 
 def test_startup_that_never_settles_fails(tmp_path):
@@ -331,6 +410,23 @@ def test_startup_without_bias_nodes_fails(tmp_path):
         post.startup(str(tmp_path))
 
 
+def test_startup_with_a_stuck_tune_loop_fails(tmp_path):
+    t = np.arange(0, 9.03e-3, 0.5e-6)
+    record = startup_record(t)
+    record["v(xce.vtune)"] = np.zeros_like(t)
+    write(tmp_path / "startup.txt", record)
+    with pytest.raises(MeasureError):
+        post.startup(str(tmp_path))
+
+
+def test_startup_without_vtune_fails(tmp_path):
+    record = startup_record(np.arange(0, 9.03e-3, 0.5e-6))
+    del record["v(xcs.vtune)"]
+    write(tmp_path / "startup.txt", record)
+    with pytest.raises(MeasureError, match="xcs.vtune"):
+        post.startup(str(tmp_path))
+
+
 def test_unknown_bench_is_refused():
     assert post.main(["post", "nosuch"]) == 2
 
@@ -340,14 +436,45 @@ def test_stability_undecided_loop_prints_no_figure(tmp_path, capsys):
     s = 2j * np.pi * frequency
     good = 100 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 1e5)))
     rising = 1e6 / (1 - s / (2 * np.pi * 10)) ** 3 / (1 + s / (2 * np.pi * 1e6))
-    with open(tmp_path / "stability.txt", "w") as handle:
-        handle.write("frequency t_pre t_pre t_sh t_sh t_lk t_lk\n")
-        for index, f in enumerate(frequency):
-            parts = [f"{f:.12e}"]
-            for loop in (rising, good, good):
-                parts += [f"{loop[index].real:.12e}", f"{loop[index].imag:.12e}"]
-            handle.write(" ".join(parts) + "\n")
+    loops = {name: good for name in STABILITY_COLUMNS}
+    loops["t_pre"] = rising
+    write_stability(tmp_path / "stability.txt", frequency, loops)
     post.stability(str(tmp_path))
     values = figures(capsys.readouterr().out)
     assert "pm_preamp_deg" not in values
     assert len(values["pm_shaper_deg"]) == 1 and len(values["pm_leak_deg"]) == 1
+    assert len(values["pm_tune_deg"]) == 3
+
+
+def linear_record(folder, step=0.1, scale=0.14):
+    # pre_hi rests at 1.0 V and steps by `step`; the held pair is a tanh centred 40 mV below rest
+    t = np.arange(0, 4e-6, 2e-9)
+    write(folder / "linear_step.txt", {"time": t, "v(xc1.pre_hi)": 1.0 + np.where(t > 1e-6, step, 0.0)})
+    sweep = np.arange(20e-6, 420e-6, 0.1e-6)
+    gate = 0.95 + (sweep - 20e-6) / 400e-6 * 0.4
+    write(folder / "linear.txt", {"time": sweep, "v(gate2)": gate, "i(vhold)": -1e-9 * np.tanh((gate - 0.96) / scale)})
+
+
+def test_linear_of_a_tanh_pair(tmp_path, capsys):
+    linear_record(tmp_path)
+    post.linear(str(tmp_path))
+    values = figures(capsys.readouterr().out)
+    expected = (np.cosh(0.04 / 0.14) / np.cosh(0.14 / 0.14)) ** 2
+    assert values["excursion_mv"] == pytest.approx([100.0], rel=1e-6)
+    assert values["gm_rest_ns"] == pytest.approx([1 / 0.14 / np.cosh(0.04 / 0.14) ** 2], rel=1e-3)
+    assert values["gm_ratio_pct"] == pytest.approx([100 * expected], rel=1e-3)
+    assert values["gm_span_min_pct"] == pytest.approx([100 * expected], rel=1e-3)
+    assert values["gm_span_max_pct"] == pytest.approx([100.0], rel=1e-3)
+
+
+def test_linear_without_a_step_fails(tmp_path):
+    linear_record(tmp_path, step=0.0)
+    with pytest.raises(MeasureError):
+        post.linear(str(tmp_path))
+
+
+def test_linear_without_the_sweep_fails(tmp_path):
+    linear_record(tmp_path)
+    (tmp_path / "linear.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.linear(str(tmp_path))

@@ -232,3 +232,98 @@ the most sensitive node. The layout puts `in` on the top plate. Fix (not made
 here): swap C1's two pin labels in xschem/csa_preamp.sch; a patched copy of
 the netlist matches the layout, and the simulation is the same but for the
 MIM model's few ohms of series resistance.
+
+## 25. Bandgap resistors of res_xhigh_po: an operating point at -27 kV
+
+The first `ref_tune` used res_xhigh_po for the bandgap's 3 MOhm strings, to
+save area. At ss_cold the transient's initial operating point put the bottom
+of the replica at 16.5 V and V_REF at -27,000 V (a scratch start-up deck of
+`ref_tune` with `bias_gen`): the model's voltage-dependent body resistance has
+a second, unphysical solution. Fix: every resistor in `ref_tune` is
+res_high_po (R1A/R1B are 15 segments of W=0.35 L=200 each).
+
+## 26. Bandgap resting with its PNPs off
+
+With R1A and R1B equal, the Banba core also balances at about 0.15 uA with
+both PNPs off: x and y then sit at the same voltage for any current, and the
+start-up (which watches x) is already released at 0.45 V. An operating point
+at ss_cold landed there, with V_REF 53 mV instead of 137 mV. Fix: R1B is 4%
+shorter than R1A, so that with the PNPs off y sits below x and the amplifier
+drives the core up; with the PNPs on the extra current only shifts dVbe by
+about 1 mV, taken up in R3.
+
+## 27. Replica midpoint floating with the trims off
+
+The regulator first sensed the node between the two replica trims. With
+vtune low the trims are open, that node floats, and a solution with the
+replica, its sink and the tune amplifier all parked at vdd exists (scratch
+operating point at ss_cold). Fix: MBL, a small PMOS with its gate on vtg,
+joins the midpoint to the sink node while vtune is low and is off (V_SG about
+-0.6 V) once the trims conduct.
+
+## 28. Tune loop margin at ff_hot
+
+With the shaper's trims on vtg (the real load) the tune loop crossed over at
+52 kHz at ff_hot with 44 deg of margin (stability bench, ff_hot): the trims
+run near threshold there, so vtune moves R the most, while the second pole
+(output stage against about 2 pF of trim gates) sits near 200 kHz. Fix: the
+first stage's tail halved (60 nA) and the Miller capacitor raised from 2.2 to 3.2 pF;
+crossover 18 kHz, 70 deg at ff_hot, 76 deg at tt.
+
+## 29. A failed operating point read as a stable loop
+
+At ss_cold the stability deck's operating point fails (dynamic gmin, true
+gmin and source stepping all fail, as they do for the other benches there;
+the bias filters of `bias_gen` are open at -40 C). The .ac around the
+unconverged point then gave DC loop gains of 1e-6 to 1e-8, and the bench
+printed 180 deg for the preamp, shaper and leakage loops: three rows met on a
+circuit that was not biased. Fix: the stability post refuses a loop whose
+gain stays under 1 with a DC loop gain under 0.1 (the leakage loop, the
+weakest working one, is near 1), and when one of the loops printed as
+pm_tune_deg is undecided it withholds the other two; those rows now fail as
+not measured at ss_cold until the operating point converges.
+
+## 30. ss_cold benches start from a failed operating point
+
+With `ref_tune` in, pulses and inl at ss_cold stop at the leakage check: the
+sensor current over the first 4 us is 0.84 to 1.13 nA. The operating point
+fails (dynamic gmin, true gmin and source stepping), and the transient
+operating point that ngspice falls back to leaves `vref_sh` at 0.27 V and
+`pre_hi` at the rail, so the channel is still moving at t = 0. Scratch decks
+show the same failure without `ref_tune` and with the untrimmed shaper, so the
+cause is the open bias filters of `bias_gen` at -40 C (design review V1);
+only where the fallback lands has changed. With 1 MOhm diagnostic resistors
+across those filters (scratch decks, ss_cold) the operating point converges:
+peaking 1.13 us, pm_tune_deg 80, 61 and 74 deg, and vtune 1.448 V (0.17 V
+below vdd). Open until the bias filters conduct at every corner.
+
+## 31. Pair headroom at ss_cold against the mirror input at ff_hot
+
+Entry 23 came back after the low-pass mirror was made long (M9, M11 W=2
+L=10): pulses at ss_cold printed `pair_hi_margin_v` -0.027 V (M4 at 9 mV
+V_DS at full scale with 1 nA), while `lp` sat at 0.64 V. Widening M9 and M11
+lifts `lp` but fails elsewhere. At W=20 L=1 the margin was 0.13 V, but the ENC
+at ss_hot rose from 221 to 235 e (noise, M11 and M10), because the kit's short
+devices are noisier in weak inversion. At W=5 L=4 with the wells on the
+sources the margin was 0.12 V and the ENC 224 e, but at ff_hot the diode M9
+sat at 39 mV, under 4 Vt. It left saturation, the mirror gained 1.44, the pair
+moved towards balance, the tail's noise reached `in` (ENC 204 to 215 e) and the
+leakage loop's DC gain fell to 0.90 (op, stability). The diode's V_SG must be
+small at ss_cold and stay above about 0.1 V at ff_hot, and the width ratio
+moves both ends alike. Fix: two changes that act at the cold end only. M9 and
+M11 (W=3 L=10) have their wells on their sources, which removes the body
+effect of M8's drop (0.09 V of threshold at ss_cold, nothing at ff_hot, where
+M8 drops nothing), and M8 and M10 are L=0.35 W=10 (0.27 V instead of 0.34 V at
+ss_cold). Pulses at ss_cold: margin 0.113 V, recovery 7.6 us. M9 keeps 0.11 V
+at ff_hot (mirror gain 1.07). ENC 224 e at ss_hot, pm_leak 160 deg or more.
+
+## 32. Slopes of the linear bench taken sample to sample
+
+The linear bench's figure took dI/dV with a sample-to-sample gradient of the
+swept transient. The transient crowds its samples at breakpoints (gate steps
+of 0.16 uV against 0.1 mV elsewhere), where single slopes jumped by up to
+135% of the rest value (linear, ss_cold, an attempt's run). The row's two
+points happened to miss those places, so no printed figure moved, but a
+search over the whole excursion picked them. Fix: every slope is a central
+difference 0.5 mV either side on the interpolated sweep, and a test puts a crowded,
+bumped sample beside the rest point.
