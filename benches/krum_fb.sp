@@ -12,7 +12,7 @@ krum_fb: current gain of the PZ replica, pz against in, for a step of pre_hi
 * (92 replica tail units against 2, 46 replica cells against one pair). pz is
 * held at the rest level of d1r, where M20 copies M19 at its own drain voltage;
 * pz_gain_sh is the same gain with pz at vref_sh (the shaper's summing node),
-* where M20's longer drain-source voltage adds 2 to 4%.
+* where M20's longer drain-source voltage adds 1% (ss_cold) to 6% (ff_hot).
 
 Vdd vdd 0 {vdd}
 Ven en_src 0 {vdd}

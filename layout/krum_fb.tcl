@@ -369,13 +369,12 @@ v2 $lp_x $ylpc
 
 # ==============================================================================
 # Low-pass mirror: M11 (lpg, drain on in) M10 (n4 diode) | M8 (n3 diode) M9
-# (lp diode), pfet_01v8_lvt
+# (lp diode), pfet_01v8_lvt, in a row above the pair array's main cell
 # ==============================================================================
-# sizes W L of the diodes M8 M10 and of M9 M11; wells on vdd or, for M9 and
-# M11, each on its source
-lassign {20 0.5} wd ld
-lassign {2 10} wm lm
-set mwell vdd
+# M8 M10 W=10 L=0.35, M9 M11 W=3 L=10; M9 and M11 each in a well on its
+# source, tapped on its outer side, M10 and M8 in a vdd well tapped between
+lassign {10 0.35} wd ld
+lassign {3 10} wm lm
 set yb 120.0
 set ylo 119.35
 set sm [expr {$lm/2.0+0.145}]
@@ -393,27 +392,13 @@ dev xM11 pfet_01v8_lvt $x11 [expr {$yb+$wm/2.0}] [list w $wm l $lm nf 1 topc 1 b
 dev xM10 pfet_01v8_lvt $x10 [expr {$yb+$wd/2.0}] [list w $wd l $ld nf 1 topc 1 botc 0]
 dev xM8  pfet_01v8_lvt $x8  [expr {$yb+$wd/2.0}] [list w $wd l $ld nf 1 topc 1 botc 0]
 dev xM9  pfet_01v8_lvt $x9  [expr {$yb+$wm/2.0}] [list w $wm l $lm nf 1 topc 1 botc 0]
-if {$mwell eq "source"} {
-    # M11 on n4 and M9 on n3, each tapped on its outer side
-    r nwell [expr {$x11-$hm-0.4}] [expr {$yb-0.4}] [expr {$x11+$hm+1.32}] [expr {$yb+$wm+0.6}]
-    tap n [expr {$x11+$hm+0.3}] $yb [expr {$x11+$hm+0.9}] [expr {$yb+$wm}]
-    r metal1 [expr {$x11+$sm+0.055}] $yb [expr {$x11+$hm+0.31}] [expr {$yb+$wm}]
-    r nwell [expr {$x10-$hd-0.4}] [expr {$yb-0.4}] [expr {$x8+$hd+0.4}] [expr {$yb+$wd+0.6}]
-    r nwell [expr {$x9-$hm-1.32}] [expr {$yb-0.4}] [expr {$x9+$hm+0.4}] [expr {$yb+$wm+0.6}]
-    tap n [expr {$x9-$hm-0.9}] $yb [expr {$x9-$hm-0.3}] [expr {$yb+$wm}]
-    r metal1 [expr {$x9-$hm-0.31}] $yb [expr {$x9-$sm-0.055}] [expr {$yb+$wm}]
-} else {
-    # one vdd well, tapped beside M11 and M9 too and joined over M10 and M8
-    r nwell [expr {$x11-$hm-0.4}] [expr {$yb-0.4}] [expr {$x9+$hm+0.4}] [expr {$yb+max($wd,$wm)+0.6}]
-    set yv [expr {$yb+$wm+0.45}]
-    foreach x [list [expr {$x11+$hm+0.6}] [expr {$x9-$hm-0.6}]] {
-        tap n [expr {$x-0.3}] $yb [expr {$x+0.3}] [expr {$yb+$wm}]
-        r metal1 [expr {$x-0.3}] [expr {$yb+$wm}] [expr {$x+0.3}] [expr {$yv+0.16}]
-        v1 $x $yv
-    }
-    v1 $xt $yv
-    track $yv [expr {$x11+$hm+0.44}] [expr {$x9-$hm-0.44}]
-}
+r nwell [expr {$x11-$hm-0.4}] [expr {$yb-0.4}] [expr {$x11+$hm+1.32}] [expr {$yb+$wm+0.6}]
+tap n [expr {$x11+$hm+0.3}] $yb [expr {$x11+$hm+0.9}] [expr {$yb+$wm}]
+r metal1 [expr {$x11+$sm+0.055}] $yb [expr {$x11+$hm+0.31}] [expr {$yb+$wm}]
+r nwell [expr {$x10-$hd-0.4}] [expr {$yb-0.4}] [expr {$x8+$hd+0.4}] [expr {$yb+$wd+0.6}]
+r nwell [expr {$x9-$hm-1.32}] [expr {$yb-0.4}] [expr {$x9+$hm+0.4}] [expr {$yb+$wm+0.6}]
+tap n [expr {$x9-$hm-0.9}] $yb [expr {$x9-$hm-0.3}] [expr {$yb+$wm}]
+r metal1 [expr {$x9-$hm-0.31}] $yb [expr {$x9-$sm-0.055}] [expr {$yb+$wm}]
 # in: M11's drain strip right over in's riser
 strip $in_x [expr {$ylo-0.15}] [expr {$yb+0.1}]
 v1 $in_x [expr {$ylo-0.15}]
@@ -484,7 +469,7 @@ foreach x [list [expr {$x19-1.145}] [expr {$x20-1.145}]] yp [list $yp19 $yp20] {
 
 # ==============================================================================
 # Degeneration R1A R1B (vdd to p19) and R2B R2A (p20 to vdd): res_high_po
-# W=0.35, 30 turns of 16.75 um each (L 502 as extracted)
+# W=0.35, each a snake of 30 legs of 16.75 um (L 502 as extracted)
 # ==============================================================================
 set yr 151.25
 set rpar {w 0.35 l 16.75 nx 30 snake 1}

@@ -327,3 +327,23 @@ points happened to miss those places, so no printed figure moved, but a
 search over the whole excursion picked them. Fix: every slope is a central
 difference 0.5 mV either side on the interpolated sweep, and a test puts a crowded,
 bumped sample beside the rest point.
+
+## 33. Tail mirror dummies counted by LVS
+
+LVS of the drawn `krum_fb` (signoff/krum_fb.toml) found one nfet_01v8 more
+in the layout than in the schematic, with its gate on `ik` and its source,
+drain and body on vss: the ring of dummies around the tail mirror array, whose
+gates sat on each row's `ik` gate bar. Only a dummy with every terminal on one
+net is dropped. Fix: the `ik` bars stop at the first and last active unit and
+reach the `ik` strap in metal2 over the dummy; every dummy's gate goes up to
+the substrate tap rail above it.
+
+## 34. PZ gain bench loading vref_sh
+
+The first krum_fb bench held `pz` at bias_gen's `vref_sh` through a 0 V
+source, as the shaper's summing node sits there. The replica's current then
+moved `vref_sh` itself, and with it M20's drain and the sink M21: the gain read
+41 at tt (schematic) where the devices' own currents gave 46 (M14 against M3
+46.0, each replica cell 74.7 pA against the pair's 74.9 pA for 10 mV). Fix:
+`pz` is held by a source of its own, at the rest level of `d1r` for the row
+and at the rest level of `vref_sh` for the printed `pz_gain_sh`.
