@@ -28,11 +28,7 @@ Cl1 out1 0 1p
 * device terminals of the 1 nA channel for the headroom figures
 .save v(out0) v(out1) v(xc0.pre_hi) v(xc1.pre_hi) v(in0) v(in1) i(vs1) v(xc1.xopen.pre)
 .save v(xc1.xopen.xfb.s2) v(xc1.xopen.xfb.n4) v(xc1.xopen.xfb.tail) v(xc1.lp)
-.save @m.xc1.xopen.xpre.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xc1.xopen.xpre.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xc1.xopen.xpre.xm5.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xc1.xopen.xpre.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xc1.xopen.xpre.xm6.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc1.xopen.xpre.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xc1.xopen.xpre.xm7.msky130_fd_pr__nfet_01v8[vds] @m.xc1.xopen.xpre.xm7.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xc1.xopen.xfb.xm4.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc1.xopen.xfb.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save v(vdd) v(xc1.xopen.xpre.pc) v(xc1.xopen.xfb.s1)
 .save v(xc1.vtune) v(xc1.xopen.xtune.a) v(xc1.xopen.xtune.b) v(xc1.xopen.xtune.c)
 
 .control
@@ -48,27 +44,20 @@ meas tran vds_pair_min_v min vds_pair
 meas tran vsd_mirror_min_v min vsd_mirror
 meas tran vds_tail_min_v min vds_tail
 
-* preamp load M4, cascode M5, follower M6 and its sink M7; the pair device on pre_hi (krum_fb M4)
-let vsd_load = @m.xc1.xopen.xpre.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]
-let vsd_pcas = @m.xc1.xopen.xpre.xm5.msky130_fd_pr__pfet_01v8_lvt[vds]
-let vds_follower = @m.xc1.xopen.xpre.xm6.msky130_fd_pr__nfet_01v8_lvt[vds]
-let vds_fsink = @m.xc1.xopen.xpre.xm7.msky130_fd_pr__nfet_01v8[vds]
-let vds_pair_hi = @m.xc1.xopen.xfb.xm4.msky130_fd_pr__nfet_01v8_lvt[vds]
-let over_load = vsd_load - @m.xc1.xopen.xpre.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let over_pcas = vsd_pcas - @m.xc1.xopen.xpre.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let over_follower = vds_follower - @m.xc1.xopen.xpre.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let over_fsink = vds_fsink - @m.xc1.xopen.xpre.xm7.msky130_fd_pr__nfet_01v8[vdsat]
-let over_pair_hi = vds_pair_hi - @m.xc1.xopen.xfb.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+
+* preamp load M4 and cascode M5, follower M6 and its sink M7, the pair device
+* on pre_hi (krum_fb M4); from node voltages, so that they read on the drawn core
+let vsd_load = v(vdd) - v(xc1.xopen.xpre.pc)
+let vsd_pcas = v(xc1.xopen.xpre.pc) - v(xc1.pre_hi)
+let vds_follower = v(vdd) - v(xc1.xopen.pre)
+let vds_fsink = v(xc1.xopen.pre)
+let vds_pair_hi = v(xc1.lp) - v(xc1.xopen.xfb.s1)
 meas tran vsd_load_min_v min vsd_load
 meas tran vsd_pcas_min_v min vsd_pcas
 meas tran vds_follower_min_v min vds_follower
 meas tran vds_fsink_min_v min vds_fsink
 meas tran vds_pair_hi_min_v min vds_pair_hi
-meas tran load_margin_v min over_load
-meas tran pcas_margin_v min over_pcas
-meas tran follower_margin_v min over_follower
-meas tran fsink_margin_v min over_fsink
-meas tran pair_hi_margin_v min over_pair_hi
+
 * ref_tune before the first charge: V_REF, the replica's drop and vtune
 let vref = 1000*(v(xc1.xopen.xtune.c)-v(xc1.xopen.xtune.b))
 let vrep = 1000*(v(xc1.xopen.xtune.a)-v(xc1.xopen.xtune.b))
