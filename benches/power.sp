@@ -1,9 +1,14 @@
-power: idle supply current of the channel, from a transient
+power: idle supply current of the channel and of each block, from a transient
 * ------------------------------------------------------------------------------
-* power.sp: idle supply power
+* power.sp: idle supply power, and its split by block
 * ------------------------------------------------------------------------------
 .include ../spice/dowsefe_channel.spice
 .include ../spice/nip_sensor.spice
+
+* The channel as built gives the power. A second copy of its leaves, each on
+* a supply source of its own, gives the split by block; its total must equal
+* the channel's (checked by the post). Device currents are read only in blocks
+* that stay schematic: the drawn ones are renumbered by extraction.
 
 Vdd vdd 0 {vdd}
 
@@ -18,36 +23,44 @@ Vs sens 0 0
 Xc in out ibias en vdd 0 dowsefe_channel
 Cl out 0 1p
 
+* the split copy
+Ib2 0 ibias2 1u
+Rb2 ibias2 0 100meg
+Xs2 in2 sens2 nip_sensor leak=1n
+Vs2 sens2 0 0
+Vbias vbias 0 {vdd}
+Vpre  vpre  0 {vdd}
+Vfb   vfb   0 {vdd}
+Vsh   vsh   0 {vdd}
+Vbuf  vbuf  0 {vdd}
+Vtune vtune 0 {vdd}
+Xbias2 ibias2 en nb2 nsink2 pb2 pbgate2 ncas2 pcas2 vrefpre2 vrefsh2 ik2 vbias 0 bias_gen
+Xpre2  in2 pre2 prehi2 prehi2 vpre 0 nb2 nsink2 pb2 pbgate2 ncas2 pcas2 csa_preamp
+Xfb2   in2 prehi2 vrefpre2 ik2 lp2 lp2 pz2 vfb 0 krum_fb
+Xsh2   pre2 pz2 sho2 sho2 vrefsh2 vt2 pb2 vsh 0 crrc_shaper
+Xbuf2  sho2 out2 en pb2 vbuf 0 sf_buffer
+Xtune2 ibias2 en vrefsh2 vt2 vt2 bgo2 bgo2 rm2 rm2 vtune 0 ref_tune
+Cl2 out2 0 1p
+
 .save i(vdd) i(ven) v(out) v(xc.vtune) v(xc.xopen.xtune.c) v(xc.xopen.xtune.b) v(xc.xopen.xtune.a)
-* bias currents: pb unit, preamp input, sink, load, follower sink, shaper tail and output,
-* buffer source, ik and the pair tail
-.save @m.xc.xopen.xbias.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xc.xopen.xpre.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xc.xopen.xpre.xm2.msky130_fd_pr__nfet_01v8[id]
-.save @m.xc.xopen.xpre.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xc.xopen.xpre.xm7.msky130_fd_pr__nfet_01v8[id]
-.save @m.xc.xopen.xsh.xm7.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xc.xopen.xsh.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xc.xopen.xbuf.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xc.xopen.xfb.xm1.msky130_fd_pr__nfet_01v8[id]
-.save @m.xc.xopen.xfb.xm3.msky130_fd_pr__nfet_01v8[id]
+.save i(vbias) i(vpre) i(vfb) i(vsh) i(vbuf) i(vtune)
+* device currents of the schematic blocks: pb unit, shaper tail and output, buffer source
+.save @m.xbias2.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xsh2.xm7.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xsh2.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xbuf2.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
 set wr_singlescale
 set wr_vecnames
 set num_threads=1
 tran 100n 200u
-let i_pb_unit = @m.xc.xopen.xbias.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
-let i_pre_input = @m.xc.xopen.xpre.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
-let i_pre_sink = @m.xc.xopen.xpre.xm2.msky130_fd_pr__nfet_01v8[id]
-let i_pre_load = @m.xc.xopen.xpre.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
-let i_follower = @m.xc.xopen.xpre.xm7.msky130_fd_pr__nfet_01v8[id]
-let i_shaper_tail = @m.xc.xopen.xsh.xm7.msky130_fd_pr__pfet_01v8_lvt[id]
-let i_shaper_out = @m.xc.xopen.xsh.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
-let i_buffer = @m.xc.xopen.xbuf.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
-let i_ik = @m.xc.xopen.xfb.xm1.msky130_fd_pr__nfet_01v8[id]
-let i_pair_tail = @m.xc.xopen.xfb.xm3.msky130_fd_pr__nfet_01v8[id]
-wrdata power.txt i(vdd) i(ven) v(out) i_pb_unit i_pre_input i_pre_sink i_pre_load i_follower i_shaper_tail i_shaper_out i_buffer i_ik i_pair_tail
+let i_pb_unit = @m.xbias2.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
+let i_shaper_tail = @m.xsh2.xm7.msky130_fd_pr__pfet_01v8_lvt[id]
+let i_shaper_out = @m.xsh2.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
+let i_buffer = @m.xbuf2.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
+wrdata power.txt i(vdd) i(ven) v(out) i(vbias) i(vpre) i(vfb) i(vsh) i(vbuf) i(vtune) i_pb_unit i_shaper_tail i_shaper_out i_buffer
+
 * reference and tune state at the end of the run
 let vref = 1000*(v(xc.xopen.xtune.c)-v(xc.xopen.xtune.b))
 let vrep = 1000*(v(xc.xopen.xtune.a)-v(xc.xopen.xtune.b))

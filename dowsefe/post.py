@@ -116,15 +116,16 @@ def leakage(folder):
 
 
 # figure, column of power.txt, scale; the deck names each device current
-BIAS_CURRENTS = [("ib_pb_unit_ua", "i_pb_unit", 1e6), ("ib_pre_input_ua", "i_pre_input", 1e6),
-                 ("ib_pre_sink_ua", "i_pre_sink", 1e6), ("ib_pre_load_ua", "i_pre_load", 1e6),
-                 ("ib_follower_ua", "i_follower", 1e6), ("ib_shaper_tail_ua", "i_shaper_tail", 1e6),
-                 ("ib_shaper_out_ua", "i_shaper_out", 1e6), ("ib_buffer_ua", "i_buffer", 1e6),
-                 ("ik_na", "i_ik", 1e9), ("ib_pair_tail_na", "i_pair_tail", 1e9)]
+BIAS_CURRENTS = [("ib_pb_unit_ua", "i_pb_unit", 1e6), ("ib_shaper_tail_ua", "i_shaper_tail", 1e6),
+                 ("ib_shaper_out_ua", "i_shaper_out", 1e6), ("ib_buffer_ua", "i_buffer", 1e6)]
+BLOCK_SUPPLIES = [("bias_gen", "i(vbias)"), ("csa_preamp", "i(vpre)"), ("krum_fb", "i(vfb)"),
+                  ("crrc_shaper", "i(vsh)"), ("sf_buffer", "i(vbuf)"), ("ref_tune", "i(vtune)")]
+SPLIT_TOLERANCE = 0.005
 
 
 def power(folder):
     columns = ["time", "i(vdd)", "i(ven)"] + [column for _, column, _ in BIAS_CURRENTS]
+    columns += [column for _, column in BLOCK_SUPPLIES]
     data = read_table(os.path.join(folder, "power.txt"), columns)
     t = data["time"]
     idle = t > t[-1] - 20e-6
@@ -136,12 +137,21 @@ def power(folder):
         if current * scale < 1e-3:
             raise MeasureError(f"{column} is {current:.3g} A: that bias is off")
         show(figure, current * scale)
-    supply = -float(np.mean(data["i(vdd)"][idle])) - float(np.mean(data["i(ven)"][idle]))
     volts = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not np.isfinite(volts) or volts <= 0:
         raise MeasureError("SIGNOFF_VDD is not set")
+    supply = -float(np.mean(data["i(vdd)"][idle])) - float(np.mean(data["i(ven)"][idle]))
     if supply <= 0:
         raise MeasureError(f"supply current {supply:.4g} A is not positive")
+    # the split copy must draw what the channel draws from vdd (en, shared, is apart)
+    blocks = {name: -float(np.mean(data[column][idle])) for name, column in BLOCK_SUPPLIES}
+    for name, current in blocks.items():
+        if current <= 0:
+            raise MeasureError(f"{name} draws {current:.4g} A: not a supply current")
+        show(f"power_{name}_uw", volts * current * 1e6)
+    split, channel = sum(blocks.values()), -float(np.mean(data["i(vdd)"][idle]))
+    if abs(split - channel) > SPLIT_TOLERANCE * channel:
+        raise MeasureError(f"the blocks draw {split * 1e6:.3f} uA together, the channel {channel * 1e6:.3f} uA")
     show("supply_ua", supply * 1e6)
     show("power_uw", volts * (supply + 1e-6) * 1e6)
 

@@ -130,11 +130,17 @@ def test_leakage_shift_and_gain_change(tmp_path, capsys):
     assert values["gain_change_pct"] == pytest.approx([2.0], rel=1e-2)
 
 
+BLOCK_SHARES = [0.10, 0.45, 0.01, 0.25, 0.14, 0.05]
+
+
 def power_record(t, supply=-78e-6):
     columns = {"time": t, "i(vdd)": np.full_like(t, supply), "i(ven)": np.full_like(t, 1e-12)}
     # bias currents of both signs, each a distinct value: k uA or k nA for the k-th column
     for index, (_, column, scale) in enumerate(post.BIAS_CURRENTS, start=1):
         columns[column] = np.full_like(t, (-1) ** index * index / scale)
+    # the split copy's supplies, unequal shares of the channel's current
+    for share, (_, column) in zip(BLOCK_SHARES, post.BLOCK_SUPPLIES):
+        columns[column] = np.full_like(t, share * supply)
     return columns
 
 
@@ -147,15 +153,28 @@ def test_power_from_supply_current(tmp_path, capsys, monkeypatch):
     assert values["power_uw"] == pytest.approx([1.8 * 79.0], rel=1e-4)
     for index, (figure, _, _) in enumerate(post.BIAS_CURRENTS, start=1):
         assert values[figure] == pytest.approx([index], rel=1e-9)
+    for share, (name, _) in zip(BLOCK_SHARES, post.BLOCK_SUPPLIES):
+        assert values[f"power_{name}_uw"] == pytest.approx([1.8 * 78.0 * share], rel=1e-6)
+
+
+def test_power_split_that_does_not_add_up_fails(tmp_path, monkeypatch):
+    # a block left out of the split copy: the blocks draw 5% less than the channel
+    t = np.arange(0, 200e-6, 100e-9)
+    columns = power_record(t)
+    columns["i(vtune)"] = np.full_like(t, 1e-12 * -78e-6)
+    write(tmp_path / "power.txt", columns)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(MeasureError, match="together"):
+        post.power(str(tmp_path))
 
 
 def test_power_with_a_bias_off_fails(tmp_path, monkeypatch):
     t = np.arange(0, 200e-6, 100e-9)
     columns = power_record(t)
-    columns["i_pre_load"] = np.where(t < 150e-6, 5e-6, 1e-12)
+    columns["i_shaper_tail"] = np.where(t < 150e-6, 5e-6, 1e-12)
     write(tmp_path / "power.txt", columns)
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    with pytest.raises(MeasureError, match="i_pre_load"):
+    with pytest.raises(MeasureError, match="i_shaper_tail"):
         post.power(str(tmp_path))
 
 

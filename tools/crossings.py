@@ -44,7 +44,7 @@ def main():
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
                            capture_output=True, text=True).stdout.strip()
     jobs = [(bench, corner) for bench in BENCHES for corner in CORNERS]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=4) as pool:
         results = list(pool.map(simulate, jobs))
 
     out = ["# Crossings record", "",
