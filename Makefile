@@ -32,7 +32,7 @@ build/fixtures/%.spice: build/xschem/%.spice
 	@mkdir -p build/fixtures
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $< >$@
 
-channel: setup netlist
+channel: setup netlist layout
 	signoff sim signoff/dowsefe.toml pulses --corner tt >build/pulses.log || { cat build/pulses.log; exit 1; }
 	@cat build/pulses.log
 	PYTHONPATH=. $(PYTHON) tools/plot_pulses.py
@@ -70,7 +70,7 @@ layout-png: layout
 	done
 
 # outside CI: each block's shortest bench at the crossings, into docs/crossings.md
-crossings: setup netlist
+crossings: setup netlist layout
 	$(PYTHON) tools/crossings.py
 
 check: test signoff

@@ -209,7 +209,7 @@ right-half-plane excursion near 300 Hz that the stability bench does not.
 the scratch decks ran without it. Fix: scratch decks run with the same
 start-up file.
 
-## 23. Pair device on pre_hi in triode at ss_cold (open)
+## 23. Pair device on pre_hi in triode at ss_cold
 
 Pulses at ss_cold with 1 nA: recovery 26 us and PZ residual 3.0%, against 8.4
 us and 1.4% with no leakage; `vds_pair_hi_min_v` -0.003 V. The pair device M4
@@ -218,20 +218,21 @@ ss_cold), and its source at 0.56 V at rest and 0.62 V at full scale, so it
 leaves saturation and the main pair splits its tail less than its replica
 (82% against 93% 10 us after 250,000 e): the replica over-cancels. A scratch
 copy of `krum_fb` with the mirror devices M9 and M11 at W=4 L=0.5 puts `lp` at
-0.80 V: M4 keeps 0.12 V over V_dsat, recovery 8.0 us, residual 1.1%. Not yet
-fixed in `krum_fb`.
+0.80 V: M4 keeps 0.12 V over V_dsat, recovery 8.0 us, residual 1.1%. That
+sizing failed at ff_hot, where it left the mirror out of saturation; the fix
+that holds at both ends is in entry 31.
 
-## 24. Cf's plates exchanged in the schematic (open)
+## 24. Cf's plates exchanged in the schematic
 
 LVS of the drawn `csa_preamp` (signoff/csa_preamp.toml): C1's two plates
 exchanged between `in` and `cf`. The schematic gives C1 `cf` on its first
 pin, which the kit and the LVS take as the MIM's top plate, so `in` would sit
 on the metal3 bottom plate: 4.9 fF to the substrate in Magic's extraction of
 the MIM alone, against 1.2 fF for the top plate, and the substrate's noise on
-the most sensitive node. The layout puts `in` on the top plate. Fix (not made
-here): swap C1's two pin labels in xschem/csa_preamp.sch; a patched copy of
-the netlist matches the layout, and the simulation is the same but for the
-MIM model's few ohms of series resistance.
+the most sensitive node. The layout puts `in` on the top plate. Fix: C1's two
+pin labels swapped in xschem/csa_preamp.sch, so `in` is the top plate in the
+schematic too; the simulation is the same but for the MIM model's few ohms of
+series resistance.
 
 ## 25. Bandgap resistors of res_xhigh_po: an operating point at -27 kV
 
@@ -287,15 +288,18 @@ not measured at ss_cold until the operating point converges.
 
 With `ref_tune` in, pulses and inl at ss_cold stop at the leakage check: the
 sensor current over the first 4 us is 0.84 to 1.13 nA. The operating point
-fails (dynamic gmin, true gmin and source stepping), and the transient
-operating point that ngspice falls back to leaves `vref_sh` at 0.27 V and
-`pre_hi` at the rail, so the channel is still moving at t = 0. Scratch decks
-show the same failure without `ref_tune` and with the untrimmed shaper, so the
-cause is the open bias filters of `bias_gen` at -40 C (design review V1);
-only where the fallback lands has changed. With 1 MOhm diagnostic resistors
-across those filters (scratch decks, ss_cold) the operating point converges:
-peaking 1.13 us, pm_tune_deg 80, 61 and 74 deg, and vtune 1.448 V (0.17 V
-below vdd). Open until the bias filters conduct at every corner.
+fails (dynamic gmin, true gmin and source stepping), and the 10 us transient
+operating point that ngspice falls back to by default leaves `vref_sh` at
+0.27 V and `pre_hi` at the rail, so the channel is still moving at t = 0. The
+bias filters conduct at every corner after the V1 repair; the same circuit
+converges when its leaves are instantiated directly, and fails with the
+channel's wire-load capacitors in, so the Newton path is fragile, not the
+circuit. With the drawn core in, the operating point fails at tt too. Fix:
+the transient fallback runs 5 ms (`[spice] init` in signoff/dowsefe.toml),
+twice the channel's start-up, and lands within 0.3 mV of the converged point
+(scratch deck, ss_cold); the leakage check averages from a quarter of its
+window, past the displacement current of the first step. signoff notes each
+bench whose operating point came from the fallback.
 
 ## 31. Pair headroom at ss_cold against the mirror input at ff_hot
 
