@@ -49,7 +49,8 @@ def main():
            "specification that a bench feeds is judged at these corners too.", "",
            "| Corner | Process | Supply | Temperature | Passives |", "|---|---|---|---|---|",
            "| ss_cold_hv | ss | 1.98 V | -40 C | high |", "| ff_hot_lv | ff | 1.62 V | 85 C | low |",
-           "| ss_rc_low | ss | 1.62 V | -40 C | low |", "| ff_rc_high | ff | 1.98 V | 85 C | high |", "",
+           "| ss_rc_low | ss | 1.62 V | -40 C | low |",
+           "| ff_rc_high | ff | 1.98 V | 85 C | high (kept as a corner of signoff/dowsefe.toml) |", "",
            "| Bench | Shortest bench of |", "|---|---|"]
     out += [f"| {bench} | {blocks} |" for bench, blocks in BENCHES.items()]
     out += ["", f"`{' '.join(command)}` exited with {result.returncode}. "

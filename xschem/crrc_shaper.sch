@@ -19,13 +19,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=28.7 L=2
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=pre}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=pz}
 T {9 units of 28.7 x 28.7: 15.0 pF, C1/C2 = 9.3} 30 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R1 W=0.69 L=81.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R1 W=0.69 L=83.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -30 0 1 {name=l3 lab=pz}
 C {lab_pin.sym} 200 30 0 1 {name=l4 lab=x1}
 C {lab_pin.sym} 180 0 0 0 {name=l5 lab=vss}
-T {38.6k poly: 0.78 of R2/9 less the 3k source;
+T {40.0k poly: 0.78 of R2/9 less the 3k source;
 (R1 + trim + 3k) C1 = R2 C2 when tuned} 220 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 150 0 0 {name=MT1 L=3.67 W=2.5 nf=1 mult=9 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 150 0 0 {name=MT1 L=3.80 W=2.5 nf=1 mult=9 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 120 0 1 {name=l67 lab=x1}
 C {lab_pin.sym} 180 150 0 0 {name=l68 lab=vtune}
 C {lab_pin.sym} 220 180 0 1 {name=l69 lab=sum}
@@ -38,40 +38,40 @@ C {lab_pin.sym} 400 -30 0 1 {name=l6 lab=sum}
 C {lab_pin.sym} 400 30 0 1 {name=l7 lab=sfb}
 T {1.61 pF, 3% short of a C1 unit: raises the gain by the 3% that
 the drawn core's load on pz takes, less 1% to centre it; bottom plate on the driven side} 420 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R2A W=0.69 L=130.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R2A W=0.69 L=135.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -30 0 1 {name=l8 lab=sfb}
 C {lab_pin.sym} 600 30 0 1 {name=l9 lab=r2a}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=R2B W=0.69 L=130.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=R2B W=0.69 L=135.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -30 0 1 {name=l11 lab=r2a}
 C {lab_pin.sym} 700 30 0 1 {name=l12 lab=r2b}
 C {lab_pin.sym} 680 0 0 0 {name=l13 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=R2C W=0.69 L=130.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=R2C W=0.69 L=135.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -30 0 1 {name=l14 lab=r2b}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=r2c}
 C {lab_pin.sym} 780 0 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=R2D W=0.69 L=130.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=R2D W=0.69 L=135.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -30 0 1 {name=l17 lab=r2c}
 C {lab_pin.sym} 900 30 0 1 {name=l18 lab=r2d}
 C {lab_pin.sym} 880 0 0 0 {name=l19 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=R2E W=0.69 L=130.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=R2E W=0.69 L=135.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -30 0 1 {name=l20 lab=r2d}
 C {lab_pin.sym} 1000 30 0 1 {name=l21 lab=r2e}
 C {lab_pin.sym} 980 0 0 0 {name=l22 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=R2F W=0.69 L=130.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=R2F W=0.69 L=135.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 -30 0 1 {name=l23 lab=r2e}
 C {lab_pin.sym} 1100 30 0 1 {name=l24 lab=x2}
 C {lab_pin.sym} 1080 0 0 0 {name=l25 lab=vss}
-T {6 x 63.0k poly = 378k, 0.78 of the tuned R2 (485k at tt), set with R3 in
-ref_tune so that peaking sits midway in its window at ss_hot and ff_hot:
+T {6 x 65.2k poly = 391k, 0.78 of the tuned R2 (502k at tt), set with R3 in
+ref_tune so that peaking sits midway in its window over the corners and crossings:
 the trim takes the rest, from 9% (ss_hot) to 30% (ff_hot);
 segments spread the body capacitance} 600 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MT2 L=3.67 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MT2 L=3.80 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l71 lab=x2}
 C {lab_pin.sym} 1180 0 0 0 {name=l72 lab=vtune}
 C {lab_pin.sym} 1220 30 0 1 {name=l73 lab=sum}
 C {lab_pin.sym} 1220 0 0 1 {name=l74 lab=vss}
-T {R2 trim: one unit W=2.5 L=3.67, triode on vtune; at the sum end, so its
+T {R2 trim: one unit W=2.5 L=3.8, triode on vtune; at the sum end, so its
 potential moves by half its own drop (0.06 V at 250,000 e), not with sho} 1240 40 0 0 0.2 0.2 {}
 T {OTA: two-stage Miller, PMOS input} 0 290 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M7 L=2 W=4 nf=1 mult=24 model=pfet_01v8_lvt spiceprefix=X}
@@ -94,28 +94,28 @@ C {lab_pin.sym} 420 430 0 1 {name=l36 lab=o1}
 C {lab_pin.sym} 420 400 0 1 {name=l37 lab=tail}
 T {input pair 120/1: weak inversion at 12 uA,
 120 um2 against 1/f; n-well on tail} 240 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M3 L=4 W=32 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M3 L=4 W=64 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 570 0 1 {name=l38 lab=d1}
 C {lab_pin.sym} 180 600 0 0 {name=l39 lab=d1}
 C {lab_pin.sym} 220 630 0 1 {name=l40 lab=s3}
 C {lab_pin.sym} 220 600 0 1 {name=l41 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M4 L=4 W=32 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M4 L=4 W=64 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l42 lab=o1}
 C {lab_pin.sym} 380 600 0 0 {name=l43 lab=d1}
 C {lab_pin.sym} 420 630 0 1 {name=l44 lab=s4}
 C {lab_pin.sym} 420 600 0 1 {name=l45 lab=vss}
-T {mirror load 32/4, VGS 0.63 V: d1 at 0.75 V
-keeps the pair saturated at ff 85 C} -60 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 240 720 0 0 {name=RD3 W=0.69 L=41.4 model=res_high_po spiceprefix=X mult=1}
+T {mirror load 64/4 at 12 uA a side, VGS 0.63 V: d1 at 0.75 V keeps the pair
+saturated at ff 85 C with the resistors high (crossings record, ff_rc_high)} -60 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 240 720 0 0 {name=RD3 W=0.69 L=20.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 240 690 0 1 {name=l61 lab=s3}
 C {lab_pin.sym} 240 750 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 220 720 0 0 {name=l63 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 720 0 0 {name=RD4 W=0.69 L=41.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 720 0 0 {name=RD4 W=0.69 L=20.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 690 0 1 {name=l64 lab=s4}
 C {lab_pin.sym} 440 750 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 420 720 0 0 {name=l66 lab=vss}
-T {20k degeneration (0.12 V):
-load noise near 4kT/20k, 1/f suppressed} 460 760 0 0 0.2 0.2 {}
+T {10k degeneration (0.12 V):
+load noise near 4kT/10k, 1/f suppressed} 460 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 400 0 0 {name=M5 L=2 W=4 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l46 lab=vdd}
 C {lab_pin.sym} 580 400 0 0 {name=l47 lab=pb}

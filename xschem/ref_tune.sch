@@ -316,18 +316,18 @@ C {lab_pin.sym} 1820 30 0 1 {name=l204 lab=vss}
 C {lab_pin.sym} 1820 0 0 1 {name=l205 lab=vss}
 T {su to vss when off} 1840 -20 0 0 0.2 0.2 {}
 T {replica: R2/4 (poly + 4 trim units); trim split around m, which the regulator holds at vref_sh} 2200 -900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 -800 0 0 {name=RP W=0.69 L=196.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2200 -800 0 0 {name=RP W=0.69 L=203.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 -830 0 1 {name=l206 lab=a}
 C {lab_pin.sym} 2200 -770 0 1 {name=l207 lab=xr}
 C {lab_pin.sym} 2180 -800 0 0 {name=l208 lab=vss}
 T {poly of R2/4: 0.78 of the tuned value at tt} 2240 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -600 0 0 {name=TA L=3.67 W=2.5 nf=1 mult=8 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -600 0 0 {name=TA L=3.80 W=2.5 nf=1 mult=8 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -630 0 1 {name=l209 lab=xr}
 C {lab_pin.sym} 2180 -600 0 0 {name=l210 lab=vtg}
 C {lab_pin.sym} 2220 -570 0 1 {name=l211 lab=rm}
 C {lab_pin.sym} 2220 -600 0 1 {name=l212 lab=vss}
 T {trim, 8 units of the shaper trim in parallel, drain on the poly side} 2240 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -400 0 0 {name=TB L=3.67 W=2.5 nf=1 mult=8 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -400 0 0 {name=TB L=3.80 W=2.5 nf=1 mult=8 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -430 0 1 {name=l213 lab=rm}
 C {lab_pin.sym} 2180 -400 0 0 {name=l214 lab=vtg}
 C {lab_pin.sym} 2220 -370 0 1 {name=l215 lab=b}
@@ -339,12 +339,12 @@ C {lab_pin.sym} 2180 -200 0 0 {name=l218 lab=vtg}
 C {lab_pin.sym} 2220 -230 0 1 {name=l219 lab=rm}
 C {lab_pin.sym} 2220 -200 0 1 {name=l220 lab=rm}
 T {bleed: joins m to b while vtg is low, so m never floats} 2240 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 0 0 0 {name=R3 W=0.35 L=254.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2200 0 0 0 {name=R3 W=0.35 L=263.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 -30 0 1 {name=l221 lab=c}
 C {lab_pin.sym} 2200 30 0 1 {name=l222 lab=b}
 C {lab_pin.sym} 2180 0 0 0 {name=l223 lab=vss}
-T {V_REF = I(P3) R3 across c and b, 112 mV: with the replica it sets R2 at 485k,
-peaking 0.95 us at tt and 1.12 / 0.86 us at ss_hot / ff_hot (pulses bench)} 2240 -20 0 0 0.2 0.2 {}
+T {V_REF = I(P3) R3 across c and b, 116 mV: with the replica it sets R2 at 502k,
+so that peaking sits midway in its 0.8 to 1.2 us window (pulses bench, crossings record)} 2240 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 200 0 0 {name=MU1 L=8 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 170 0 1 {name=l224 lab=du}
 C {lab_pin.sym} 2180 200 0 0 {name=l225 lab=c}

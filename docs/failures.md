@@ -351,3 +351,18 @@ moved `vref_sh` itself, and with it M20's drain and the sink M21: the gain read
 46.0, each replica cell 74.7 pA against the pair's 74.9 pA for 10 mV). Fix:
 `pz` is held by a source of its own, at the rest level of `d1r` for the row
 and at the rest level of `vref_sh` for the printed `pz_gain_sh`.
+
+## 35. Shaper latched at fast transistors with slow passives
+
+The first crossings run (docs/crossings.md, corner ff_rc_high: ff, 1.98 V,
+85 C, resistors and capacitors high) found no pulse at all: `sho` and the
+summing node at 5 mV, `o1` at 0.95 V, the same operating point from a nodeset
+near the right one and from the start-up bench. The OTA tail had been doubled
+to 24 uA for noise without rescaling its mirror load, so the load's diode
+side sat at V_GS plus 12 uA across 20 kOhm of degeneration: 1.0 V with the
+resistors high at 85 C. With lvt thresholds at ff the input pair, its gates at
+0.67 V, then had no room in saturation, the loop gain collapsed and the shaper
+settled with both inputs at ground. Fix: mirror W 32 to 64 and degeneration
+20 to 10 kOhm, so the diode side sits near 0.75 V again; the crossing is kept
+as a corner of signoff/dowsefe.toml. Peaking fell 4% with the faster OTA and
+was re-centred by R1, R2, the replica and R3.
