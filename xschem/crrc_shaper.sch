@@ -18,7 +18,7 @@ T {CR: C1 and R1} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=28.7 L=28.7 MF=9 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=pre}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=pz}
-T {9 units of 28.7 x 28.7: 15.0 pF, C1/C2 = 9.3} 30 -80 0 0 0.2 0.2 {}
+T {9 units of 28.7 x 28.7: 15.0 pF, C1/C2 = 9.2} 30 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R1 W=0.69 L=83.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -30 0 1 {name=l3 lab=pz}
 C {lab_pin.sym} 200 30 0 1 {name=l4 lab=x1}
@@ -33,11 +33,11 @@ C {lab_pin.sym} 220 150 0 1 {name=l70 lab=vss}
 T {R1 trim: 9 units (R2 trim / 9), triode on vtune;
 on the sum side, where pz's step moves it least} 240 200 0 0 0.2 0.2 {}
 T {RC: R2 // C2 (sfb to sum)} 400 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C2 model=cap_mim_m3_1 W=28.7 L=27.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C2 model=cap_mim_m3_1 W=28.7 L=28.05 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=l6 lab=sum}
 C {lab_pin.sym} 400 30 0 1 {name=l7 lab=sfb}
-T {1.61 pF, 3% short of a C1 unit: raises the gain by the 3% that
-the drawn core's load on pz takes, less 1% to centre it; bottom plate on the driven side} 420 50 0 0 0.2 0.2 {}
+T {1.62 pF, 2% short of a C1 unit: raises the gain by the 2% that
+the drawn core's load on pz takes, centring it in its window; bottom plate on the driven side} 420 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R2A W=0.69 L=135.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -30 0 1 {name=l8 lab=sfb}
 C {lab_pin.sym} 600 30 0 1 {name=l9 lab=r2a}
