@@ -27,7 +27,7 @@ def main():
     bottom.set_xlabel("time (us); 1,000, 25,000 and 250,000 e at 5, 45 and 85 us")
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
-    figure.suptitle("dowsefe pulses bench, tt, schematic", fontsize=10)
+    figure.suptitle("dowsefe pulses bench, tt, core extracted", fontsize=10)
     figure.tight_layout()
     figure.savefig(PICTURE, dpi=80)
     print(f"wrote {PICTURE}")

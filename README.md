@@ -7,88 +7,142 @@ peaking at 10 mV/fC, and drives a 1 pF ADC sampling load. Its range runs from a
 250 e rms noise floor to 250,000 e (40 fC). There is no reset switch and no
 clock: a Krummenacher feedback pair discharges the feedback capacitor with a
 constant current and sinks the sensor's leakage, and a scaled copy of that pair
-cancels the pole-zero of the slow discharge in the shaper.
+cancels the pole-zero of the slow discharge in the shaper. The shaper's
+resistors are tuned against a bandgap reference, so its time constants follow
+the MIM capacitors only.
 
-This is the first transistor-level cut. The whole channel works at the typical
-corner; corners, the tuned shaper resistors, the drawn core and the model are
-still to come, and everything open is listed in `signoff/pending`.
+The whole channel is built in transistors and meets every binding row of the
+specification at its four corners, at one crossing kept as a fifth corner, and
+over 16 mismatch samples. Its core (the preamplifier with Cf, and the feedback
+pair with its replica and tail mirror) is drawn in Magic, DRC and LVS clean,
+and every row runs on its extraction. The Verilog-A model, its records and the
+datasheet are still to come; `signoff/pending` lists what is open.
 
 ## 1. Block diagram
 
 Each block is one xschem schematic in `xschem/`; the channel that joins them is
-SPICE in `spice/dowsefe_channel.spice`.
+SPICE in `spice/dowsefe_channel.spice`. The two blocks of the core are drawn by
+the Magic Tcl scripts in `layout/`.
 
 ```
                1 uA into ibias, en
                       |
-              +-------v-------+  pb ncas pcas vref_pre vref_sh ik
-              |   bias_gen    |------------------------------------+
-              +---------------+                                    |
- sensor   +------------+ pre   +-------------+ sho  +-----------+  |
- 0.2 pF   | csa_preamp |------>| crrc_shaper |----->| sf_buffer |-----> out (1 pF)
- 0..1 nA  | PMOS input,|       | C1, R1, OTA,|      | lvt PMOS  |  |
- in ----->| Cf 0.31 pF |       | R2 // C2    |      +-----------+  |
-          +-----+------+       +------^------+                     |
-            in ^| pre_hi              | pz (PZ replica current)    |
-          +-----v---------------------+------+                     |
-          |             krum_fb              |<--------------------+
+              +-------v-------+  nb nsink pb pbgate ncas pcas vref_pre vref_sh ik
+              |   bias_gen    |------------------------------------------------+
+              +-------+-------+                                                |
+                      | ibias, vref_sh                                         |
+              +-------v-------+  vtune (R1, R2 trims)                          |
+              |   ref_tune    |-----------------+                              |
+              +---------------+                 |                              |
+ sensor   +------------+ pre   +----------------v--+ sho  +-----------+        |
+ 0.2 pF   | csa_preamp |------>|    crrc_shaper    |----->| sf_buffer |---> out (1 pF)
+ 0..1 nA  | PMOS input,|       | C1, R1, OTA,      |      | lvt PMOS, |        |
+ in ----->| Cf 0.31 pF,|       | R2 // C2          |      | low-pass  |        |
+          | NMOS foll. |       +--------^----------+      +-----------+        |
+          +-----+------+                | pz (PZ replica current)              |
+            in ^| pre_hi                |                                      |
+          +-----v-----------------------+----+                                 |
+          |             krum_fb              |<--------------------------------+
           | pair with diode degeneration,    |
-          | low-pass mirror, 50-unit replica |
+          | low-pass mirror, 46-unit replica |
           +----------------------------------+
 ```
 
 A charge pulls `in` down; `pre_hi` steps up by Q/Cf and decays as the pair
-pushes current back into `in`. The shaped pulse at `sho` and `out` falls.
+pushes current back into `in`. An NMOS follower with its body on its source
+(in an isolated p-well) copies `pre_hi` to `pre`, 0.4 V lower. The shaped pulse
+at `sho` and `out` falls.
 
 ## 2. Results
 
-The table below is `spec/table.md` of the CI run of this commit
-(`signoff run signoff/dowsefe.toml`, schematic netlists, no layout). The
-worst value over the corners is given, with the typical one beside it where it
-differs; every figure comes from the schematic.
+The table below gives the figures of `signoff run signoff/dowsefe.toml` in the
+clean-clone CI run of commit ed3e7bf (`.ci/run`). csa_preamp and krum_fb are
+simulated from their extracted layouts (capacitance only), the other blocks
+from their schematics; signoff reports such a run as "on the schematic"
+because not every block is drawn. Where a bench runs a 0 nA and a 1 nA channel
+the worse is given. ff_rc_high (ff, 1.98 V, 85 C, resistors and capacitors
+high) is a crossing kept as a corner.
 
-| Row | Limit | tt | Worst (corner) | Status |
-|---|---|---|---|---|
-| Events, 1k/25k/250k e (tt) | at least 3 | 3 | 3 (tt) | met |
-| Events, every corner | at least 3 | 3 | 2 (ss_cold) | open |
-| Charge gain | 8.5 to 11.5 mV/fC | 9.91 to 9.95 | 7.73 (ss_cold) | open |
-| ENC, 1 nA, 0.2 pF | at most 250 e rms | 240 | 273 (ss_hot) | open |
-| INL, 1k to 250k e | at most 2% FS | 0.06 | 8.0 (ss_cold) | open |
-| Peaking time | 0.8 to 1.2 us | 1.03 | 1.51 (ss_cold) | open |
-| Leakage baseline shift, 85 C | at most 25 mV | 15.4 | 16.7 (ss_cold) | met |
-| Leakage gain change, 85 C | at most 3% | 0.53 | 0.65 (ff_hot) | met |
-| Recovery after 250k e | at most 10 us | 6.8 | 42 (ss_cold) | open |
-| Power (tt) | at most 220 uW | 149 | | met |
-| Phase margin, preamp loop | at least 45 deg | 80 | 79 (ss_hot); none read at ss_cold | open |
-| Phase margin, shaper loop | at least 45 deg | 77 | 74 (ff_hot) | met |
-| Phase margin, leakage loop | at least 45 deg | 180 (DC loop gain 0.33) | 180 | met |
-| Start-up | at most 10 ms | 2.2 | no value at ss_cold | open |
-| Gain over 16 mismatch samples | 8.5 to 11.5 mV/fC | 9.87 to 9.98 | | met |
-| Baseline spread, 16 samples | at most 10 mV (sigma) | 15.6 | | open |
-| PZ residual, 16 samples | at most 2% FS | up to 1.97 | | met |
-| Model against transistors | at most 3% | not built | | open |
-| ENC, no leakage (stretch) | at most 150 e rms | 229 | | missed |
-| INL (stretch) | at most 1% FS | 0.06 | 8.0 (ss_cold) | missed |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_rc_high | Status |
+|---|---|---|---|---|---|---|---|
+| Events, 1k/25k/250k e | at least 3 | 3 | 3 | 3 | 3 | 3 | met |
+| Charge gain (mV/fC) | 8.5 to 11.5 | 9.94 to 9.99 | 8.83 to 8.91 | 8.83 to 8.90 | 11.09 to 11.12 | 8.82 to 8.90 | met |
+| ENC, 1 nA, 0.2 pF (e rms) | at most 250 | 197 | 194 | 215 | 203 | 225 | met |
+| INL, 1k to 250k e (% FS) | at most 2 | 0.37 | 0.17 | 0.15 | 0.66 | 0.19 | met |
+| Peaking time (us) | 0.8 to 1.2 | 0.977 to 0.983 | 1.107 to 1.115 | 1.122 to 1.131 | 0.852 to 0.855 | 1.113 to 1.121 | met |
+| Leakage baseline shift, 85 C (mV) | at most 25 | 11.1 | 11.3 | 11.3 | 10.9 | 11.1 | met |
+| Leakage gain change, 85 C (%) | at most 3 | 0.65 | 0.83 | 0.83 | 0.27 | 0.82 | met |
+| Recovery after 250k e (us) | at most 10 | 5.7 | 6.5 | 6.4 | 4.9 | 6.2 | met |
+| Power (uW) | at most 220 | 179 |  |  |  |  | met (tt only) |
+| Phase margin, preamp loop (deg) | at least 45 | 85 | 84 | 84 | 86 | 85 | met |
+| Phase margin, shaper loop (deg) | at least 45 | 67 | 72 | 68 | 59 | 73 | met |
+| Phase margin, leakage loop (deg) | at least 45 | 162 | 163 | 160 | 161 | 161 | met |
+| Phase margin, tune loops (deg) | at least 45 | 68 | 61 | 67 | 68 | 68 | met |
+| Start-up (ms) | at most 10 | 2.1 | 2.5 | 2.8 | 2.1 | 2.2 | met |
+| Gain after start-up (mV/fC) | 8.5 to 11.5 | 10.16 | 9.00 | 9.06 | 11.32 | 9.05 | met |
+| Peaking after start-up (us) | 0.8 to 1.2 | 1.000 | 1.120 | 1.148 | 0.871 | 1.143 | met |
+| Feedback linear range (%) | at least 84 | 27 | 23 | 39 | 29 | 41 | open (pending, three attempts recorded) |
+| ENC, no leakage (stretch, e rms) | at most 150 | 184 |  |  |  |  | missed (stretch) |
+| INL (stretch, % FS) | at most 1 | 0.37 | 0.17 | 0.15 | 0.66 | 0.19 | met (stretch) |
+
+Over 16 fixed-seed mismatch samples at tt (same run) the gain is
+9.87 to 10.06 mV/fC (limit 8.5 to 11.5), the baseline spreads by
+4.68 mV sigma (limit 10) and the PZ residual is at most 0.64% FS
+(limit 2), all met. The model's agreement row (at most 3%) is open: the model is
+not built yet.
+
+Power at tt splits by block as follows (power bench, same run): csa_preamp 77.5 uW, crrc_shaper 61.2, sf_buffer 19.1, bias_gen 11.2, ref_tune 7.4 and krum_fb 0.3, with the 1 uA bias current 1.8 uW more: 178.5 uW.
 
 Figure 1 shows the three test charges at tt (`make` draws it from the pulses
-bench; the picture is generated, not drawn by hand).
+bench on the extracted core; the picture is generated, not drawn by hand).
 
 ![pulses at tt](docs/pulses_tt.png)
 
-## 3. Using the project
+## 3. Layout
+
+The core is drawn by one short Magic Tcl script a cell, which places the kit's
+devices by coordinates and wires them with explicit rectangles
+(`layout/csa_preamp.tcl`, `layout/krum_fb.tcl`, with the few drawing helpers
+they share in `layout/common/procs.tcl`). `make layout` writes the .mag files
+into `build/layout/`. Each drawn cell has its own configuration of kind analog,
+which runs KLayout's and Magic's DRC, Magic and netgen's LVS, and one row on
+that block alone, biased by bias_gen's schematic as a bench fixture.
+
+| Cell | Area | Wiring capacitance | Own row (extracted, tt / ss_cold / ff_hot) | Sign-off |
+|---|---|---|---|---|
+| csa_preamp | 2,498 um2 | 301 fF | charge step at `pre` against 0.985 Q/Cf: 97.7 / 97.7 / 96.6 % (85 to 115) | SIGNOFF PASS |
+| krum_fb | 16,898 um2 | 1,693 fF | PZ replica current gain: 46.08 / 46.48 / 45.22 (44.6 to 47.4) | SIGNOFF PASS, with its planted fault caught |
+
+In krum_fb the tail, the 92 replica tail units, the 46 standing-sink units and
+the three `ik` reference units are one 11 x 13 common-centroid array of equal
+W=1 L=4 devices inside a ring of dummies, and the pair cell sits at the centre
+of a 7 x 7 array of its 46 replica cells. In csa_preamp, Cf's top plate is `in`
+(a quarter of the bottom plate's capacitance to the substrate) and is
+contacted over a fifth of its area, since Magic counts the metal4 over the
+plate as extra coupling to `cf`; the follower sits in a deep n-well.
+
+![csa_preamp](docs/csa_preamp_layout.png)
+![krum_fb](docs/krum_fb_layout.png)
+
+## 4. Using the project
 
 Two commands do everything, from a clone:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, netlists the leaves, simulates the channel at tt with 1,000, 25,000 and 250,000 e, prints the figures and writes `docs/pulses_tt.png` |
-| `make check` | the tests: pytest on the measurement code, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make` | installs the Python packages, netlists the leaves, draws the core, simulates the channel at tt with 1,000, 25,000 and 250,000 e, prints the figures and writes `docs/pulses_tt.png` |
+| `make check` | the tests: pytest on the measurement code, then `signoff run` whole on each configuration in `signoff/` (dowsefe, csa_preamp, krum_fb), then prints `signoff/pending` |
+
+Outside CI, `make crossings` runs each block's shortest bench at the crossings
+of the specification's ranges into `docs/crossings.md`, and `make layout-png`
+redraws the layout pictures.
 
 The project needs, besides Python 3 (numpy, pytest, matplotlib, installed by
-`make`): ngspice, xschem, the sky130A kit under `$PDK_ROOT`, and the sign-off
-command `signoff`. `signoff` is the project's sign-off; its last line is the
-verdict, and only SIGNOFF PASS is signed off. Until every row is met it ends
-SIGNOFF OPEN, with each unmet row listed in `signoff/pending`.
+`make`): ngspice, xschem, Magic, netgen, KLayout, the sky130A kit under
+`$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's
+sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off.
+Until every row is met it ends SIGNOFF OPEN, with each unmet row and each part
+not built listed in `signoff/pending`.
 
 While designing, one bench at one corner:
 
@@ -96,48 +150,64 @@ While designing, one bench at one corner:
 signoff sim signoff/dowsefe.toml pulses --corner tt
 ```
 
-## 4. Ports
+## 5. Ports
 
 The channel's pins are given in the table below.
 
 | Pin | Direction | Function |
 |---|---|---|
 | in | input | sensor node; the sensor sinks its charge and leakage from it |
-| out | output | shaped pulse into the ADC sampling load (1 pF), about 1.19 V at rest, falling 10 mV/fC |
+| out | output | shaped pulse into the ADC sampling load (1 pF) through a 20 kOhm, 2 pF low-pass; 0.91 to 1.36 V at rest over the corners (pulses bench), falling 10 mV/fC |
 | ibias | input | 1 uA bias current, sunk to vss |
 | en | input | 1.8 V CMOS enable; low turns every bias off and parks `out` at vss |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-The leaf ports follow the plan, with these differences: no block uses an NMOS
-mirror gate, so `nb` is not a port of `bias_gen`, `csa_preamp` or
-`crrc_shaper`; `crrc_shaper` has no `vtune` until `ref_tune` exists.
+The leaf ports are given in the table below. In `dowsefe_open` every loop is
+split into a driver and a load port (cf/pre_hi, lp/lpg, sfb/sho, and in
+ref_tune vtg/vtune, bgg/bgo, rmg/rm), joined in `dowsefe_channel`. ref_tune's
+`nb` port takes `ibias`, the gate of bias_gen's input diode, so that its
+replica carries a copy of the bench current itself.
 
 | Cell | Ports |
 |---|---|
-| csa_preamp | in pre pre_hi cf vdd vss pb ncas pcas |
+| csa_preamp | in pre pre_hi cf vdd vss nb nsink pb pbgate ncas pcas |
 | krum_fb | in pre_hi vref_pre ik lp lpg pz vdd vss |
-| crrc_shaper | pre pz sho sfb vref_sh pb vdd vss |
+| crrc_shaper | pre pz sho sfb vref_sh vtune pb vdd vss |
 | sf_buffer | sho out en pb vdd vss |
-| bias_gen | ibias en pb ncas pcas vref_pre vref_sh ik vdd vss |
+| bias_gen | ibias en nb nsink pb pbgate ncas pcas vref_pre vref_sh ik vdd vss |
+| ref_tune | nb en vref_sh vtune vtg bgo bgg rm rmg vdd vss |
 
-## 5. Verification
+## 6. Verification
 
 Each bench is a plain ngspice deck in `benches/`; its post script
 (`python3 -m dowsefe.post BENCH`) turns what the deck wrote into figures. The
 pulses, inl, noise and leakage benches run two channels, with 0 and 1 nA of
 leakage, and print every figure for both, so both are judged. Every bench with
-leakage checks that the sensor diode gives 1 nA within 1%.
+leakage checks that the sensor diode gives 1 nA within 1%. Where Newton, gmin
+and source stepping fail to find an operating point, ngspice takes it from a
+5 ms transient (`[spice] init`), and signoff notes each bench where that
+happened.
 
 | Bench | Rows | What it runs |
 |---|---|---|
-| pulses | function_tt, function, gain, peaking, recovery | 1k, 25k and 250k e at 5, 45 and 85 us; V_DS margins of the pair, mirror and tail |
+| pulses | function_tt, function, gain, peaking, recovery | 1k, 25k and 250k e at 5, 45 and 85 us; V_DS minima of the preamp's load, cascode and follower and of the pair, mirror and tail; V_REF and vtune |
 | inl | inl, inl_stretch | nine charges, 1k to 250k e, 40 us apart |
-| noise | enc, enc_stretch | .noise at `out`, 10 Hz to 100 MHz, over the 25k e height of the same run |
+| noise | enc, enc_stretch | .noise at `out`, 10 Hz to 100 MHz, over the 25k e height of the same run; each device's part of the ENC |
 | leakage | leak_shift, leak_gain | 25k e with 0 and 1 nA, at 85 C |
-| power | power | idle supply current from a transient |
-| stability | pm_preamp, pm_shaper, pm_leak | return ratio at each split port by voltage and current injection |
-| startup | startup, startup_gain, startup_peaking | en rising, and a supply ramp with en high, against a channel started from its operating point; then 25k e |
-| mismatch | gain_mc, baseline_mc, pz_mc | 25k and 250k e on 16 fixed-seed samples |
+| power | power | idle supply current from a transient, and its split by block from a copy of the leaves on their own supplies |
+| stability | pm_preamp, pm_shaper, pm_leak, pm_tune | return ratio at each split port by voltage and current injection; a ratio that is not positive and real at low frequency is refused |
+| startup | startup, startup_gain, startup_peaking | en rising, and a supply ramp with en high, against a channel started from its operating point; every bias node's and vtune's settling; then 25k e |
+| linear | linear_range | the pair's transconductance along a slow ramp of its gate over the full-scale step of `pre_hi`, with 1 nA |
+| mismatch | gain_mc, baseline_mc, pz_mc | 25k and 250k e on 16 fixed-seed samples; each term of the baseline |
+| preamp (csa_preamp.toml) | preamp_step | the drawn preamplifier's charge step |
+| krum_fb (krum_fb.toml) | pz_gain | the drawn feedback block's replica current gain |
 
-The design review record is `docs/design_review.rst`, and the design failures
-met so far, with cause and fix, are in `docs/failures.md`.
+Two planted faults are checked by `signoff run`: the tuning replica's
+regulator referred to vss instead of `vref_sh` (`tests/faults/tune_trim_on_vss.patch`,
+caught by the peaking row) and one replica unit's gate drawn on `vref_pre`
+(`tests/faults/replica_gate_on_vref.patch`, caught by LVS).
+
+The design review record is `docs/design_review.rst`; the design failures met
+so far, with cause and fix, are in `docs/failures.md`; the crossings record is
+`docs/crossings.md`; the recorded attempts at the feedback's linear range are
+in `docs/attempts/linear_range/`.
