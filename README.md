@@ -110,7 +110,7 @@ that block alone, biased by bias_gen's schematic as a bench fixture.
 
 | Cell | Area | Wiring capacitance | Own row (extracted, tt / ss_cold / ff_hot) | Sign-off |
 |---|---|---|---|---|
-| csa_preamp | 2,498 um2 | 301 fF | charge step at `pre` against 0.985 Q/Cf: 97.7 / 97.7 / 96.6 % (85 to 115) | SIGNOFF PASS |
+| csa_preamp | 2,498 um2 | 301 fF | charge step at `pre` against 0.985 Q/Cf: 97.7 / 97.7 / 96.6 % (85 to 115) | SIGNOFF PASS, with its planted fault caught |
 | krum_fb | 16,898 um2 | 1,693 fF | PZ replica current gain: 46.08 / 46.48 / 45.22 (44.6 to 47.4) | SIGNOFF PASS, with its planted fault caught |
 
 In krum_fb the tail, the 92 replica tail units, the 46 standing-sink units and
@@ -202,10 +202,13 @@ happened.
 | preamp (csa_preamp.toml) | preamp_step | the drawn preamplifier's charge step |
 | krum_fb (krum_fb.toml) | pz_gain | the drawn feedback block's replica current gain |
 
-Two planted faults are checked by `signoff run`: the tuning replica's
+Three planted faults are checked by `signoff run`: the tuning replica's
 regulator referred to vss instead of `vref_sh` (`tests/faults/tune_trim_on_vss.patch`,
-caught by the peaking row) and one replica unit's gate drawn on `vref_pre`
-(`tests/faults/replica_gate_on_vref.patch`, caught by LVS).
+caught by the peaking row), one replica unit's gate drawn on `vref_pre`
+(`tests/faults/replica_gate_on_vref.patch`, caught by LVS), and Cf drawn
+twice as long, W=12 L=25, in the schematic and the layout alike
+(`tests/faults/cf_double_length.patch`, caught by the preamp_step row at
+49.3 / 49.4 / 48.7 %).
 
 The design review record is `docs/design_review.rst`; the design failures met
 so far, with cause and fix, are in `docs/failures.md`; the crossings record is
