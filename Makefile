@@ -9,7 +9,7 @@ LAYOUTS := $(wildcard layout/*.tcl)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON  ?= python3
 
-.PHONY: all setup netlist channel check test signoff crossings layout layout-png clean
+.PHONY: all setup netlist channel check test signoff datasheet crossings layout layout-png clean
 
 all: channel
 
@@ -73,7 +73,17 @@ layout-png: layout
 crossings: setup netlist layout
 	$(PYTHON) tools/crossings.py
 
+# docs/datasheet.md and its pictures, from the sign-off runs left in build/signoff/
+# (generated files); the run is named by how it was started and the commit
+COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
+CHANGED = $(shell git status --porcelain --untracked-files=no -- . ':!docs/datasheet*' 2>/dev/null)
+DATASHEET_RUN ?= $(if $(filter true,$(CI)),clean-clone .ci/run,local sign-off run) of commit $(COMMIT)$(if $(CHANGED), with uncommitted changes)
+
+datasheet: setup
+	$(PYTHON) tools/datasheet.py --run "$(DATASHEET_RUN)"
+
 check: test signoff
+	@$(MAKE) --no-print-directory datasheet
 	@echo "---- signoff/pending ----"; cat signoff/pending
 
 clean:

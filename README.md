@@ -131,7 +131,12 @@ Two commands do everything, from a clone:
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, netlists the leaves, draws the core, simulates the channel at tt with 1,000, 25,000 and 250,000 e, prints the figures and writes `docs/pulses_tt.png` |
-| `make check` | the tests: pytest on the measurement code, then `signoff run` whole on each configuration in `signoff/` (dowsefe, csa_preamp, krum_fb), then prints `signoff/pending` |
+| `make check` | the tests: pytest on the measurement code, then `signoff run` whole on each configuration in `signoff/` (dowsefe, csa_preamp, krum_fb), then `make datasheet`, then prints `signoff/pending` |
+
+`make datasheet` writes `docs/datasheet.md` and its pictures (`docs/datasheet_*.png`)
+from the runs that `signoff run` left in `build/signoff/` (`tools/datasheet.py`,
+which stops on any missing input). The run is named in it by how it was started
+and its commit; `DATASHEET_RUN="..."` names it otherwise.
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings
 of the specification's ranges into `docs/crossings.md`, and `make layout-png`
