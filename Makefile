@@ -9,7 +9,7 @@ LAYOUTS := $(wildcard layout/*.tcl)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON  ?= python3
 
-.PHONY: all setup netlist channel check test signoff datasheet crossings layout layout-png clean
+.PHONY: all setup netlist model channel check test signoff datasheet crossings layout layout-png clean
 
 all: channel
 
@@ -32,7 +32,14 @@ build/fixtures/%.spice: build/xschem/%.spice
 	@mkdir -p build/fixtures
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $< >$@
 
-channel: setup netlist layout
+# the behavioural model, compiled for ngspice ([spice] osdi in signoff/dowsefe.toml)
+model: build/model/dowsefe.osdi
+
+build/model/dowsefe.osdi: model/dowsefe.va
+	@mkdir -p build/model
+	openvaf $< -o $@ >build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
+channel: setup netlist layout model
 	signoff sim signoff/dowsefe.toml pulses --corner tt >build/pulses.log || { cat build/pulses.log; exit 1; }
 	@cat build/pulses.log
 	PYTHONPATH=. $(PYTHON) tools/plot_pulses.py
@@ -40,7 +47,7 @@ channel: setup netlist layout
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlist layout
+signoff: setup netlist layout model
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
@@ -70,7 +77,7 @@ layout-png: layout
 	done
 
 # outside CI: each block's shortest bench at the crossings, into docs/crossings.md
-crossings: setup netlist layout
+crossings: setup netlist layout model
 	$(PYTHON) tools/crossings.py
 
 # docs/datasheet.md and its pictures, from the sign-off runs left in build/signoff/

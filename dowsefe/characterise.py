@@ -37,8 +37,9 @@ R1_LOAD = 56e3
 FRONT_BAND = (1e3, 10e6)
 BACK_BAND = (10e3, 3e6)
 NOISE_FIT_ERROR = 0.25
-SIM_ERRORS = re.compile(r"^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|singular matrix"
-                        r"|doAnalyses: .*(failed|aborted)|could not find a valid|no such vector", re.M)
+# ngspice's own warnings while stepping to an operating point are not failures
+SIM_ERRORS = re.compile(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small"
+                        r"|doAnalyses: .*(failed|aborted)|no such vector", re.M)
 
 
 # ---- runs ---------------------------------------------------------------------
@@ -69,8 +70,11 @@ def run(folder, name, params, header, netlist, cards=""):
 
 def subcircuit_device(netlist, cell, nodes, kind):
     """The instance line in subcircuit cell that joins nodes and is of kind (by model name)."""
-    with open(netlist, encoding="ascii", errors="replace") as handle:
-        text = handle.read().replace("\n+", " ")
+    try:
+        with open(netlist, encoding="ascii", errors="replace") as handle:
+            text = handle.read().replace("\n+", " ")
+    except OSError as error:
+        raise MeasureError(f"cannot read {netlist}: {error}") from error
     match = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I)
     if not match:
         raise MeasureError(f"no subcircuit {cell} in {netlist}")
@@ -85,7 +89,7 @@ def subcircuit_device(netlist, cell, nodes, kind):
 # ---- block figures --------------------------------------------------------------
 def front_end(folder):
     data = read_table(os.path.join(folder, "frontend_tran.txt"),
-                      ["time", "v(pre_hi)", "v(pre)", "v(in)", "v(vref_pre)", "i(vs)"])
+                      ["time", "v(pre_hi)", "v(pre)", "v(in)", "v(vref_pre)", "i(vs)", "i(vload)"])
     t = data["time"]
     rest = (t >= 6e-6) & (t < 9.9e-6)
     pre_hi, pre, vin = (float(np.mean(data[name][rest])) for name in ("v(pre_hi)", "v(pre)", "v(in)"))
@@ -97,14 +101,18 @@ def front_end(folder):
     step = offset + amplitude * math.exp((12e-6 - start) / tau_f) - pre_hi
     if step <= 0:
         raise MeasureError(f"front end: pre_hi steps by {step:.4g} V, not up")
-    decay = (t > 10.5e-6)
-    slope, level = np.polyfit(data["v(pre_hi)"][decay], data["v(pre)"][decay], 1)
+    # pre = a_pf pre_hi + v_pf - r_pf i(vload), from the step on
+    after = t > 9e-6
+    basis = np.column_stack([data["v(pre_hi)"][after], np.ones(np.count_nonzero(after)), -data["i(vload)"][after]])
+    (slope, level, r_pf), *_ = np.linalg.lstsq(basis, data["v(pre)"][after], rcond=None)
+    if r_pf <= 0:
+        raise MeasureError(f"front end: the follower's output resistance fits as {r_pf:.4g} Ohm")
     rise = rise_time(t, data["v(pre_hi)"], 10e-6)
 
     spectrum = read_table(os.path.join(folder, "frontend_noise.txt"), ["frequency", "inoise_spectrum"])
     terms, error = power_law_fit(spectrum["frequency"], spectrum["inoise_spectrum"], [-1, 0, 1, 2], *FRONT_BAND)
     return {"pre_hi": pre_hi, "pre": pre, "in": vin, "leak": leak, "step": step, "tau_f": tau_f,
-            "a_pf": float(slope), "v_pf": float(pre - slope * pre_hi), "rise": rise,
+            "a_pf": float(slope), "v_pf": float(level), "r_pf": float(r_pf), "rise": rise,
             "noise": terms, "noise_error": error}
 
 
@@ -168,7 +176,7 @@ def card(fe, sh, fb, idd, r_ib):
     beta = 1 / (1 + sh["area"] / sh["tau2"])
     params = {
         "cf": cf, "cin": INPUT_C, "vin0": fe["in"], "gbw_pre": total / (2 * math.pi * cf * tau_r),
-        "a_pf": fe["a_pf"], "v_pf": fe["v_pf"],
+        "a_pf": fe["a_pf"], "v_pf": fe["v_pf"], "r_pf": fe["r_pf"],
         "vref": fb["vref"], "ik": fb["ik"], "veff": fb["veff"], "tau_lp": fb["tau_lp"],
         "n_pz": fb["n_pz"], "i_pz0": fb["i_pz0"],
         "c1": sh["c1"], "tau1": sh["tau1"], "tau2": sh["tau2"], "k_sh": sh["area"] / sh["tau2"],

@@ -11,7 +11,7 @@
 module dowsefe(in, out, ibias, en, vdd, vss);
     inout in, out, ibias, en, vdd, vss;
     electrical in, out, ibias, en, vdd, vss;
-    electrical pre_hi, pre, lp, pz, sum, sho, ob, vn, vb, vo;
+    electrical pre_hi, pre_src, pre, lp, pz, sum, sho, ob, vn, vb, vo;
 
     // preamplifier
     parameter real cf       = 0.31e-12 from (0:inf);   // feedback capacitance, from the charge step (F)
@@ -21,6 +21,7 @@ module dowsefe(in, out, ibias, en, vdd, vss);
     parameter real a_pre    = 3000     from (1:inf);   // open-loop DC gain
     parameter real a_pf     = 0.985    from (0:inf);   // pre follower gain, pre over pre_hi
     parameter real v_pf     = -0.40;                   // pre follower level, pre less a_pf pre_hi (V)
+    parameter real r_pf     = 5e3      from (0:inf);   // pre follower output resistance (Ohm)
 
     // Krummenacher feedback
     parameter real vref     = 0.80     from (0:inf);   // pre_hi where the pair is balanced, above vss (V)
@@ -84,7 +85,8 @@ module dowsefe(in, out, ibias, en, vdd, vss);
         I(pre_hi, vss) <+ gm_pre * (V(in, vss) - vin0 + V(vn))
                         + gm_pre / a_pre * (V(pre_hi, vss) - vref)
                         + c_pre * ddt(V(pre_hi, vss));
-        V(pre, vss) <+ a_pf * V(pre_hi, vss) + v_pf + V(vb);
+        V(pre_src, vss) <+ a_pf * V(pre_hi, vss) + v_pf + V(vb);
+        I(pre_src, pre) <+ V(pre_src, pre) / r_pf;
 
         // Krummenacher pair: tanh in the pre_hi excursion, its tail the limit
         ik_now    = ik * scale;

@@ -4,7 +4,7 @@ model front end: charge step, decay and noise of csa_preamp with krum_fb
 * ------------------------------------------------------------------------------
 * pz is held at the level of vref_sh, where the shaper holds it, by a bench
 * buffer that leaves vref_sh unloaded; pre carries the shaper's input
-* network. Iin is the reference input of the noise analysis (0 A).
+* network, its current read by Vload. Iin is the reference input of the noise analysis (0 A).
 
 Vdd vdd 0 {vdd}
 Ven en_src 0 {vdd}
@@ -20,7 +20,8 @@ Xp in pre pre_hi pre_hi vdd 0 nb nsink pb pbgate ncas pcas csa_preamp
 Xfb in pre_hi vref_pre ik lp lp pz vdd 0 krum_fb
 Epz pzs 0 vref_sh 0 1
 Vpz pz pzs 0
-Xc1 pre lsh c1_copy
+Vload pre prel 0
+Xc1 prel lsh c1_copy
 Esh shv 0 vref_sh 0 1
 Rl lsh shv {r1_load}
 
@@ -30,7 +31,7 @@ set wr_vecnames
 set num_threads=1
 optran 1 1 1 2u 5m 0
 tran 5n 90u
-wrdata frontend_tran.txt v(pre_hi) v(pre) v(in) v(vref_pre) i(vs) i(vpz)
+wrdata frontend_tran.txt v(pre_hi) v(pre) v(in) v(vref_pre) i(vs) i(vpz) i(vload)
 noise v(pre) Iin dec 20 100 100meg 1
 setplot noise1
 wrdata frontend_noise.txt inoise_spectrum
