@@ -47,10 +47,14 @@ channel: setup netlist layout model
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# the release bars: signoff/pending holds only a row that three recorded
+# attempts show out of reach (SIGNOFF_FLAGS= runs the plain check)
+SIGNOFF_FLAGS ?= --release
+
 signoff: setup netlist layout model
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
+	  signoff run $$config $(SIGNOFF_FLAGS) || exit 1; \
 	done
 
 # drawn cells: each layout/CELL.tcl writes CELL.mag and its device cells into
@@ -87,7 +91,7 @@ CHANGED = $(shell git status --porcelain --untracked-files=no -- . ':!docs/datas
 DATASHEET_RUN ?= $(if $(filter true,$(CI)),clean-clone .ci/run,local sign-off run) of commit $(COMMIT)$(if $(CHANGED), with uncommitted changes)
 
 datasheet: setup
-	$(PYTHON) tools/datasheet.py --run "$(DATASHEET_RUN)"
+	$(PYTHON) tools/datasheet.py --run "$(DATASHEET_RUN)" --require-model
 
 check: test signoff
 	@$(MAKE) --no-print-directory datasheet

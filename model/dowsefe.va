@@ -15,7 +15,7 @@ module dowsefe(in, out, ibias, en, vdd, vss);
 
     // preamplifier
     parameter real cf       = 0.31e-12 from (0:inf);   // feedback capacitance, from the charge step (F)
-    parameter real cin      = 1.0e-12  from [0:inf);   // input device capacitance (F)
+    parameter real cin      = 0.3e-12  from [0:inf);   // input device capacitance, estimated (F)
     parameter real vin0     = 1.10     from (0:inf);   // input rest level above vss (V)
     parameter real gbw_pre  = 100e6    from (0:inf);   // open-loop unity-gain frequency (Hz)
     parameter real a_pre    = 3000     from (1:inf);   // open-loop DC gain
