@@ -18,7 +18,8 @@ import sys
 import numpy as np
 
 from dowsefe import MeasureError, enc_electrons, read_table
-from dowsefe.fits import agree_pct, basis_fit, crrc_fit, decay_fit, power_law_fit, rise_time, scaled_copy, tanh_fit
+from dowsefe.fits import agree_pct, basis_fit, crrc_fit, decay_fit, lowpass_fit, power_law_fit, rise_time
+from dowsefe.fits import scaled_copy, tanh_fit
 from dowsefe.post import ELECTRON, gain_mv_fc, pulse_heights, show
 
 ROOT = os.getcwd()
@@ -32,6 +33,9 @@ SENSOR_C = 0.2e-12
 # estimate, used only to split the input-referred noise and the rise
 INPUT_C = 0.3e-12
 R1_LOAD = 56e3
+# the follower's output capacitor (sf_buffer C1, 31 x 31 um MIM) and the bench's load
+OUT_C = 2e-12
+LOAD_C = 1e-12
 # the front end's input-referred spectrum is fitted over a wider band than the
 # back end's, which, referred to pre, rises steeply below the shaper's band
 FRONT_BAND = (1e3, 10e6)
@@ -127,8 +131,8 @@ def shaper(folder, step):
     if c1 <= 0:
         raise MeasureError(f"shaper: C1's copy reads {c1:.4g} F")
     area, tau1, tau2, delay = crrc_fit(t, data["v(sho)"] - sho, 4e-6, step)
-    low = int(np.argmin(data["v(sho)"][t > 4e-6]))
-    a_sf = (data["v(out)"][t > 4e-6][low] - out) / (data["v(sho)"][t > 4e-6][low] - sho)
+    pulse = (t >= 3.9e-6) & (t < 12e-6)
+    a_sf, tau_out = lowpass_fit(t[pulse], data["v(sho)"][pulse] - sho, data["v(out)"][pulse] - out)
 
     # noise referred to pre: white and 1/f at pre, white and 1/f current into
     # the summing node, white at the follower, each through the fitted shaper
@@ -139,7 +143,7 @@ def shaper(folder, step):
     spectrum = read_table(os.path.join(folder, "shaper_noise.txt"), ["frequency", "inoise_spectrum"])
     terms, error = basis_fit(spectrum["frequency"], spectrum["inoise_spectrum"], bases, *BACK_BAND)
     return {"sho": sho, "out": out, "vsh": vsh, "c1": c1, "area": area, "tau1": tau1, "tau2": tau2,
-            "delay": delay, "a_sf": float(a_sf), "noise": terms, "noise_error": error}
+            "delay": delay, "a_sf": a_sf, "tau_out": tau_out, "noise": terms, "noise_error": error}
 
 
 def feedback(folder):
@@ -182,6 +186,7 @@ def card(fe, sh, fb, idd, r_ib):
         "c1": sh["c1"], "tau1": sh["tau1"], "tau2": sh["tau2"], "k_sh": sh["area"] / sh["tau2"],
         "vsh": sh["vsh"], "gbw_sh": min(max(1 / (2 * math.pi * beta * max(sh["delay"], 1e-9)), 5e6), 500e6),
         "a_sf": sh["a_sf"], "v_sf": sh["out"] - sh["a_sf"] * sh["sho"],
+        "r_out": sh["tau_out"] / (OUT_C + LOAD_C), "c_out": OUT_C,
         "r_ib": r_ib, "idd": idd,
         # the sensor's own shot noise is taken out: the model's bench adds its sensor
         "sin_w": max(parallel_w - 2 * ELECTRON * abs(fe["leak"]), 0.0), "sin_f": parallel_f,

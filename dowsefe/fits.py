@@ -137,6 +137,32 @@ def rise_time(t, v, t0, low=0.1, high=0.9):
     return crossed[1] - crossed[0]
 
 
+def _lowpass(t, u, tau):
+    # first-order low-pass of the samples u, exact for u held between samples
+    y = np.empty_like(u)
+    y[0] = u[0]
+    weights = 1 - np.exp(-np.diff(t) / tau)
+    for index, weight in enumerate(weights, start=1):
+        y[index] = y[index - 1] + weight * (u[index - 1] - y[index - 1])
+    return y
+
+
+def lowpass_fit(t, source, follower):
+    """(gain, tau) of follower = gain x (first-order low-pass of source); both are changes from rest."""
+    t, source = trace(t, source, 20, "t", "source")
+    _, follower = trace(t, follower, 20, "t", "follower")
+    if np.ptp(source) <= 0:
+        raise MeasureError("low-pass fit: the source does not move")
+    step = float(np.median(np.diff(t)))
+
+    def model(_, gain, tau):
+        return gain * _lowpass(t, source, tau)
+
+    guess = [float(np.ptp(follower) / np.ptp(source)), 10 * step]
+    gain, tau = _fitted(model, t, follower, guess, "low-pass fit", ([-np.inf, step / 10], [np.inf, np.ptp(t)]))
+    return float(gain), float(tau)
+
+
 def basis_fit(frequency, density, bases, low, high):
     """Non-negative weights k_n of bases b_n(f) whose sum fits density**2 over [low, high].
 

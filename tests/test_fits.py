@@ -8,7 +8,8 @@ import pytest
 
 from dowsefe import MeasureError
 from dowsefe.characterise import subcircuit_device
-from dowsefe.fits import agree_pct, basis_fit, crrc_fit, decay_fit, power_law_fit, rise_time, scaled_copy, tanh_fit
+from dowsefe.fits import agree_pct, basis_fit, crrc_fit, decay_fit, lowpass_fit, power_law_fit, rise_time, scaled_copy
+from dowsefe.fits import tanh_fit
 
 X = np.linspace(-0.3, 0.3, 151)
 
@@ -73,6 +74,23 @@ def test_crrc_step():
     # the shaper inverts: a pulse of the step's own sign is refused
     with pytest.raises(MeasureError):
         crrc_fit(t, -sho, 4e-6, 0.0128)
+
+
+def test_lowpass():
+    t = np.linspace(0, 6e-6, 3001)
+    source = -0.04 * (t / 0.8e-6) * np.exp(1 - t / 0.8e-6)
+    tau = 90e-9
+    follower = np.zeros_like(t)
+    for index in range(1, len(t)):
+        dt = t[index] - t[index - 1]
+        follower[index] = follower[index - 1] + (1 - np.exp(-dt / tau)) * (0.96 * source[index - 1] - follower[index - 1])
+    gain, fitted = lowpass_fit(t, source, follower)
+    assert gain == pytest.approx(0.96, rel=1e-3) and fitted == pytest.approx(tau, rel=1e-2)
+    # a follower that leads its source is no low-pass of it
+    with pytest.raises(MeasureError):
+        lowpass_fit(t, follower, np.roll(source, -200))
+    with pytest.raises(MeasureError):
+        lowpass_fit(t, np.zeros_like(t), follower)
 
 
 def test_rise_time():

@@ -366,3 +366,26 @@ settled with both inputs at ground. Fix: mirror W 32 to 64 and degeneration
 20 to 10 kOhm, so the diode side sits near 0.75 V again; the crossing is kept
 as a corner of signoff/dowsefe.toml. Peaking fell 4% with the faster OTA and
 was re-centred by R1, R2, the replica and R3.
+
+## 36. Model benches loading vref_sh
+
+The first cut of the model's block benches (benches/model/) held `pz` on
+bias_gen's `vref_sh` through a 0 V source, the slip of entry 34 made again.
+The feedback sweep then showed the PZ replica stuck at +1.6 nA for every
+positive excursion of `pre_hi` while it reached -48 nA below balance, because
+the replica's current lifted `vref_sh` from 0.69 to 1.73 V (model bench, tt,
+extracted krum_fb). The front end's load resistor to `vref_sh` did the same
+with 0.2 uA during a pulse. Fix: `pz` and the load are held at the level of
+`vref_sh` by bench buffers that draw nothing from it. The sweep is then a
+symmetric scaled copy of the pair's current (n_pz 48.5 at tt).
+
+## 37. Model peaking early
+
+The model's first cut peaked 6 to 8% early and about 1% high at every corner
+(model bench; tt 0.917 against 0.977 us). The shaper had been characterised
+from an ideal source at `pre`, but in the channel `pre` is the NMOS follower,
+whose 3.5 kOhm output resistance lies in series with R1 and lengthens the
+first shaping time constant by about 6%. Fix: the front-end bench reads the
+load current at `pre`, the follower's output resistance is fitted with its
+gain and level, and the model has it (r_pf). The model then peaks 2 to 4%
+early and agrees within 1.1 to 1.4% in height at tt, ss_cold and ff_hot.
