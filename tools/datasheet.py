@@ -569,8 +569,15 @@ def section_startup(ds, main):
 
 
 # ---- 7. model ----------------------------------------------------------------------------------------
+# figures of the model bench shown against the transistors, with their headings
+MODEL_CHECKS = [("gain_transistor_mv_fc", "Gain, transistors (mV/fC)"), ("gain_model_mv_fc", "Gain, model (mV/fC)"),
+                ("tpeak_transistor_us", "Peaking, transistors (us)"), ("tpeak_model_us", "Peaking, model (us)"),
+                ("enc_model_e", "ENC 1 nA, model (e)"), ("tau_f_us", "tau_f, front end (us)"),
+                ("ilim_na", "Current limit (nA)"), ("agree_pct", "agree_pct (%)")]
+
+
 def model_parameters(ds, main, require):
-    """corner -> {p_NAME: value} printed by the model bench, or None where it has not run."""
+    """corner -> {NAME: value} printed by the model bench (p_NAME and the checks), or None where it has not run."""
     bench = os.path.join(main.run, "spec", MODEL_BENCH)
     if not os.path.isdir(bench):
         if require:
@@ -582,11 +589,14 @@ def model_parameters(ds, main, require):
         # a command bench's output is command.log; a deck's post is post.log, the deck's own run.log
         logs = [os.path.join(folder, name) for name in ("command.log", "post.log", "run.log")]
         found = {}
+        wanted = {name for name, _ in MODEL_CHECKS}
         for path in filter(os.path.isfile, logs):
             found |= {name: entries[-1][0] for name, entries in sheet.read_figures(path).items()
-                      if name.startswith("p_")}
-        if not found:
+                      if name.startswith("p_") or name in wanted}
+        if not any(name.startswith("p_") for name in found):
             raise MeasureError(f"{shown(folder)}: no 'p_NAME = value' line in command.log, post.log or run.log")
+        if require and (missing := sorted(wanted - set(found))):
+            raise MeasureError(f"{shown(folder)}: the model bench printed no {', '.join(missing)}")
         values[corner] = found
     return values
 
@@ -594,7 +604,8 @@ def model_parameters(ds, main, require):
 def section_model(ds, main, require):
     values = model_parameters(ds, main, require)
     typical = values.get(sheet.TYPICAL) if values else None
-    card = " ".join(f"{name[2:]}={value:.6g}" for name, value in typical.items()) if typical else \
+    card = " ".join(f"{name[2:]}={value:.6g}" for name, value in typical.items() if name.startswith("p_")) \
+        if typical else \
         "<parameters of the corner>"
     out = ["## 7. Verilog-A model", "",
            f"The behavioural model is {VA}. `make model` compiles it with OpenVAF into {OSDI}. ngspice loads "
@@ -618,7 +629,17 @@ def section_model(ds, main, require):
     else:
         out += [f"{VA} is not in this tree yet, so its parameters are not listed."]
     if values:
-        names = list(dict.fromkeys(name for found in values.values() for name in found))
+        enc = {item["where"]: item["value"] for item in main.figures("enc")}
+        out += ["", "The model bench derives the parameters from block runs of the csa_preamp and krum_fb "
+                "extractions and the other blocks' schematics, then runs the model and the transistor channel "
+                f"on 25,000 e with no leakage. Its figures in the {ds.run_name} are given in the table below, "
+                "with the ENC of the transistor channel from the noise bench.", ""]
+        heads = [head for _, head in MODEL_CHECKS]
+        out += table(["Corner", *heads[:5], "ENC 1 nA, transistors (e)", *heads[5:]],
+                     [[corner, *(sheet.fmt(values[corner].get(name)) for name, _ in MODEL_CHECKS[:5]),
+                       sheet.fmt(enc.get(corner)), *(sheet.fmt(values[corner].get(name)) for name, _ in MODEL_CHECKS[5:])]
+                      for corner in main.corners])
+        names = list(dict.fromkeys(name for found in values.values() for name in found if name.startswith("p_")))
         out += ["", f"The model bench prints the parameters of each corner. Those of the {ds.run_name} are given "
                 "in the table below.", ""]
         out += table(["Parameter", *main.corners],
