@@ -22,7 +22,7 @@ build/setup.stamp: requirements.txt
 
 netlist: $(NETLIST) $(FIXTURE)
 
-build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; exit 1; }

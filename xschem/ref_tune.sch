@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -1200 -800 0 0 {name=p1 lab=nb}
+C {ipin.sym} -1200 -800 0 0 {name=p1 lab=ibias}
 C {ipin.sym} -1200 -760 0 0 {name=p2 lab=en}
 C {ipin.sym} -1200 -720 0 0 {name=p3 lab=vref_sh}
 C {opin.sym} -1200 -680 0 0 {name=p4 lab=vtune}
@@ -30,24 +30,24 @@ C {lab_pin.sym} -580 -570 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -580 -600 0 1 {name=l8 lab=vss}
 T {inverter, minimum size} -560 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 -400 0 0 {name=ME1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -580 -430 0 1 {name=l9 lab=nb}
+C {lab_pin.sym} -580 -430 0 1 {name=l9 lab=ibias}
 C {lab_pin.sym} -620 -400 0 0 {name=l10 lab=en}
 C {lab_pin.sym} -580 -370 0 1 {name=l11 lab=nbe}
 C {lab_pin.sym} -580 -400 0 1 {name=l12 lab=vss}
-T {pass: nbe = nb gate when on} -560 -420 0 0 0.2 0.2 {}
+T {pass: nbe = ibias when on} -560 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 -200 0 0 {name=ME2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 -230 0 1 {name=l13 lab=nbe}
 C {lab_pin.sym} -620 -200 0 0 {name=l14 lab=enb}
 C {lab_pin.sym} -580 -170 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} -580 -200 0 1 {name=l16 lab=vss}
 T {nbe to vss when off} -560 -220 0 0 0.2 0.2 {}
-T {bias: copies of the bench current (nb unit W=2 L=2, 1 uA)} 0 -900 0 0 0.3 0.3 {}
+T {bias: copies of the bench current (the ibias unit W=2 L=2, 1 uA)} 0 -900 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -800 0 0 {name=MREP L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -830 0 1 {name=l17 lab=nr}
 C {lab_pin.sym} -20 -800 0 0 {name=l18 lab=nbe}
 C {lab_pin.sym} 20 -770 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 20 -800 0 1 {name=l20 lab=vss}
-T {replica current: the nb unit, 1 uA} 40 -820 0 0 0.2 0.2 {}
+T {replica current: the ibias unit, 1 uA} 40 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -600 0 0 {name=MC L=1 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=l21 lab=pr}
 C {lab_pin.sym} -20 -600 0 0 {name=l22 lab=vref_sh}

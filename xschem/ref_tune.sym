@@ -22,7 +22,7 @@ L 4 100 60 120 60 {}
 L 4 100 100 120 100 {}
 L 4 0 -180 0 -160 {}
 L 4 0 160 0 180 {}
-B 5 -122.5 -82.5 -117.5 -77.5 {name=nb dir=in}
+B 5 -122.5 -82.5 -117.5 -77.5 {name=ibias dir=in}
 B 5 -122.5 -42.5 -117.5 -37.5 {name=en dir=in}
 B 5 -122.5 -2.5 -117.5 2.5 {name=vref_sh dir=in}
 B 5 117.5 -102.5 122.5 -97.5 {name=vtune dir=out}
@@ -33,7 +33,7 @@ B 5 117.5 57.5 122.5 62.5 {name=rm dir=out}
 B 5 117.5 97.5 122.5 102.5 {name=rmg dir=in}
 B 5 -2.5 -182.5 2.5 -177.5 {name=vdd dir=inout}
 B 5 -2.5 177.5 2.5 182.5 {name=vss dir=inout}
-T {nb} -95 -88 0 0 0.2 0.2 {}
+T {ibias} -95 -88 0 0 0.2 0.2 {}
 T {en} -95 -48 0 0 0.2 0.2 {}
 T {vref_sh} -95 -8 0 0 0.2 0.2 {}
 T {vtune} 95 -108 0 1 0.2 0.2 {}

@@ -170,8 +170,8 @@ The channel's pins are given in the table below.
 The leaf ports are given in the table below. In `dowsefe_open` every loop is
 split into a driver and a load port (cf/pre_hi, lp/lpg, sfb/sho, and in
 ref_tune vtg/vtune, bgg/bgo, rmg/rm), joined in `dowsefe_channel`. ref_tune's
-`nb` port takes `ibias`, the gate of bias_gen's input diode, so that its
-replica carries a copy of the bench current itself.
+`ibias` port is the gate of bias_gen's input diode, so that its replica
+carries a copy of the bench current itself.
 
 | Cell | Ports |
 |---|---|
@@ -180,7 +180,7 @@ replica carries a copy of the bench current itself.
 | crrc_shaper | pre pz sho sfb vref_sh vtune pb vdd vss |
 | sf_buffer | sho out en pb vdd vss |
 | bias_gen | ibias en nb nsink pb pbgate ncas pcas vref_pre vref_sh ik vdd vss |
-| ref_tune | nb en vref_sh vtune vtg bgo bgg rm rmg vdd vss |
+| ref_tune | ibias en vref_sh vtune vtg bgo bgg rm rmg vdd vss |
 
 ## 6. Verification
 
