@@ -46,6 +46,14 @@ signoff: setup netlist layout
 	  signoff run $$config || exit 1; \
 	done
 
+# the behavioural model, compiled for ngspice
+.PHONY: model
+model: build/model/dowsefe.osdi
+
+build/model/dowsefe.osdi: model/dowsefe.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # drawn cells: each layout/CELL.tcl writes CELL.mag and its device cells into
 # build/layout/, emptied first
 layout:
@@ -68,6 +76,15 @@ layout-png: layout
 	  test -f build/signoff/$$cell/cells/$$cell/layout.gds || { cat build/layout/$$cell.drc.log; exit 1; }; \
 	  klayout -zz -r tools/plot_layout.py -rd cell=$$cell || exit 1; \
 	done
+
+# outside CI: the records too long for CI, on the model with each corner's card
+# from a model bench run of the same invocation, into docs/records/
+.PHONY: inl-record rate-record
+inl-record: setup netlist layout model
+	$(PYTHON) tools/records.py inl
+
+rate-record: setup netlist layout model
+	$(PYTHON) tools/records.py rate
 
 # outside CI: each block's shortest bench at the crossings, into docs/crossings.md
 crossings: setup netlist layout

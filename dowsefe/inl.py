@@ -9,6 +9,11 @@ from dowsefe.checks import vector
 
 def inl_pct(charges, heights):
     """Largest |residual| from the least-squares line, in percent of the line at the largest charge."""
+    return float(np.max(np.abs(inl_residuals_pct(charges, heights))))
+
+
+def inl_residuals_pct(charges, heights):
+    """Residual of each height from the least-squares line, in percent of the line at the largest charge."""
     charges, heights = vector(charges, "charges"), vector(heights, "heights")
     if len(charges) != len(heights):
         raise MeasureError(f"charges and heights differ in length: {len(charges)} != {len(heights)}")
@@ -20,4 +25,4 @@ def inl_pct(charges, heights):
     top = line[np.argmax(charges)]
     if not top > 0:
         raise MeasureError(f"fitted height at the largest charge is not positive: {top:g}")
-    return float(100 * np.max(np.abs(heights - line)) / top)
+    return 100 * (heights - line) / top

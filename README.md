@@ -137,6 +137,14 @@ Outside CI, `make crossings` runs each block's shortest bench at the crossings
 of the specification's ranges into `docs/crossings.md`, and `make layout-png`
 redraws the layout pictures.
 
+The records too long for CI run on the behavioural model (`tools/records.py`,
+into `docs/records/`). Each first runs the model bench at every corner, then
+uses the .model cards of that run. `make inl-record` gives the INL from 1,000
+to 250,000 e at 60 charges. `make rate-record` gives the gain and baseline
+against a Poisson rate of 25,000 e charges from 1 to 200 kHz. Each checks one
+point against the transistor channel at tt; the rate's transistor burst is the
+bench `rate_burst` of `records/dowsefe.toml`. Each takes about ten minutes.
+
 The project needs, besides Python 3 (numpy, pytest, matplotlib, installed by
 `make`): ngspice, xschem, Magic, netgen, KLayout, the sky130A kit under
 `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's
