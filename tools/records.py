@@ -54,9 +54,10 @@ WORKERS = 3
 PULSE_WIDTH = 20e-9
 PULSE_EDGE = 2e-9
 LEAKAGES = [(0, "0 nA"), (1e-9, "1 nA")]
-# the model decks' tolerance: the benches' 1e-4 lets the output settle within
-# about 0.1 mV, 0.03% of full scale, more than the model's own INL
-MODEL_RELTOL = "1e-6"
+# the model decks' tolerances: the benches' reltol=1e-4 lets the output settle
+# within about 0.1 mV, 0.03% of full scale, more than the model's own INL; the
+# default abstol (1 pA) and chgtol (10 fC) are the size of its nA currents and fC charges
+MODEL_OPTIONS = "reltol=1e-6 abstol=1e-15 chgtol=1e-18"
 
 # INL: log-spaced charges, one every 40 us as the inl bench spaces its nine
 INL_COUNT = 60
@@ -194,7 +195,7 @@ def train_deck(title, card, channels, times, charges, stop, columns, output, max
     lines = [title, f".include {SENSOR}"]
     if model:
         lines += [f".include {card['card']}", f".param vdd={card['vdd']}", f".temp {card['temp']}",
-                  f".options reltol={MODEL_RELTOL}"]
+                  f".options {MODEL_OPTIONS}"]
     else:
         lines += [".include ../../spice/dowsefe_channel.spice"]
     lines += ["Vdd vdd 0 {vdd}", "Ven en_src 0 {vdd}", "Ren en_src en 1k", "Vq charge 0 pwl(0 0"]
@@ -358,8 +359,8 @@ def write_inl(charges, figures, fine, cards, failures, model_code, transistor, n
     if worst:
         lines += ["", f"Worst over the corners: {worst[1]['inl']:.3f} % FS at {worst[0][0]}, {worst[0][1]}, "
                   f"at {worst[1]['worst']:,} e (the specification's limit is 2 % FS, its stretch 1 % FS)."]
-    lines += ["", f"The model decks run with reltol={MODEL_RELTOL} and a 10 ns time step (the benches use "
-              "reltol=1e-4, which lets the output settle within about 0.1 mV, 0.03% of full scale)."]
+    lines += ["", f"The model decks run with `.options {MODEL_OPTIONS}` and a 10 ns time step (the benches "
+              "use reltol=1e-4, which lets the output settle within about 0.1 mV, 0.03% of full scale)."]
     if ("tt", "0 nA") in figures and fine:
         moved = max(abs(fine[label]["inl"] - figures[("tt", label)]["inl"]) for label in fine)
         lines += [f"The same deck at tt with a {INL_FINE_STEP[:-1]} ns step gives "
@@ -550,7 +551,7 @@ def write_rate(curves, cards, failures, model_code, transistor, model_burst, ben
               "- Thresholds: the lowest rate at which either figure reaches 1% and 2% in size, "
               "interpolated linearly in log rate between the two rates around it.",
               "- The model's transient is noiseless: every spread comes from the arrival pattern.",
-              f"- The model decks run with reltol={MODEL_RELTOL}, with a time point every "
+              f"- The model decks run with `.options {MODEL_OPTIONS}`, with a time point every "
               f"{MARK_PITCH * 1e9:.0f} ns over the {PEAK_WINDOW * 1e6:.0f} us after each charge and steps of up "
               f"to {RATE_MAX_STEP[:-1]} us between charges.", "",
               "Isolated charges kept, of the " + f"{RATE_EVENTS - RATE_SETTLING} after settling: " +
