@@ -54,10 +54,13 @@ WORKERS = 3
 PULSE_WIDTH = 20e-9
 PULSE_EDGE = 2e-9
 LEAKAGES = [(0, "0 nA"), (1e-9, "1 nA")]
-# the model decks' tolerances: the benches' reltol=1e-4 lets the output settle
-# within about 0.1 mV, 0.03% of full scale, more than the model's own INL; the
-# default abstol (1 pA) and chgtol (10 fC) are the size of its nA currents and fC charges
-MODEL_OPTIONS = "reltol=1e-6 abstol=1e-15 chgtol=1e-18"
+# the model decks' tolerance: the benches' reltol=1e-4 lets the output settle
+# within about 0.1 mV, 0.03% of full scale, more than the model's own INL
+# (tighter abstol and chgtol stop some runs with a time step too small)
+MODEL_OPTIONS = "reltol=1e-6"
+# a time point this long before each charge, so that no step ends a sliver
+# short of the charge's edge (seen to take up to 0.05% off a pulse)
+LEAD = 3e-9
 
 # INL: log-spaced charges, one every 40 us as the inl bench spaces its nine
 INL_COUNT = 60
@@ -190,6 +193,7 @@ def train_deck(title, card, channels, times, charges, stop, columns, output, max
     its own charges off; the train comes from one piecewise-linear source,
     copied into each sensor by a transconductance of 1 nA per volt.
     """
+    marks = np.concatenate([np.asarray(times, float) - LEAD, np.asarray(marks, float)])
     knots, current = charge_current(times, np.asarray(charges, float) * ELECTRON, PULSE_WIDTH, PULSE_EDGE, marks)
     model = all(kind == "model" for _, kind in channels)
     lines = [title, f".include {SENSOR}"]
@@ -359,8 +363,11 @@ def write_inl(charges, figures, fine, cards, failures, model_code, transistor, n
     if worst:
         lines += ["", f"Worst over the corners: {worst[1]['inl']:.3f} % FS at {worst[0][0]}, {worst[0][1]}, "
                   f"at {worst[1]['worst']:,} e (the specification's limit is 2 % FS, its stretch 1 % FS)."]
-    lines += ["", f"The model decks run with `.options {MODEL_OPTIONS}` and a 10 ns time step (the benches "
-              "use reltol=1e-4, which lets the output settle within about 0.1 mV, 0.03% of full scale)."]
+    lines += ["", f"The model decks run with `.options {MODEL_OPTIONS}` and a 10 ns time step, with a time "
+              f"point {LEAD * 1e9:.0f} ns before each charge (the benches use reltol=1e-4, which lets the output "
+              "settle within about 0.1 mV, 0.03% of full scale). Single charges whose height falls below the "
+              "curve of their neighbours by up to a few hundredths of a % FS are the simulator's: where a "
+              "time step ends just short of a charge's edge, the pulse comes out up to 0.05% low."]
     if ("tt", "0 nA") in figures and fine:
         moved = max(abs(fine[label]["inl"] - figures[("tt", label)]["inl"]) for label in fine)
         lines += [f"The same deck at tt with a {INL_FINE_STEP[:-1]} ns step gives "
@@ -552,7 +559,8 @@ def write_rate(curves, cards, failures, model_code, transistor, model_burst, ben
               "interpolated linearly in log rate between the two rates around it.",
               "- The model's transient is noiseless: every spread comes from the arrival pattern.",
               f"- The model decks run with `.options {MODEL_OPTIONS}`, with a time point every "
-              f"{MARK_PITCH * 1e9:.0f} ns over the {PEAK_WINDOW * 1e6:.0f} us after each charge and steps of up "
+              f"{MARK_PITCH * 1e9:.0f} ns over the {PEAK_WINDOW * 1e6:.0f} us after each charge, one "
+              f"{LEAD * 1e9:.0f} ns before it, and steps of up "
               f"to {RATE_MAX_STEP[:-1]} us between charges.", "",
               "Isolated charges kept, of the " + f"{RATE_EVENTS - RATE_SETTLING} after settling: " +
               ", ".join(f"{rate / 1e3:g} kHz {count}" for rate, count in
