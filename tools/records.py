@@ -60,7 +60,7 @@ LEAKAGES = [(0, "0 nA"), (1e-9, "1 nA")]
 MODEL_OPTIONS = "reltol=1e-6"
 # a time point this long before each charge, so that no step ends a sliver
 # short of the charge's edge (seen to take up to 0.05% off a pulse)
-LEAD = 3e-9
+AHEAD = 3e-9
 
 # INL: log-spaced charges, one every 40 us as the inl bench spaces its nine
 INL_COUNT = 60
@@ -193,7 +193,7 @@ def train_deck(title, card, channels, times, charges, stop, columns, output, max
     its own charges off; the train comes from one piecewise-linear source,
     copied into each sensor by a transconductance of 1 nA per volt.
     """
-    marks = np.concatenate([np.asarray(times, float) - LEAD, np.asarray(marks, float)])
+    marks = np.concatenate([np.asarray(times, float) - AHEAD, np.asarray(marks, float)])
     knots, current = charge_current(times, np.asarray(charges, float) * ELECTRON, PULSE_WIDTH, PULSE_EDGE, marks)
     model = all(kind == "model" for _, kind in channels)
     lines = [title, f".include {SENSOR}"]
@@ -364,7 +364,7 @@ def write_inl(charges, figures, fine, cards, failures, model_code, transistor, n
         lines += ["", f"Worst over the corners: {worst[1]['inl']:.3f} % FS at {worst[0][0]}, {worst[0][1]}, "
                   f"at {worst[1]['worst']:,} e (the specification's limit is 2 % FS, its stretch 1 % FS)."]
     lines += ["", f"The model decks run with `.options {MODEL_OPTIONS}` and a 10 ns time step, with a time "
-              f"point {LEAD * 1e9:.0f} ns before each charge (the benches use reltol=1e-4, which lets the output "
+              f"point {AHEAD * 1e9:.0f} ns before each charge (the benches use reltol=1e-4, which lets the output "
               "settle within about 0.1 mV, 0.03% of full scale). Single charges whose height falls below the "
               "curve of their neighbours by up to a few hundredths of a % FS are the simulator's: where a "
               "time step ends just short of a charge's edge, the pulse comes out up to 0.05% low."]
@@ -560,7 +560,7 @@ def write_rate(curves, cards, failures, model_code, transistor, model_burst, ben
               "- The model's transient is noiseless: every spread comes from the arrival pattern.",
               f"- The model decks run with `.options {MODEL_OPTIONS}`, with a time point every "
               f"{MARK_PITCH * 1e9:.0f} ns over the {PEAK_WINDOW * 1e6:.0f} us after each charge, one "
-              f"{LEAD * 1e9:.0f} ns before it, and steps of up "
+              f"{AHEAD * 1e9:.0f} ns before it, and steps of up "
               f"to {RATE_MAX_STEP[:-1]} us between charges.", "",
               "Isolated charges kept, of the " + f"{RATE_EVENTS - RATE_SETTLING} after settling: " +
               ", ".join(f"{rate / 1e3:g} kHz {count}" for rate, count in
