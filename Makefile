@@ -57,14 +57,6 @@ signoff: setup netlist layout model
 	  signoff run $$config $(SIGNOFF_FLAGS) || exit 1; \
 	done
 
-# the behavioural model, compiled for ngspice
-.PHONY: model
-model: build/model/dowsefe.osdi
-
-build/model/dowsefe.osdi: model/dowsefe.va
-	@mkdir -p build/model
-	openvaf $< -o $@
-
 # drawn cells: each layout/CELL.tcl writes CELL.mag and its device cells into
 # build/layout/, emptied first
 layout:
