@@ -130,8 +130,20 @@ def shaper(folder, step):
     c1 = float(np.mean(data["i(va)"][charging])) / 1e6
     if c1 <= 0:
         raise MeasureError(f"shaper: C1's copy reads {c1:.4g} F")
-    area, tau1, tau2, delay = crrc_fit(t, data["v(sho)"] - sho, 4e-6, step)
+    first = t < 15.9e-6
+    area, tau1, tau2, delay = crrc_fit(t[first], data["v(sho)"][first] - sho, 4e-6, step)
     pulse = (t >= 3.9e-6) & (t < 12e-6)
+
+    # compression: the ten times larger step's height against the first's, as
+    # a square law in the excursion of sho; the fitted C1 R2 is the small
+    # signal's, so the first step's own compression is taken out of it
+    small = sho - float(np.min(data["v(sho)"][(t > 4e-6) & first]))
+    level = float(np.mean(data["v(sho)"][(t >= 14.5e-6) & (t < 15.95e-6)]))
+    large = level - float(np.min(data["v(sho)"][t > 16e-6]))
+    if small <= 0 or large <= 0:
+        raise MeasureError("shaper: a step gives no falling pulse at sho")
+    k_nl = (1 - large / (10 * small)) / (large - small)
+    area /= 1 - k_nl * small
     a_sf, tau_out = lowpass_fit(t[pulse], data["v(sho)"][pulse] - sho, data["v(out)"][pulse] - out)
 
     # noise referred to pre: white and 1/f at pre, white and 1/f current into
@@ -143,7 +155,8 @@ def shaper(folder, step):
     spectrum = read_table(os.path.join(folder, "shaper_noise.txt"), ["frequency", "inoise_spectrum"])
     terms, error = basis_fit(spectrum["frequency"], spectrum["inoise_spectrum"], bases, *BACK_BAND)
     return {"sho": sho, "out": out, "vsh": vsh, "c1": c1, "area": area, "tau1": tau1, "tau2": tau2,
-            "delay": delay, "a_sf": a_sf, "tau_out": tau_out, "noise": terms, "noise_error": error}
+            "delay": delay, "a_sf": a_sf, "tau_out": tau_out, "k_nl": k_nl,
+            "compression": 1 - large / (10 * small), "noise": terms, "noise_error": error}
 
 
 def feedback(folder):
@@ -186,7 +199,7 @@ def card(fe, sh, fb, idd, r_ib):
         "c1": sh["c1"], "tau1": sh["tau1"], "tau2": sh["tau2"], "k_sh": sh["area"] / sh["tau2"],
         "vsh": sh["vsh"], "gbw_sh": min(max(1 / (2 * math.pi * beta * max(sh["delay"], 1e-9)), 5e6), 500e6),
         "a_sf": sh["a_sf"], "v_sf": sh["out"] - sh["a_sf"] * sh["sho"],
-        "r_out": sh["tau_out"] / (OUT_C + LOAD_C), "c_out": OUT_C,
+        "k_nl": sh["k_nl"], "r_out": sh["tau_out"] / (OUT_C + LOAD_C), "c_out": OUT_C,
         "r_ib": r_ib, "idd": idd,
         # the sensor's own shot noise is taken out: the model's bench adds its sensor
         "sin_w": max(parallel_w - 2 * ELECTRON * abs(fe["leak"]), 0.0), "sin_f": parallel_f,
@@ -242,6 +255,7 @@ def main():
     show("tau_lp_us", fb["tau_lp"] * 1e6)
     show("rise_ns", fe["rise"] * 1e9, "pre_hi, 10 to 90%")
     show("shaper_gain", sh["area"] / sh["tau2"] / math.e, "C1 R2 / (e tau2)")
+    show("shaper_compression_pct", sh["compression"] * 100, "gain at ten times the 25,000 e step, less")
     show("shaper_tau1_us", sh["tau1"] * 1e6)
     show("shaper_tau2_us", sh["tau2"] * 1e6)
     show("noise_fit_error_front", fe["noise_error"], "largest relative error of the fitted power")

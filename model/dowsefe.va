@@ -42,6 +42,7 @@ module dowsefe(in, out, ibias, en, vdd, vss);
     // output follower
     parameter real a_sf     = 0.95     from (0:inf);   // out over sho
     parameter real v_sf     = 0.60;                    // out less a_sf sho (V)
+    parameter real k_nl     = 0;                       // shaper compression, square law in sho's excursion (1/V)
     parameter real r_out    = 20e3     from (0:inf);   // output low-pass resistor (Ohm)
     parameter real c_out    = 2.0e-12  from [0:inf);   // output low-pass capacitor (F)
 
@@ -111,7 +112,7 @@ module dowsefe(in, out, ibias, en, vdd, vss);
                      + c_ota * ddt(V(sho, vss));
 
         // output follower with its low-pass; parked at vss when disabled
-        V(ob, vss)  <+ enable * (a_sf * V(sho, vss) + v_sf) + V(vo);
+        V(ob, vss)  <+ enable * (a_sf * (V(sho, vss) + k_nl * pow(V(sho, vss) - vsh, 2)) + v_sf) + V(vo);
         I(ob, out)  <+ V(ob, out) / r_out;
         I(out, vss) <+ c_out * ddt(V(out, vss));
 
