@@ -15,8 +15,12 @@ The whole channel is built in transistors and meets every binding row of the
 specification at its four corners, at one crossing kept as a fifth corner, and
 over 16 mismatch samples. Its core (the preamplifier with Cf, and the feedback
 pair with its replica and tail mirror) is drawn in Magic, DRC and LVS clean,
-and every row runs on its extraction. The Verilog-A model, its records and the
-datasheet are still to come; `signoff/pending` lists what is open.
+and every row runs on its extraction. A Verilog-A model, characterised from
+block runs at each corner, agrees with the transistors on the 25,000 e peak
+and carries the full INL and count-rate records. The datasheet
+(`docs/datasheet.md`) is generated from the sign-off run. One row stays open,
+the feedback's linear range, after three recorded attempts; it is the only
+line of `signoff/pending`, and `make check` runs signoff with its release bars.
 
 ## 1. Block diagram
 
@@ -56,7 +60,7 @@ at `sho` and `out` falls.
 ## 2. Results
 
 The table below gives the figures of `signoff run signoff/dowsefe.toml` in the
-clean-clone CI run of commit ed3e7bf (`.ci/run`). csa_preamp and krum_fb are
+clean-clone CI run of commit 90f27b7 (`.ci/run`, 26.9 min, with `--release`). csa_preamp and krum_fb are
 simulated from their extracted layouts (capacitance only), the other blocks
 from their schematics; signoff reports such a run as "on the schematic"
 because not every block is drawn. Where a bench runs a 0 nA and a 1 nA channel
@@ -81,15 +85,16 @@ high) is a crossing kept as a corner.
 | Start-up (ms) | at most 10 | 2.1 | 2.5 | 2.8 | 2.1 | 2.2 | met |
 | Gain after start-up (mV/fC) | 8.5 to 11.5 | 10.16 | 9.00 | 9.06 | 11.32 | 9.05 | met |
 | Peaking after start-up (us) | 0.8 to 1.2 | 1.000 | 1.120 | 1.148 | 0.871 | 1.143 | met |
-| Feedback linear range (%) | at least 84 | 27 | 23 | 39 | 29 | 41 | open (pending, three attempts recorded) |
+| Model against transistors, 25k e (%) | at most 3 | 0.39 | 0.35 | 1.07 | 0.06 | 0.98 | met (model) |
+| Feedback linear range (%) | at least 84 | 27 | 23 | 39 | 29 | 41 | open (out of reach, three attempts recorded) |
 | ENC, no leakage (stretch, e rms) | at most 150 | 184 |  |  |  |  | missed (stretch) |
 | INL (stretch, % FS) | at most 1 | 0.37 | 0.17 | 0.15 | 0.66 | 0.19 | met (stretch) |
 
 Over 16 fixed-seed mismatch samples at tt (same run) the gain is
 9.87 to 10.06 mV/fC (limit 8.5 to 11.5), the baseline spreads by
 4.68 mV sigma (limit 10) and the PZ residual is at most 0.64% FS
-(limit 2), all met. The model's agreement row (at most 3%) is open: the model is
-not built yet.
+(limit 2), all met. The Verilog-A model agrees with the transistors on the
+25,000 e peak within 0.06 to 1.08% over the corners (limit 3%, section 7).
 
 Power at tt splits by block as follows (power bench, same run): csa_preamp 77.5 uW, crrc_shaper 61.2, sf_buffer 19.1, bias_gen 11.2, ref_tune 7.4 and krum_fb 0.3, with the 1 uA bias current 1.8 uW more: 178.5 uW.
 
@@ -131,7 +136,7 @@ Two commands do everything, from a clone:
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, netlists the leaves, draws the core, simulates the channel at tt with 1,000, 25,000 and 250,000 e, prints the figures and writes `docs/pulses_tt.png` |
-| `make check` | the tests: pytest on the measurement code, then `signoff run` whole on each configuration in `signoff/` (dowsefe, csa_preamp, krum_fb), then `make datasheet`, then prints `signoff/pending` |
+| `make check` | the tests: pytest on the measurement code, then `signoff run --release` whole on each configuration in `signoff/` (dowsefe, csa_preamp, krum_fb), then `make datasheet`, then prints `signoff/pending` |
 
 `make datasheet` writes `docs/datasheet.md` and its pictures (`docs/datasheet_*.png`)
 from the runs that `signoff run` left in `build/signoff/` (`tools/datasheet.py`,
@@ -150,9 +155,9 @@ against a Poisson rate of 25,000 e charges from 1 to 200 kHz. Each checks one
 point against the transistor channel at tt; the rate's transistor burst is the
 bench `rate_burst` of `records/dowsefe.toml`. Each takes about ten minutes.
 
-The project needs, besides Python 3 (numpy, pytest, matplotlib, installed by
-`make`): ngspice, xschem, Magic, netgen, KLayout, the sky130A kit under
-`$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's
+The project needs, besides Python 3 (numpy, scipy, pytest, matplotlib,
+installed by `make`): ngspice, xschem, Magic, netgen, KLayout, OpenVAF, the
+sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's
 sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off.
 Until every row is met it ends SIGNOFF OPEN, with each unmet row and each part
 not built listed in `signoff/pending`.
@@ -211,6 +216,7 @@ happened.
 | stability | pm_preamp, pm_shaper, pm_leak, pm_tune | return ratio at each split port by voltage and current injection; a ratio that is not positive and real at low frequency is refused |
 | startup | startup, startup_gain, startup_peaking | en rising, and a supply ramp with en high, against a channel started from its operating point; every bias node's and vtune's settling; then 25k e |
 | linear | linear_range | the pair's transconductance along a slow ramp of its gate over the full-scale step of `pre_hi`, with 1 nA |
+| model | model_agree | a command bench: block runs of the front end, the feedback pair and the shaper give the model's card; the model and the transistor channel on 25k e (section 7) |
 | mismatch | gain_mc, baseline_mc, pz_mc | 25k and 250k e on 16 fixed-seed samples; each term of the baseline |
 | preamp (csa_preamp.toml) | preamp_step | the drawn preamplifier's charge step |
 | krum_fb (krum_fb.toml) | pz_gain | the drawn feedback block's replica current gain |
@@ -227,3 +233,61 @@ The design review record is `docs/design_review.rst`; the design failures met
 so far, with cause and fix, are in `docs/failures.md`; the crossings record is
 `docs/crossings.md`; the recorded attempts at the feedback's linear range are
 in `docs/attempts/linear_range/`.
+
+## 7. Behavioural model and records
+
+`model/dowsefe.va` is a continuous-time Verilog-A model of the channel with
+the channel's pins (`in out ibias en vdd vss`), compiled by OpenVAF (`make
+model`, into `build/model/dowsefe.osdi`) and loaded by ngspice with
+`pre_osdi`. It holds no events. The preamplifier is a transconductor with one
+pole that integrates onto Cf. The Krummenacher pair is a tanh of the `pre_hi`
+excursion whose tail sets the current limit, its `in`-side current is mirrored
+back through a first-order low-pass (the leakage loop), and the PZ replica is a
+scaled copy of the pair's current into `pz`. The shaper is C1 with R1 into an
+OTA with R2 // C2, the `pre` follower has its gain, level and output
+resistance, and the output follower its gain, level, a square-law compression
+and the output low-pass. Noise sources at `in` (white and 1/f, parallel and
+series) and at `pre`, the summing node and the follower are fitted to the
+blocks' own .noise spectra.
+
+The signoff bench `model` (`python3 -m dowsefe.characterise`, decks in
+`benches/model/`) finds the parameters at each corner from block runs on that
+corner's netlist, csa_preamp and krum_fb extracted: the front end (csa_preamp
+with krum_fb in its loop) on 25,000 e with 1 nA, the feedback pair swept with
+its mirror held and stepped with its low-pass free, and the shaper with the
+output follower on two steps. It then runs the model and the transistor
+channel on 25,000 e and prints `agree_pct` with every parameter (`p_NAME`),
+the front end's tau_f, the pair's current limit, the shaper's time constants
+and compression, and the model's ENC. Nothing is kept between runs. In the
+clean-clone CI run of commit 90f27b7 the figures were as follows.
+
+| Corner | Gain, transistors / model (mV/fC) | Peaking, transistors / model (us) | ENC 1 nA, transistors / model (e) | agree_pct (%) |
+|---|---|---|---|---|
+| tt | 9.940 / 9.901 | 0.977 / 0.959 | 197 / 192 | 0.39 |
+| ss_cold | 8.833 / 8.803 | 1.107 / 1.088 | 194 / 191 | 0.35 |
+| ss_hot | 8.827 / 8.732 | 1.122 / 1.102 | 215 / 210 | 1.08 |
+| ff_hot | 11.09 / 11.08 | 0.852 / 0.836 | 203 / 197 | 0.06 |
+| ff_rc_high | 8.823 / 8.736 | 1.113 / 1.093 | 225 / 222 | 0.98 |
+
+The model is characterised at 1 nA; with no leakage its ENC reads about 10%
+below the transistors' (165 against 184 e at tt, model bench), because the
+pair's noise falls with leakage in the transistors and not in the model. With
+Cf drawn twice as long (the planted fault `cf_double_length`), the model bench
+at tt read Cf 0.616 pF against 0.308 pF and a model gain of 5.00 mV/fC against
+9.90, with the faulty transistors at 5.04 mV/fC (agree_pct 0.90; model bench on
+a patched copy of commit 90f27b7, run outside CI).
+
+The records run on the model, each with a transistor check at tt; both are in
+`docs/records/`, made by `make inl-record` and `make rate-record` on commit
+4f73e1a. Over 60 charges from 1,000 to 250,000 e the model's INL is 0.05 to
+2.0% FS over the corners (worst at ff_hot), against the transistors' 0.07 to
+0.66% on the INL bench's nine charges; at tt over those nine charges the model
+reads 0.69% against 0.33 to 0.37%. The model takes the shaper's compression at
+full scale from the shaper bench (4.1% at tt) but not what partly offsets it in
+the channel, whose 250,000 e gain is 2.9% below its 25,000 e gain at tt
+(pulses bench), so its INL record is pessimistic by about a factor of two. The
+count-rate record gives a gain that moves by less than 0.3% up to 200 kHz and
+a baseline that moves against the pulses in proportion to the rate, since the
+leakage loop takes up the mean signal current as it does leakage: it reaches
+1% of the 25,000 e height at 6.9 to 9.5 kHz and 2% at 14 to 20 kHz. In a
+burst at 50 kHz the transistors shifted by 3.27% and the model by 2.71%.

@@ -389,3 +389,16 @@ first shaping time constant by about 6%. Fix: the front-end bench reads the
 load current at `pre`, the follower's output resistance is fitted with its
 gain and level, and the model has it (r_pf). The model then peaks 2 to 4%
 early and agrees within 1.1 to 1.4% in height at tt, ss_cold and ff_hot.
+
+## 38. Model INL twice the transistors'
+
+With the shaper's compression taken from its own bench (4.1% at ten times the
+25,000 e step at tt) as a square law at the follower, the model's INL over the
+INL bench's nine charges at tt is 0.69% FS against the transistors' 0.33 to
+0.37% (docs/records/inl.md). Without it the model was linear to 0.005% FS. In
+the transistor channel the 250,000 e gain is only 2.9% below the 25,000 e gain
+(pulses bench, tt), while `pre_hi` stays linear to 0.2%, so part of the
+shaper's compression is offset in the channel by something the blocks' benches
+do not show; the PZ replica's current during a large pulse is the suspect,
+not yet confirmed by a run. Not fixed: the INL record says that it is the
+model's and prints the transistor check beside it.
