@@ -330,6 +330,17 @@ def signed(value, places=3):
     return text[1:] if float(text) == 0 else text
 
 
+def write_record(name, lines, bench_text, failures, minutes):
+    # the transistor bench's own lines, the failures and the wall time close every record
+    lines = lines + ["", "The transistor bench printed:", "", "```"]
+    lines += [line for line in bench_text.splitlines() if line.strip()] + ["```", ""]
+    lines += failure_lines(failures)
+    lines += ["", f"The make target took {minutes:.1f} min of wall time."]
+    os.makedirs(DOCS, exist_ok=True)
+    with open(os.path.join(DOCS, name), "w", encoding="utf-8") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
 def failure_lines(failures):
     if not failures:
         return ["## Failures", "", "None: every corner ran and every check was read."]
@@ -387,13 +398,7 @@ def write_inl(charges, figures, fine, cards, failures, model_code, transistor, n
         else:
             shown = [f"{value[label]:.3f}" if label in value else "failed" for value in (transistor, nine)]
             lines.append(f"| {label} | {shown[0]} | {shown[1]} | |")
-    lines += ["", "The transistor bench printed:", "", "```"]
-    lines += [line for line in bench_text.splitlines() if line.strip()] + ["```", ""]
-    lines += failure_lines(failures)
-    lines += ["", f"The make target took {minutes:.1f} min of wall time."]
-    os.makedirs(DOCS, exist_ok=True)
-    with open(os.path.join(DOCS, "inl.md"), "w", encoding="utf-8") as handle:
-        handle.write("\n".join(lines) + "\n")
+    write_record("inl.md", lines, bench_text, failures, minutes)
 
 
 def inl_picture(charges, figures):
@@ -605,13 +610,7 @@ def write_rate(curves, cards, failures, model_code, transistor, model_burst, ben
         difference = (signed(model_burst[key] - transistor[key]) if transistor and model_burst
                       and key not in ("isolated", "leak_na") else "")
         lines.append(f"| {title} | {shown[0]} | {shown[1]} | {difference} |")
-    lines += ["", "The transistor bench printed:", "", "```"]
-    lines += [line for line in bench_text.splitlines() if line.strip()] + ["```", ""]
-    lines += failure_lines(failures)
-    lines += ["", f"The make target took {minutes:.1f} min of wall time."]
-    os.makedirs(DOCS, exist_ok=True)
-    with open(os.path.join(DOCS, "rate.md"), "w", encoding="utf-8") as handle:
-        handle.write("\n".join(lines) + "\n")
+    write_record("rate.md", lines, bench_text, failures, minutes)
 
 
 def isolated_counts():
