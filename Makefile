@@ -81,7 +81,7 @@ layout-png: layout
 	done
 
 # outside CI: the records too long for CI, on the model with each corner's card
-# from a model bench run of the same invocation, into docs/records/
+# from a model bench run of the same invocation, into doc/records/
 .PHONY: inl-record rate-record
 inl-record: setup netlist layout model
 	$(PYTHON) tools/records.py inl
@@ -89,14 +89,14 @@ inl-record: setup netlist layout model
 rate-record: setup netlist layout model
 	$(PYTHON) tools/records.py rate
 
-# outside CI: each block's shortest bench at the crossings, into docs/crossings.md
+# outside CI: each block's shortest bench at the crossings, into doc/crossings.md
 crossings: setup netlist layout model
 	$(PYTHON) tools/crossings.py
 
-# docs/datasheet.md and its pictures, from the sign-off runs left in build/signoff/
+# doc/datasheet.md and its pictures, from the sign-off runs left in build/signoff/
 # (generated files); the run is named by how it was started and the commit
 COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
-CHANGED = $(shell git status --porcelain --untracked-files=no -- . ':!docs/datasheet*' 2>/dev/null)
+CHANGED = $(shell git status --porcelain --untracked-files=no -- . ':!doc/datasheet*' 2>/dev/null)
 DATASHEET_RUN ?= $(if $(filter true,$(CI)),clean-clone .ci/run,local sign-off run) of commit $(COMMIT)$(if $(CHANGED), with uncommitted changes)
 
 datasheet: setup

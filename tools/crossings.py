@@ -2,7 +2,7 @@
 # crossings.py: short benches at the crossings, into a record
 # ------------------------------------------------------------------------------
 """Run each block's shortest bench at every crossing corner of
-crossings/dowsefe.toml and write docs/crossings.md (a generated file).
+crossings/dowsefe.toml and write doc/crossings.md (a generated file).
 
 One `signoff sim` call runs every bench at every crossing corner; the record
 keeps all that it prints, figures, misses and errors alike, and names the
@@ -12,7 +12,7 @@ import subprocess
 import sys
 
 CONFIG = "crossings/dowsefe.toml"
-RECORD = "docs/crossings.md"
+RECORD = "doc/crossings.md"
 CORNERS = ["ss_cold_hv", "ff_hot_lv", "ss_rc_low", "ff_rc_high"]
 
 # bench: the blocks it is the shortest bench of

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # datasheet.py: the datasheet, from the sign-off runs
 # ------------------------------------------------------------------------------
-"""Write docs/datasheet.md and its pictures (generated files) from the runs of
+"""Write doc/datasheet.md and its pictures (generated files) from the runs of
 `signoff run` on each configuration in signoff/, left in build/signoff/NAME/.
 
     python3 tools/datasheet.py --run "clean-clone .ci/run of commit abc1234"
@@ -29,8 +29,8 @@ from dowsefe.inl import inl_residuals_pct  # noqa: E402
 from dowsefe.post import INL_CHARGES, baseline, pulse_heights  # noqa: E402
 
 MAIN = "dowsefe"
-RECORDS = "docs/records"
-LAYOUT_PICTURES = ["docs/csa_preamp_layout.png", "docs/krum_fb_layout.png"]
+RECORDS = "doc/records"
+LAYOUT_PICTURES = ["doc/csa_preamp_layout.png", "doc/krum_fb_layout.png"]
 VA = "model/dowsefe.va"
 OSDI = "build/model/dowsefe.osdi"
 MODEL_BENCH = "model"
@@ -706,7 +706,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the datasheet from the sign-off runs in build/signoff/.")
     parser.add_argument("--run", required=True, help="name of the run, printed with every figure")
     parser.add_argument("--build", default="build", help="folder holding signoff/ and xschem/ (default build)")
-    parser.add_argument("--out", default="docs/datasheet.md", help="the datasheet; pictures go beside it")
+    parser.add_argument("--out", default="doc/datasheet.md", help="the datasheet; pictures go beside it")
     parser.add_argument("--require-model", action="store_true",
                         help="fail if model/dowsefe.va or the model bench's run folders are missing")
     args = parser.parse_args(argv)

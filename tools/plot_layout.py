@@ -2,7 +2,7 @@
 # plot_layout.py: picture of a drawn cell from its GDS
 # ------------------------------------------------------------------------------
 """Draw the GDS that signoff writes of build/layout/CELL.mag into
-docs/CELL_layout.png. The PNG is a generated file: `make layout-png` remakes it.
+doc/CELL_layout.png. The PNG is a generated file: `make layout-png` remakes it.
 
 Run inside KLayout: klayout -zz -r tools/plot_layout.py -rd cell=csa_preamp
 """
@@ -12,7 +12,7 @@ import pya
 
 CELL = globals().get("cell", "csa_preamp")
 GDS = f"build/signoff/{CELL}/cells/{CELL}/layout.gds"
-PICTURE = f"docs/{CELL}_layout.png"
+PICTURE = f"doc/{CELL}_layout.png"
 COLOURS = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp")
 # wells, diffusion, poly, li, metals, vias and the MIM; implants and markers,
 # which hide the drawing, are left out

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # plot_pulses.py: plot of the pulses bench at tt
 # ------------------------------------------------------------------------------
-"""Plot the pulses bench's output at tt into docs/pulses_tt.png (generated file)."""
+"""Plot the pulses bench's output at tt into doc/pulses_tt.png (generated file)."""
 import sys
 
 import matplotlib
@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from dowsefe import read_table  # noqa: E402
 
 RUN = "build/signoff/dowsefe.sim.pulses/spec/pulses/tt/pulses.txt"
-PICTURE = "docs/pulses_tt.png"
+PICTURE = "doc/pulses_tt.png"
 
 
 def main():

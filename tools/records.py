@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------------------
 """The records too long for CI, run on the behavioural model.
 
-    python3 tools/records.py inl     full INL at every corner, into docs/records/inl.md and inl.png
-    python3 tools/records.py rate    count-rate behaviour at every corner, into docs/records/rate.md and rate.png
+    python3 tools/records.py inl     full INL at every corner, into doc/records/inl.md and inl.png
+    python3 tools/records.py rate    count-rate behaviour at every corner, into doc/records/rate.md and rate.png
     python3 tools/records.py burst-post
                                      figures of the transistor burst (the post of records/dowsefe.toml)
 
@@ -41,7 +41,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_rc_high"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:cyan", "ss_hot": "tab:orange", "ff_hot": "tab:red",
            "ff_rc_high": "tab:purple"}
 OUT = os.path.join(ROOT, "build", "records")
-DOCS = os.path.join(ROOT, "docs", "records")
+DOCS = os.path.join(ROOT, "doc", "records")
 OSDI = os.path.join(ROOT, "build", "model", "dowsefe.osdi")
 SENSOR = os.path.join(ROOT, "spice", "nip_sensor.spice")
 MODEL_RUN = "build/records/model"
@@ -102,7 +102,7 @@ def git(*args):
 
 def commit_name():
     commit = git("rev-parse", "--short", "HEAD") or "unknown"
-    changed = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!docs/records")
+    changed = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/records")
     return commit + (" with uncommitted changes" if changed else "")
 
 
@@ -296,7 +296,7 @@ def inl_record():
     minutes = (time.time() - began) / 60
     write_inl(charges, figures, fine, cards, failures, model_code, transistor, nine, bench_text, minutes)
     inl_picture(charges, figures)
-    print(f"wrote docs/records/inl.md and inl.png in {minutes:.1f} min; {len(failures)} failures")
+    print(f"wrote doc/records/inl.md and inl.png in {minutes:.1f} min; {len(failures)} failures")
     for where, text in failures.items():
         print(f"failed: {where}: {text}")
     return 1 if failures else 0
@@ -532,7 +532,7 @@ def rate_record():
     minutes = (time.time() - began) / 60
     write_rate(curves, cards, failures, model_code, transistor, results.get(("tt", "burst")), bench_text, minutes)
     rate_picture(curves)
-    print(f"wrote docs/records/rate.md and rate.png in {minutes:.1f} min; {len(failures)} failures")
+    print(f"wrote doc/records/rate.md and rate.png in {minutes:.1f} min; {len(failures)} failures")
     for where, text in failures.items():
         print(f"failed: {where}: {text}")
     return 1 if failures else 0

@@ -44,7 +44,7 @@ before design.
      - R1 and R2 are kit poly in series with triode trims that ``ref_tune``
        sets so that a replica obeys R x I_bias = V_REF (PNP bandgap).
      - ``peaking`` row: 0.852 (ff_hot) to 1.131 (ss_hot) us over the corners, met; 0.83 to 1.12
-       us over the crossings (docs/crossings.md).
+       us over the crossings (doc/crossings.md).
    * - R3
      - pfet_01v8's threshold near -1.0 V leaves the pair and its mirror no
        headroom; ``pre_hi`` must also carry the leakage offset.
@@ -61,7 +61,7 @@ before design.
        each source (about 2 nVt) and I_K = 2 nA; the PZ replica, a copy of
        the pair, carries its non-linearity into ``pz``.
      - ``linear_range`` row (linear bench): 22.9% at ss_cold to 40.6% at ff_rc_high against 84%, open, with
-       three recorded attempts in docs/attempts/linear_range. The ``inl``,
+       three recorded attempts in doc/attempts/linear_range. The ``inl``,
        ``recovery`` and ``pz_mc`` rows that it protects are met.
    * - R5
      - Shaper resistor noise over budget at C1 = 10 pF.

@@ -18,7 +18,7 @@ pair with its replica and tail mirror) is drawn in Magic, DRC and LVS clean,
 and every row runs on its extraction. A Verilog-A model, characterised from
 block runs at each corner, agrees with the transistors on the 25,000 e peak
 and carries the full INL and count-rate records. The datasheet
-(`docs/datasheet.md`) is generated from the sign-off run. One row stays open,
+(`doc/datasheet.md`) is generated from the sign-off run. One row stays open,
 the feedback's linear range, after three recorded attempts; it is the only
 line of `signoff/pending`, and `make check` runs signoff with its release bars.
 
@@ -101,7 +101,7 @@ Power at tt splits by block as follows (power bench, same run): csa_preamp 77.5 
 Figure 1 shows the three test charges at tt (`make` draws it from the pulses
 bench on the extracted core; the picture is generated, not drawn by hand).
 
-![pulses at tt](docs/pulses_tt.png)
+![pulses at tt](doc/pulses_tt.png)
 
 ## 3. Layout
 
@@ -126,8 +126,8 @@ of a 7 x 7 array of its 46 replica cells. In csa_preamp, Cf's top plate is `in`
 contacted over a fifth of its area, since Magic counts the metal4 over the
 plate as extra coupling to `cf`; the follower sits in a deep n-well.
 
-![csa_preamp](docs/csa_preamp_layout.png)
-![krum_fb](docs/krum_fb_layout.png)
+![csa_preamp](doc/csa_preamp_layout.png)
+![krum_fb](doc/krum_fb_layout.png)
 
 ## 4. Using the project
 
@@ -135,20 +135,20 @@ Two commands do everything, from a clone:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, netlists the leaves, draws the core, simulates the channel at tt with 1,000, 25,000 and 250,000 e, prints the figures and writes `docs/pulses_tt.png` |
+| `make` | installs the Python packages, netlists the leaves, draws the core, simulates the channel at tt with 1,000, 25,000 and 250,000 e, prints the figures and writes `doc/pulses_tt.png` |
 | `make check` | the tests: pytest on the measurement code, then `signoff run --release` whole on each configuration in `signoff/` (dowsefe, csa_preamp, krum_fb), then `make datasheet`, then prints `signoff/pending` |
 
-`make datasheet` writes `docs/datasheet.md` and its pictures (`docs/datasheet_*.png`)
+`make datasheet` writes `doc/datasheet.md` and its pictures (`doc/datasheet_*.png`)
 from the runs that `signoff run` left in `build/signoff/` (`tools/datasheet.py`,
 which stops on any missing input). The run is named in it by how it was started
 and its commit; `DATASHEET_RUN="..."` names it otherwise.
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings
-of the specification's ranges into `docs/crossings.md`, and `make layout-png`
+of the specification's ranges into `doc/crossings.md`, and `make layout-png`
 redraws the layout pictures.
 
 The records too long for CI run on the behavioural model (`tools/records.py`,
-into `docs/records/`). Each first runs the model bench at every corner, then
+into `doc/records/`). Each first runs the model bench at every corner, then
 uses the .model cards of that run. `make inl-record` gives the INL from 1,000
 to 250,000 e at 60 charges. `make rate-record` gives the gain and baseline
 against a Poisson rate of 25,000 e charges from 1 to 200 kHz. Each checks one
@@ -229,10 +229,10 @@ twice as long, W=12 L=25, in the schematic and the layout alike
 (`tests/faults/cf_double_length.patch`, caught by the preamp_step row at
 49.3 / 49.4 / 48.7 %).
 
-The design review record is `docs/design_review.rst`; the design failures met
-so far, with cause and fix, are in `docs/failures.md`; the crossings record is
-`docs/crossings.md`; the recorded attempts at the feedback's linear range are
-in `docs/attempts/linear_range/`.
+The design review record is `doc/design_review.rst`; the design failures met
+so far, with cause and fix, are in `doc/failures.md`; the crossings record is
+`doc/crossings.md`; the recorded attempts at the feedback's linear range are
+in `doc/attempts/linear_range/`.
 
 ## 7. Behavioural model and records
 
@@ -278,7 +278,7 @@ at tt read Cf 0.616 pF against 0.308 pF and a model gain of 5.00 mV/fC against
 a patched copy of commit 90f27b7, run outside CI).
 
 The records run on the model, each with a transistor check at tt; both are in
-`docs/records/`, made by `make inl-record` and `make rate-record` on commit
+`doc/records/`, made by `make inl-record` and `make rate-record` on commit
 4f73e1a. Over 60 charges from 1,000 to 250,000 e the model's INL is 0.05 to
 2.0% FS over the corners (worst at ff_hot), against the transistors' 0.07 to
 0.66% on the INL bench's nine charges; at tt over those nine charges the model

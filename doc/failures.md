@@ -354,7 +354,7 @@ and at the rest level of `vref_sh` for the printed `pz_gain_sh`.
 
 ## 35. Shaper latched at fast transistors with slow passives
 
-The first crossings run (docs/crossings.md, corner ff_rc_high: ff, 1.98 V,
+The first crossings run (doc/crossings.md, corner ff_rc_high: ff, 1.98 V,
 85 C, resistors and capacitors high) found no pulse at all: `sho` and the
 summing node at 5 mV, `o1` at 0.95 V, the same operating point from a nodeset
 near the right one and from the start-up bench. The OTA tail had been doubled
@@ -395,7 +395,7 @@ early and agrees within 1.1 to 1.4% in height at tt, ss_cold and ff_hot.
 With the shaper's compression taken from its own bench (4.1% at ten times the
 25,000 e step at tt) as a square law at the follower, the model's INL over the
 INL bench's nine charges at tt is 0.69% FS against the transistors' 0.33 to
-0.37% (docs/records/inl.md). Without it the model was linear to 0.005% FS. In
+0.37% (doc/records/inl.md). Without it the model was linear to 0.005% FS. In
 the transistor channel the 250,000 e gain is only 2.9% below the 25,000 e gain
 (pulses bench, tt), while `pre_hi` stays linear to 0.2%, so part of the
 shaper's compression is offset in the channel by something the blocks' benches

@@ -16,12 +16,12 @@ Inputs:
   README.md
   build/signoff/dowsefe/spec/inl/*/inl.txt
   build/signoff/dowsefe/spec/noise/*/post.log
-  docs/records/inl.md
-  docs/records/inl.png
-  docs/records/rate.md
-  docs/records/rate.png
-  docs/csa_preamp_layout.png
-  docs/krum_fb_layout.png
+  doc/records/inl.md
+  doc/records/inl.png
+  doc/records/rate.md
+  doc/records/rate.png
+  doc/csa_preamp_layout.png
+  doc/krum_fb_layout.png
   build/signoff/dowsefe/spec/power/*/post.log
   build/xschem/csa_preamp.spice
   build/xschem/krum_fb.spice
@@ -156,7 +156,7 @@ The rows below are not met yet. Each gives its best figure, and the reason recor
 
 * `dowsefe` row `linear_range` is open. Its best figure is 40.6% at ff_rc_high, its worst 22.85% at ss_cold, against at least 84%.
 
-  > 22.9% at ss_cold (tt 26.6, ss_hot 38.7, ff_hot 29.3, ff_rc_high 40.6; signoff run of commit 7dbd2b6, drawn core extracted) against 84%. With 1 nA the pair rests at half of its 2 nA tail, and the full-scale step of pre_hi (113 to 149 mV) takes it near 90%. Three attempts are recorded in docs/attempts/linear_range: a larger Cf with the shaper rescaled (55.9% at tt, ENC 258 e at ss_hot), an offset doublet (48.6%, ENC 228 e) and a capacitively attenuated gate drive (94.3% at tt and 96.2% at ss_cold, the best figure), not adopted because its DC path cannot settle at start-up (start-up rows lost at tt and ss_cold). The inl, recovery and pz_mc rows, which the rule protects, are met at every corner
+  > 22.9% at ss_cold (tt 26.6, ss_hot 38.7, ff_hot 29.3, ff_rc_high 40.6; signoff run of commit 7dbd2b6, drawn core extracted) against 84%. With 1 nA the pair rests at half of its 2 nA tail, and the full-scale step of pre_hi (113 to 149 mV) takes it near 90%. Three attempts are recorded in doc/attempts/linear_range: a larger Cf with the shaper rescaled (55.9% at tt, ENC 258 e at ss_hot), an offset doublet (48.6%, ENC 228 e) and a capacitively attenuated gate drive (94.3% at tt and 96.2% at ss_cold, the best figure), not adopted because its DC path cannot settle at start-up (start-up rows lost at tt and ss_cold). The inl, recovery and pz_mc rows, which the rule protects, are met at every corner
 
 ## 3. Curves
 
@@ -196,7 +196,7 @@ The same figures are given in the table below.
 
 ### 3.4 Records
 
-The records in docs/records/ are listed below.
+The records in doc/records/ are listed below.
 
 * [inl.md](records/inl.md)
 
@@ -386,4 +386,4 @@ Every line of signoff/pending is given in the table below.
 
 | Item | State |
 |---|---|
-| `dowsefe:spec:linear_range` | 22.9% at ss_cold (tt 26.6, ss_hot 38.7, ff_hot 29.3, ff_rc_high 40.6; signoff run of commit 7dbd2b6, drawn core extracted) against 84%. With 1 nA the pair rests at half of its 2 nA tail, and the full-scale step of pre_hi (113 to 149 mV) takes it near 90%. Three attempts are recorded in docs/attempts/linear_range: a larger Cf with the shaper rescaled (55.9% at tt, ENC 258 e at ss_hot), an offset doublet (48.6%, ENC 228 e) and a capacitively attenuated gate drive (94.3% at tt and 96.2% at ss_cold, the best figure), not adopted because its DC path cannot settle at start-up (start-up rows lost at tt and ss_cold). The inl, recovery and pz_mc rows, which the rule protects, are met at every corner |
+| `dowsefe:spec:linear_range` | 22.9% at ss_cold (tt 26.6, ss_hot 38.7, ff_hot 29.3, ff_rc_high 40.6; signoff run of commit 7dbd2b6, drawn core extracted) against 84%. With 1 nA the pair rests at half of its 2 nA tail, and the full-scale step of pre_hi (113 to 149 mV) takes it near 90%. Three attempts are recorded in doc/attempts/linear_range: a larger Cf with the shaper rescaled (55.9% at tt, ENC 258 e at ss_hot), an offset doublet (48.6%, ENC 228 e) and a capacitively attenuated gate drive (94.3% at tt and 96.2% at ss_cold, the best figure), not adopted because its DC path cannot settle at start-up (start-up rows lost at tt and ss_cold). The inl, recovery and pz_mc rows, which the rule protects, are met at every corner |
