@@ -9,8 +9,8 @@
 * of the tune loop. ref_tune takes its copy of the bench current from ibias,
 * the gate of bias_gen's unit diode. Capacitors named Cw are estimated wire
 * loads, to be dropped from a leaf's ports once that leaf is drawn and
-* extracted. csa_preamp and krum_fb are drawn, so the nets between them
-* (in, cf, pre_hi, lp, lpg) carry their extracted wiring and no estimate.
+* extracted. The nets that join two drawn cells (in, and pre_hi with cf)
+* keep their estimates until a layout above the cells draws that route.
 
 .subckt dowsefe_open in out ibias en cf pre_hi lp lpg sfb sho vtg vtune bgg bgo rmg rm vdd vss
 Xbias ibias en nb nsink pb pbgate ncas pcas vref_pre vref_sh ik vdd vss bias_gen
@@ -21,6 +21,8 @@ Xbuf  sho out en pb vdd vss sf_buffer
 Xtune ibias en vref_sh vtune vtg bgo bgg rm rmg vdd vss ref_tune
 
 * wire loads
+Cw_in      in       vss  30f
+Cw_prehi   cf       vss  20f
 Cw_pre     pre      vss  40f
 Cw_pz      pz       vss  40f
 Cw_sho     sho      vss  30f
