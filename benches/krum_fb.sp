@@ -19,9 +19,9 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 Ib 0 ibias 1u
 Rb ibias 0 100meg
-Xb ibias en nb nsink pb pbgate ncas pcas vref_pre vref_sh ik vdd 0 bias_gen
+Xb ibias en nb nsink pb pbgate ncas pcas vref_pre vref_sh ik clamp vdd 0 bias_gen
 
-Xf in pre_hi vref_pre ik lp lpg pz vdd 0 krum_fb
+Xf in pre_hi vref_pre ik clamp lp lpg pz vdd 0 krum_fb
 Vin in 0 {vdd-0.6}
 Vpre pre_hi 0 dc 0.9
 Vlpg lpg 0 dc 1.4

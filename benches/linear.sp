@@ -24,8 +24,8 @@ Cl1 out1 0 1p
 * held feedback: its own bias block, `in` held, the gate swept, the low-pass held
 Ib2 0 ibias2 1u
 Rb2 ibias2 0 100meg
-Xb2 ibias2 en nb2 nsink2 pb2 pbgate2 ncas2 pcas2 vrefpre2 vrefsh2 ik2 vdd 0 bias_gen
-Xf2 in2 gate2 vrefpre2 ik2 lp2 low2 pz2 vdd 0 krum_fb
+Xb2 ibias2 en nb2 nsink2 pb2 pbgate2 ncas2 pcas2 vrefpre2 vrefsh2 ik2 clamp2 vdd 0 bias_gen
+Xf2 in2 gate2 vrefpre2 ik2 0 lp2 low2 pz2 vdd 0 krum_fb
 Vhold in2 0 dc 1
 Vgate gate2 0 dc 1 pwl(0 1 1 1)
 Vlow low2 0 dc 1

@@ -34,9 +34,9 @@ Vfb   vfb   0 {vdd}
 Vsh   vsh   0 {vdd}
 Vbuf  vbuf  0 {vdd}
 Vtune vtune 0 {vdd}
-Xbias2 ibias2 en nb2 nsink2 pb2 pbgate2 ncas2 pcas2 vrefpre2 vrefsh2 ik2 vbias 0 bias_gen
+Xbias2 ibias2 en nb2 nsink2 pb2 pbgate2 ncas2 pcas2 vrefpre2 vrefsh2 ik2 clamp2 vbias 0 bias_gen
 Xpre2  in2 pre2 prehi2 prehi2 vpre 0 nb2 nsink2 pb2 pbgate2 ncas2 pcas2 csa_preamp
-Xfb2   in2 prehi2 vrefpre2 ik2 lp2 lp2 pz2 vfb 0 krum_fb
+Xfb2   in2 prehi2 vrefpre2 ik2 clamp2 lp2 lp2 pz2 vfb 0 krum_fb
 Xsh2   pre2 pz2 sho2 sho2 vrefsh2 vt2 pb2 vsh 0 crrc_shaper
 Xbuf2  sho2 out2 en pb2 vbuf 0 sf_buffer
 Xtune2 ibias2 en vrefsh2 vt2 vt2 bgo2 bgo2 rm2 rm2 vtune 0 ref_tune

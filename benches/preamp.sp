@@ -16,7 +16,7 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 Ib 0 ibias 1u
 Rb ibias 0 100meg
-Xb ibias en nb nsink pb pbgate ncas pcas vref_pre vref_sh ik vdd 0 bias_gen
+Xb ibias en nb nsink pb pbgate ncas pcas vref_pre vref_sh ik clamp vdd 0 bias_gen
 
 Xs in sens nip_sensor leak=0 q1=25000 t1=20u
 Vs sens 0 0

@@ -53,12 +53,16 @@ Cls outs 0 1p
 .save v(xcr.xopen.nsink) v(xce.xopen.nsink) v(xcs.xopen.nsink)
 .save v(xcr.xopen.ik) v(xce.xopen.ik) v(xcs.xopen.ik)
 .save v(xcr.xopen.xpre.pbf) v(xce.xopen.xpre.pbf) v(xcs.xopen.xpre.pbf)
+* start-up clamp of the feedback's gate divider, the divider node and pre_hi
+.save v(xcr.xopen.clamp) v(xce.xopen.clamp) v(xcs.xopen.clamp)
+.save v(xcr.xopen.xfb.pg) v(xce.xopen.xfb.pg) v(xcs.xopen.xfb.pg)
+.save v(xcr.pre_hi) v(xce.pre_hi) v(xcs.pre_hi) v(vdds)
 
 .control
 set wr_singlescale
 set wr_vecnames
 set num_threads=1
 tran 0.5u 9.03m 0 0.5u
-wrdata startup.txt v(outr) v(oute) v(outs) i(vse) v(xcr.xopen.pb) v(xce.xopen.pb) v(xcs.xopen.pb) v(xcr.xopen.pbgate) v(xce.xopen.pbgate) v(xcs.xopen.pbgate) v(xcr.xopen.ncas) v(xce.xopen.ncas) v(xcs.xopen.ncas) v(xcr.xopen.pcas) v(xce.xopen.pcas) v(xcs.xopen.pcas) v(xcr.xopen.vref_pre) v(xce.xopen.vref_pre) v(xcs.xopen.vref_pre) v(xcr.xopen.vref_sh) v(xce.xopen.vref_sh) v(xcs.xopen.vref_sh) v(xcr.xopen.nb) v(xce.xopen.nb) v(xcs.xopen.nb) v(xcr.xopen.nsink) v(xce.xopen.nsink) v(xcs.xopen.nsink) v(xcr.xopen.ik) v(xce.xopen.ik) v(xcs.xopen.ik) v(xcr.xopen.xpre.pbf) v(xce.xopen.xpre.pbf) v(xcs.xopen.xpre.pbf) v(xcr.vtune) v(xce.vtune) v(xcs.vtune)
+wrdata startup.txt v(outr) v(oute) v(outs) i(vse) v(xcr.xopen.pb) v(xce.xopen.pb) v(xcs.xopen.pb) v(xcr.xopen.pbgate) v(xce.xopen.pbgate) v(xcs.xopen.pbgate) v(xcr.xopen.ncas) v(xce.xopen.ncas) v(xcs.xopen.ncas) v(xcr.xopen.pcas) v(xce.xopen.pcas) v(xcs.xopen.pcas) v(xcr.xopen.vref_pre) v(xce.xopen.vref_pre) v(xcs.xopen.vref_pre) v(xcr.xopen.vref_sh) v(xce.xopen.vref_sh) v(xcs.xopen.vref_sh) v(xcr.xopen.nb) v(xce.xopen.nb) v(xcs.xopen.nb) v(xcr.xopen.nsink) v(xce.xopen.nsink) v(xcs.xopen.nsink) v(xcr.xopen.ik) v(xce.xopen.ik) v(xcs.xopen.ik) v(xcr.xopen.xpre.pbf) v(xce.xopen.xpre.pbf) v(xcs.xopen.xpre.pbf) v(xcr.vtune) v(xce.vtune) v(xcs.vtune) v(xcr.xopen.clamp) v(xce.xopen.clamp) v(xcs.xopen.clamp) v(xcr.xopen.xfb.pg) v(xce.xopen.xfb.pg) v(xcs.xopen.xfb.pg) v(xcr.pre_hi) v(xce.pre_hi) v(xcs.pre_hi) v(vdds)
 .endc
 .end

@@ -13,9 +13,9 @@
 * keep their estimates until a layout above the cells draws that route.
 
 .subckt dowsefe_open in out ibias en cf pre_hi lp lpg sfb sho vtg vtune bgg bgo rmg rm vdd vss
-Xbias ibias en nb nsink pb pbgate ncas pcas vref_pre vref_sh ik vdd vss bias_gen
+Xbias ibias en nb nsink pb pbgate ncas pcas vref_pre vref_sh ik clamp vdd vss bias_gen
 Xpre  in pre pre_hi cf vdd vss nb nsink pb pbgate ncas pcas csa_preamp
-Xfb   in cf vref_pre ik lp lpg pz vdd vss krum_fb
+Xfb   in cf vref_pre ik clamp lp lpg pz vdd vss krum_fb
 Xsh   pre pz sho sfb vref_sh vtg pb vdd vss crrc_shaper
 Xbuf  sho out en pb vdd vss sf_buffer
 Xtune ibias en vref_sh vtune vtg bgo bgg rm rmg vdd vss ref_tune
@@ -37,6 +37,7 @@ Cw_pcas    pcas     vss  20f
 Cw_vrefpre vref_pre vss  20f
 Cw_vrefsh  vref_sh  vss  20f
 Cw_ik      ik       vss  20f
+Cw_clamp   clamp    vss  10f
 Cw_ibias   ibias    vss  20f
 Cw_vtune   vtune    vss  10f
 Cw_vtg     vtg      vss  40f

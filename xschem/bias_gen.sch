@@ -15,6 +15,7 @@ C {opin.sym} -500 -190 0 0 {name=p6 lab=pcas}
 C {opin.sym} -500 -160 0 0 {name=p7 lab=vref_pre}
 C {opin.sym} -500 -120 0 0 {name=p8 lab=vref_sh}
 C {opin.sym} -500 -80 0 0 {name=p9 lab=ik}
+C {opin.sym} -500 -60 0 0 {name=p14 lab=clamp}
 C {iopin.sym} -600 -40 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -600 0 0 0 {name=p11 lab=vss}
 T {enable} -20 -480 0 0 0.3 0.3 {}
@@ -429,3 +430,102 @@ C {lab_pin.sym} 9180 50 0 0 {name=lg162 lab=enb}
 C {lab_pin.sym} 9220 80 0 1 {name=lg163 lab=vss}
 C {lab_pin.sym} 9220 50 0 1 {name=lg164 lab=vss}
 T {nsink to vss when off: preamp sinks off} 9260 30 0 0 0.2 0.2 {}
+
+T {start-up clamp delay} 9980 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 10000 -400 0 0 {name=M70 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 10020 -430 0 1 {name=lx900 lab=vdd}
+C {lab_pin.sym} 9980 -400 0 0 {name=lx901 lab=kd}
+C {lab_pin.sym} 10020 -370 0 1 {name=lx902 lab=ramp1}
+C {lab_pin.sym} 10020 -400 0 1 {name=lx903 lab=vdd}
+T {charge} 10060 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 10000 -250 0 0 {name=M71 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 10020 -280 0 1 {name=lx904 lab=ramp1}
+C {lab_pin.sym} 9980 -250 0 0 {name=lx905 lab=kd}
+C {lab_pin.sym} 10020 -220 0 1 {name=lx906 lab=ramp2}
+C {lab_pin.sym} 10020 -250 0 1 {name=lx907 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 10000 -100 0 0 {name=M72 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 10020 -130 0 1 {name=lx908 lab=ramp2}
+C {lab_pin.sym} 9980 -100 0 0 {name=lx909 lab=kd}
+C {lab_pin.sym} 10020 -70 0 1 {name=lx910 lab=ramp3}
+C {lab_pin.sym} 10020 -100 0 1 {name=lx911 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 10000 50 0 0 {name=M73 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 10020 20 0 1 {name=lx912 lab=ramp3}
+C {lab_pin.sym} 9980 50 0 0 {name=lx913 lab=kd}
+C {lab_pin.sym} 10020 80 0 1 {name=lx914 lab=ramp4}
+C {lab_pin.sym} 10020 50 0 1 {name=lx915 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 10000 200 0 0 {name=M74 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 10020 170 0 1 {name=lx916 lab=ramp4}
+C {lab_pin.sym} 9980 200 0 0 {name=lx917 lab=kd}
+C {lab_pin.sym} 10020 230 0 1 {name=lx918 lab=ramp}
+C {lab_pin.sym} 10020 200 0 1 {name=lx919 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 10000 350 0 0 {name=M75 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10020 320 0 1 {name=lx920 lab=ramp}
+C {lab_pin.sym} 9980 350 0 0 {name=lx921 lab=enb}
+C {lab_pin.sym} 10020 380 0 1 {name=lx922 lab=vss}
+C {lab_pin.sym} 10020 350 0 1 {name=lx923 lab=vss}
+T {reset} 10060 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 10000 500 0 0 {name=M76 L=20 W=20 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10020 470 0 1 {name=lx924 lab=vss}
+C {lab_pin.sym} 9980 500 0 0 {name=lx925 lab=ramp}
+C {lab_pin.sym} 10020 530 0 1 {name=lx926 lab=vss}
+C {lab_pin.sym} 10020 500 0 1 {name=lx927 lab=vss}
+T {ramp capacitor} 10060 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 10400 -400 0 0 {name=M77 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 10420 -430 0 1 {name=lx928 lab=vdd}
+C {lab_pin.sym} 10380 -400 0 0 {name=lx929 lab=kd}
+C {lab_pin.sym} 10420 -370 0 1 {name=lx930 lab=trip1}
+C {lab_pin.sym} 10420 -400 0 1 {name=lx931 lab=vdd}
+T {stage 1} 10460 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 10400 -250 0 0 {name=M78 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10420 -280 0 1 {name=lx932 lab=trip1}
+C {lab_pin.sym} 10380 -250 0 0 {name=lx933 lab=ramp}
+C {lab_pin.sym} 10420 -220 0 1 {name=lx934 lab=trip0}
+C {lab_pin.sym} 10420 -250 0 1 {name=lx935 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 10400 -100 0 0 {name=M79 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10420 -130 0 1 {name=lx936 lab=trip0}
+C {lab_pin.sym} 10380 -100 0 0 {name=lx937 lab=trip0}
+C {lab_pin.sym} 10420 -70 0 1 {name=lx938 lab=vss}
+C {lab_pin.sym} 10420 -100 0 1 {name=lx939 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 10400 50 0 0 {name=M80 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10420 20 0 1 {name=lx940 lab=vdd}
+C {lab_pin.sym} 10380 50 0 0 {name=lx941 lab=en}
+C {lab_pin.sym} 10420 80 0 1 {name=lx942 lab=trip1}
+C {lab_pin.sym} 10420 50 0 1 {name=lx943 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 10800 -400 0 0 {name=M81 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 10820 -430 0 1 {name=lx944 lab=vdd}
+C {lab_pin.sym} 10780 -400 0 0 {name=lx945 lab=trip1}
+C {lab_pin.sym} 10820 -370 0 1 {name=lx946 lab=trip2}
+C {lab_pin.sym} 10820 -400 0 1 {name=lx947 lab=vdd}
+T {stage 2} 10860 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 10800 -250 0 0 {name=M82 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10820 -280 0 1 {name=lx948 lab=trip2}
+C {lab_pin.sym} 10780 -250 0 0 {name=lx949 lab=kn}
+C {lab_pin.sym} 10820 -220 0 1 {name=lx950 lab=vss}
+C {lab_pin.sym} 10820 -250 0 1 {name=lx951 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 10800 -100 0 0 {name=M83 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10820 -130 0 1 {name=lx952 lab=trip2}
+C {lab_pin.sym} 10780 -100 0 0 {name=lx953 lab=enb}
+C {lab_pin.sym} 10820 -70 0 1 {name=lx954 lab=vss}
+C {lab_pin.sym} 10820 -100 0 1 {name=lx955 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 11200 -400 0 0 {name=M84 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 11220 -430 0 1 {name=lx956 lab=vdd}
+C {lab_pin.sym} 11180 -400 0 0 {name=lx957 lab=kd}
+C {lab_pin.sym} 11220 -370 0 1 {name=lx958 lab=clamp}
+C {lab_pin.sym} 11220 -400 0 1 {name=lx959 lab=vdd}
+T {stage 3} 11260 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 11200 -250 0 0 {name=M85 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 11220 -280 0 1 {name=lx960 lab=clamp}
+C {lab_pin.sym} 11180 -250 0 0 {name=lx961 lab=trip2}
+C {lab_pin.sym} 11220 -220 0 1 {name=lx962 lab=vss}
+C {lab_pin.sym} 11220 -250 0 1 {name=lx963 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 11200 -100 0 0 {name=M86 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 11220 -130 0 1 {name=lx964 lab=vdd}
+C {lab_pin.sym} 11180 -100 0 0 {name=lx965 lab=en}
+C {lab_pin.sym} 11220 -70 0 1 {name=lx966 lab=clamp}
+C {lab_pin.sym} 11220 -100 0 1 {name=lx967 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 10000 650 0 0 {name=M87 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10020 620 0 1 {name=lx968 lab=vdd}
+C {lab_pin.sym} 9980 650 0 0 {name=lx969 lab=trip1}
+C {lab_pin.sym} 10020 680 0 1 {name=lx970 lab=ramp}
+C {lab_pin.sym} 10020 650 0 1 {name=lx971 lab=vdd}
+T {latch} 10060 630 0 0 0.2 0.2 {}

@@ -10,7 +10,7 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 Ib 0 ibias 1u
 Rb ibias 0 100meg
-Xb ibias en nb nsink pb pbgate ncas pcas vref_pre vref_sh ik vdd 0 bias_gen
+Xb ibias en nb nsink pb pbgate ncas pcas vref_pre vref_sh ik clamp vdd 0 bias_gen
 
 Vin in 0 {in_rest}
 Ex pre_hi xs vref_pre 0 1
@@ -18,7 +18,7 @@ Vx xs 0 0
 Epz pzs 0 vref_sh 0 1
 Vpz pz pzs 0
 Vlpg lpg 0 {lp_rest}
-Xfb in pre_hi vref_pre ik lp lpg pz vdd 0 krum_fb
+Xfb in pre_hi vref_pre ik clamp lp lpg pz vdd 0 krum_fb
 
 .control
 set wr_singlescale

@@ -11,14 +11,14 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 Ib 0 ibias 1u
 Rb ibias 0 100meg
-Xb ibias en nb nsink pb pbgate ncas pcas vref_pre vref_sh ik vdd 0 bias_gen
+Xb ibias en nb nsink pb pbgate ncas pcas vref_pre vref_sh ik clamp vdd 0 bias_gen
 
 Vin in 0 {in_rest}
 Ex pre_hi xs vref_pre 0 1
 Vx xs 0 pwl(0 0 50u 0 50.1u 5m)
 Epz pzs 0 vref_sh 0 1
 Vpz pz pzs 0
-Xfb in pre_hi vref_pre ik lp lp pz vdd 0 krum_fb
+Xfb in pre_hi vref_pre ik clamp lp lp pz vdd 0 krum_fb
 
 .control
 set wr_singlescale

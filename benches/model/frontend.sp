@@ -11,13 +11,13 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 Ib 0 ibias 1u
 Rb ibias 0 100meg
-Xb ibias en nb nsink pb pbgate ncas pcas vref_pre vref_sh ik vdd 0 bias_gen
+Xb ibias en nb nsink pb pbgate ncas pcas vref_pre vref_sh ik clamp vdd 0 bias_gen
 
 Xs in sens nip_sensor leak=1n q1=25000 t1=10u
 Vs sens 0 0
 Iin 0 in dc 0 ac 1
 Xp in pre pre_hi pre_hi vdd 0 nb nsink pb pbgate ncas pcas csa_preamp
-Xfb in pre_hi vref_pre ik lp lp pz vdd 0 krum_fb
+Xfb in pre_hi vref_pre ik clamp lp lp pz vdd 0 krum_fb
 Epz pzs 0 vref_sh 0 1
 Vpz pz pzs 0
 Vload pre prel 0

@@ -11,7 +11,7 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 Ib 0 ibias 1u
 Rb ibias 0 100meg
-Xb ibias en nb nsink pb pbgate ncas pcas vref_pre vref_sh ik vdd 0 bias_gen
+Xb ibias en nb nsink pb pbgate ncas pcas vref_pre vref_sh ik clamp vdd 0 bias_gen
 Xt ibias en vref_sh vtune vtune bgo bgo rm rm vdd 0 ref_tune
 
 Vpre pre 0 dc {pre_rest} pwl(0 {pre_rest} 4u {pre_rest} 4.002u {pre_rest + step}
