@@ -25,6 +25,9 @@ Xc1 in1 out1 ibias1 en vdd 0 dowsefe_channel
 Cl1 out1 0 1p
 
 .save v(out0) v(out1) i(vs1)
+* rest levels of both channels for the operating-point check
+.save v(vdd) v(in0) v(in1) v(xc0.pre_hi) v(xc1.pre_hi) v(xc0.sho) v(xc1.sho)
+.save v(xc0.xopen.vref_pre) v(xc1.xopen.vref_pre) v(xc0.xopen.vref_sh) v(xc1.xopen.vref_sh)
 
 .control
 set wr_singlescale
@@ -32,5 +35,7 @@ set wr_vecnames
 set num_threads=1
 tran 10n 40u
 wrdata leakage.txt v(out0) v(out1) i(vs1)
++ v(vdd) v(in0) v(in1) v(xc0.pre_hi) v(xc1.pre_hi) v(xc0.sho) v(xc1.sho)
++ v(xc0.xopen.vref_pre) v(xc1.xopen.vref_pre) v(xc0.xopen.vref_sh) v(xc1.xopen.vref_sh)
 .endc
 .end

@@ -16,13 +16,13 @@ Vs sens 0 0
 Xc in out ibias en vdd 0 dowsefe_channel
 Cl out 0 1p
 
-.save v(out) i(vs) v(xc.sho) v(xc.pre_hi) v(xc.xopen.vref_sh) v(xc.xopen.vref_pre)
+.save v(out) i(vs) v(xc.sho) v(xc.pre_hi) v(xc.xopen.vref_sh) v(xc.xopen.vref_pre) v(in) v(vdd)
 
 .control
 set wr_singlescale
 set wr_vecnames
 set num_threads=1
 tran 10n 80u
-wrdata mismatch.txt v(out) i(vs) v(xc.sho) v(xc.pre_hi) v(xc.xopen.vref_sh) v(xc.xopen.vref_pre)
+wrdata mismatch.txt v(out) i(vs) v(xc.sho) v(xc.pre_hi) v(xc.xopen.vref_sh) v(xc.xopen.vref_pre) v(in) v(vdd)
 .endc
 .end

@@ -40,6 +40,8 @@ set wr_vecnames
 set num_threads=1
 tran 10n 30u
 wrdata noise_tran.txt v(out0) v(out1) i(vs1)
++ v(vdd) v(in0) v(in1) v(xc0.pre_hi) v(xc1.pre_hi) v(xc0.sho) v(xc1.sho)
++ v(xc0.xopen.vref_pre) v(xc1.xopen.vref_pre) v(xc0.xopen.vref_sh) v(xc1.xopen.vref_sh)
 * one summary point: every device's spectrum is kept, for the contributions
 set filetype=binary
 noise v(out1) Vnin dec 20 10 100meg 1

@@ -44,6 +44,9 @@ Cl2 out2 0 1p
 
 .save i(vdd) i(ven) v(out) v(xc.vtune) v(xc.xopen.xtune.c) v(xc.xopen.xtune.b) v(xc.xopen.xtune.a)
 .save i(vbias) i(vpre) i(vfb) i(vsh) i(vbuf) i(vtune)
+* rest levels of the channel and of the split copy for the operating-point check
+.save v(vdd) v(in) v(xc.pre_hi) v(xc.sho) v(xc.xopen.vref_pre) v(xc.xopen.vref_sh)
+.save v(in2) v(out2) v(prehi2) v(sho2) v(vrefpre2) v(vrefsh2)
 * device currents of the schematic blocks: pb unit, shaper tail and output, buffer source
 .save @m.xbias2.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xsh2.xm7.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -60,6 +63,8 @@ let i_shaper_tail = @m.xsh2.xm7.msky130_fd_pr__pfet_01v8_lvt[id]
 let i_shaper_out = @m.xsh2.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
 let i_buffer = @m.xbuf2.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
 wrdata power.txt i(vdd) i(ven) v(out) i(vbias) i(vpre) i(vfb) i(vsh) i(vbuf) i(vtune) i_pb_unit i_shaper_tail i_shaper_out i_buffer
++ v(vdd) v(in) v(xc.pre_hi) v(xc.sho) v(xc.xopen.vref_pre) v(xc.xopen.vref_sh)
++ v(in2) v(out2) v(prehi2) v(sho2) v(vrefpre2) v(vrefsh2)
 
 * reference and tune state at the end of the run
 let vref = 1000*(v(xc.xopen.xtune.c)-v(xc.xopen.xtune.b))

@@ -30,13 +30,22 @@ Cl1 out1 0 1p
 .save v(xc1.xopen.xfb.s2) v(xc1.xopen.xfb.n4) v(xc1.xopen.xfb.tail) v(xc1.lp)
 .save v(vdd) v(xc1.xopen.xpre.pc) v(xc1.xopen.xfb.s1)
 .save v(xc1.vtune) v(xc1.xopen.xtune.a) v(xc1.xopen.xtune.b) v(xc1.xopen.xtune.c)
+* rest levels of both channels for the operating-point check
+.save v(xc0.pre_hi) v(xc0.xopen.vref_pre) v(xc1.xopen.vref_pre) v(xc0.sho) v(xc1.sho)
+.save v(xc0.xopen.vref_sh) v(xc1.xopen.vref_sh)
+* tune loop output device (ref_tune MU5, source on vdd, drain on vtune); its
+* V_dsat from the device, which is simulated from ref_tune's schematic
+.save v(xc1.xopen.xtune.u1) @m.xc1.xopen.xtune.xmu5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 .control
 set wr_singlescale
 set wr_vecnames
 set num_threads=1
 tran 10n 150u
+let vdsat_tune = @m.xc1.xopen.xtune.xmu5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 wrdata pulses.txt v(out0) v(out1) v(xc0.pre_hi) v(xc1.pre_hi) i(vs1) v(xc1.xopen.pre)
++ v(in0) v(in1) v(xc0.xopen.vref_pre) v(xc1.xopen.vref_pre) v(xc0.sho) v(xc1.sho)
++ v(xc0.xopen.vref_sh) v(xc1.xopen.vref_sh) v(vdd) v(xc1.vtune) v(xc1.xopen.xtune.u1) vdsat_tune
 let vds_pair = v(in1) - v(xc1.xopen.xfb.s2)
 let vsd_mirror = v(xc1.xopen.xfb.n4) - v(in1)
 let vds_tail = v(xc1.xopen.xfb.tail)

@@ -78,6 +78,15 @@ Ij6 0 rmg6 dc 0 ac {iinj}
 set wr_singlescale
 set wr_vecnames
 set num_threads=1
+* the operating point that both ac runs solve (one DC circuit): every channel's rest levels
+op
+wrdata stability_op.txt v(vdd)
++ v(in1) v(out1) v(prehi1) v(sho1) v(xc1.vref_pre) v(xc1.vref_sh)
++ v(in2) v(out2) v(prehi2) v(sho2) v(xc2.vref_pre) v(xc2.vref_sh)
++ v(in3) v(out3) v(prehi3) v(sho3) v(xc3.vref_pre) v(xc3.vref_sh)
++ v(in4) v(out4) v(prehi4) v(sho4) v(xc4.vref_pre) v(xc4.vref_sh)
++ v(in5) v(out5) v(prehi5) v(sho5) v(xc5.vref_pre) v(xc5.vref_sh)
++ v(in6) v(out6) v(prehi6) v(sho6) v(xc6.vref_pre) v(xc6.vref_sh)
 ac dec 20 0.1 1g
 let tv_pre = -v(prehi1)/v(cf1)
 let tv_sh = -v(sho2)/v(sfb2)

@@ -14,8 +14,11 @@ import numpy as np
 
 from dowsefe import MeasureError, baseline, count_events, enc_electrons, inl_pct, peak, phase_margin
 from dowsefe import read_table, recovery_time, residual_pct, settle_time
-from dowsefe.linear import transconductance_ratio, transconductance_span
+from dowsefe.pulse import return_time
+from dowsefe.table import read_params, read_point
+from dowsefe.linear import mim_capacitance, ramp_transconductance
 from dowsefe.noise import contributions, largest, noise_part, read_raw
+from dowsefe.rest import quiet_figures, rest_figures
 from dowsefe.tracking import step_ratio
 
 ELECTRON = 1.602177e-19
@@ -32,6 +35,33 @@ def check_leakage(current, expected=1e-9):
     if not np.isfinite(current) or abs(current - expected) > 0.01 * expected:
         raise MeasureError(f"sensor leakage is {current:.4g} A, not {expected:.4g} A within 1%")
     show("leak_na", current * 1e9)
+
+
+def rest_nodes(channel, node_in, node_out, top="xopen."):
+    """Columns of one channel's rest levels: the channel instance, its `in` and `out` nets."""
+    return {"pre_hi": f"v({channel}.pre_hi)", "vref_pre": f"v({channel}.{top}vref_pre)", "in": f"v({node_in})",
+            "out": f"v({node_out})", "sho": f"v({channel}.sho)", "vref_sh": f"v({channel}.{top}vref_sh)"}
+
+
+def rest_columns(channels):
+    return [column for _, nodes in channels for column in nodes.values()] + ["v(vdd)"]
+
+
+def check_rest(data, channels, start, stop):
+    """Print each channel's rest levels over its quiet window [start, stop]; fail if one is not running.
+
+    channels: (label, level -> column). Every channel is printed before any failure is raised.
+    """
+    t = data["time"]
+    vdd = float(np.mean(data["v(vdd)"]))
+    failures = []
+    for label, nodes in channels:
+        figures, missed = quiet_figures(t, {level: data[column] for level, column in nodes.items()}, vdd, start, stop)
+        for name, value, note in figures:
+            show(name, value, f"{label}, {note}")
+        failures += [f"{label}: {text}" for text in missed]
+    if failures:
+        raise MeasureError("operating point is not the running channel's: " + "; ".join(failures))
 
 
 def pulse_heights(t, v, events):
@@ -54,11 +84,17 @@ def idle_leakage(data, before):
     return float(np.mean(data["i(vs1)"][(t >= before / 4) & (t < before)]))
 
 
+TWO_CHANNELS = [("0 nA", rest_nodes("xc0", "in0", "out0")), ("1 nA", rest_nodes("xc1", "in1", "out1"))]
+
+
 def pulses(folder):
     names = ["time", "v(out0)", "v(out1)", "i(vs1)", "v(xc1.pre_hi)", "v(xc1.xopen.pre)"]
-    data = read_table(os.path.join(folder, "pulses.txt"), names)
+    names += rest_columns(TWO_CHANNELS) + ["v(xc1.vtune)", "vdsat_tune"]
+    data = read_table(os.path.join(folder, "pulses.txt"), sorted(set(names)))
     t = data["time"]
+    check_rest(data, TWO_CHANNELS, 1e-6, 4.9e-6)
     check_leakage(idle_leakage(data, 4e-6))
+    tune_margin(data, 1e-6, 4.9e-6)
     events = [(5e-6, 1000), (45e-6, 25000), (85e-6, 250000)]
     # pre must follow pre_hi at one ratio over the range, or the PZ replica (on pre_hi) mis-cancels
     for start, electrons, figure in ((45e-6, 25000, "follower_ratio_25k"), (85e-6, 250000, "follower_ratio_fs")):
@@ -86,12 +122,27 @@ def pulses(folder):
         show("full_scale_mv", full_scale * 1e3, label)
 
 
+def tune_margin(data, start, stop):
+    # ref_tune's output device MU5 (source on vdd, drain on vtune) at rest
+    t = data["time"]
+    quiet = (t >= start) & (t <= stop)
+    vsd = float(np.mean(data["v(vdd)"][quiet] - data["v(xc1.vtune)"][quiet]))
+    vdsat = float(np.mean(np.abs(data["vdsat_tune"][quiet])))
+    if vdsat <= 0:
+        raise MeasureError("the tune output device's V_dsat reads zero")
+    show("vsd_tune_out_v", vsd, "ref_tune MU5, vdd less vtune")
+    show("vdsat_tune_out_v", vdsat, "ref_tune MU5, from the device")
+    show("tune_out_margin_v", vsd - vdsat, "ref_tune MU5, V_SD over V_dsat")
+
+
 INL_CHARGES = [1000, 2500, 5000, 10000, 25000, 50000, 100000, 175000, 250000]
 
 
 def inl(folder):
-    data = read_table(os.path.join(folder, "inl.txt"), ["time", "v(out0)", "v(out1)", "i(vs1)"])
+    names = ["time", "v(out0)", "v(out1)", "i(vs1)"] + rest_columns(TWO_CHANNELS)
+    data = read_table(os.path.join(folder, "inl.txt"), sorted(set(names)))
     t = data["time"]
+    check_rest(data, TWO_CHANNELS, 1e-6, 4.9e-6)
     check_leakage(idle_leakage(data, 4e-6))
     events = [(5e-6 + 40e-6 * index, electrons) for index, electrons in enumerate(INL_CHARGES)]
     for label, column in (("0 nA", "v(out0)"), ("1 nA", "v(out1)")):
@@ -100,8 +151,10 @@ def inl(folder):
 
 
 def leakage(folder):
-    data = read_table(os.path.join(folder, "leakage.txt"), ["time", "v(out0)", "v(out1)", "i(vs1)"])
+    names = ["time", "v(out0)", "v(out1)", "i(vs1)"] + rest_columns(TWO_CHANNELS)
+    data = read_table(os.path.join(folder, "leakage.txt"), sorted(set(names)))
     t = data["time"]
+    check_rest(data, TWO_CHANNELS, 5e-6, 19.9e-6)
     check_leakage(idle_leakage(data, 19e-6))
     start = 20e-6
     bases, gains = [], []
@@ -123,11 +176,18 @@ BLOCK_SUPPLIES = [("bias_gen", "i(vbias)"), ("csa_preamp", "i(vpre)"), ("krum_fb
 SPLIT_TOLERANCE = 0.005
 
 
+POWER_CHANNELS = [("channel", rest_nodes("xc", "in", "out")),
+                  ("split copy", {"pre_hi": "v(prehi2)", "vref_pre": "v(vrefpre2)", "in": "v(in2)", "out": "v(out2)",
+                                  "sho": "v(sho2)", "vref_sh": "v(vrefsh2)"})]
+
+
 def power(folder):
     columns = ["time", "i(vdd)", "i(ven)"] + [column for _, column, _ in BIAS_CURRENTS]
-    columns += [column for _, column in BLOCK_SUPPLIES]
-    data = read_table(os.path.join(folder, "power.txt"), columns)
+    columns += [column for _, column in BLOCK_SUPPLIES] + rest_columns(POWER_CHANNELS)
+    data = read_table(os.path.join(folder, "power.txt"), sorted(set(columns)))
     t = data["time"]
+    # no charge: the channel must stay at rest over the last three quarters of the run
+    check_rest(data, POWER_CHANNELS, t[-1] / 4, t[-1])
     idle = t > t[-1] - 20e-6
     if np.count_nonzero(idle) < 3:
         raise MeasureError("fewer than 3 samples in the last 20 us")
@@ -163,8 +223,10 @@ NOISE_RSS_TOLERANCE = 0.01
 
 
 def noise(folder):
-    data = read_table(os.path.join(folder, "noise_tran.txt"), ["time", "v(out0)", "v(out1)", "i(vs1)"])
+    names = ["time", "v(out0)", "v(out1)", "i(vs1)"] + rest_columns(TWO_CHANNELS)
+    data = read_table(os.path.join(folder, "noise_tran.txt"), sorted(set(names)))
     t = data["time"]
+    check_rest(data, TWO_CHANNELS, 5e-6, 19.9e-6)
     check_leakage(idle_leakage(data, 19e-6))
     start = 20e-6
     parts = {}
@@ -230,7 +292,27 @@ STABILITY_LOOPS = [("t_pre", "pm_preamp_deg", ""), ("t_sh", "pm_shaper_deg", "")
 DEAD_LOOP_GAIN = 0.1
 
 
+# the six channels of the stability bench, each with one loop split
+STABILITY_CHANNELS = [(f"channel {k}", {"pre_hi": f"v(prehi{k})", "vref_pre": f"v(xc{k}.vref_pre)",
+                                        "in": f"v(in{k})", "out": f"v(out{k})", "sho": f"v(sho{k})",
+                                        "vref_sh": f"v(xc{k}.vref_sh)"}) for k in range(1, 7)]
+
+
+def check_rest_point(values, channels):
+    """Print the rest levels of each channel at one operating point; fail if one is not running."""
+    failures = []
+    for label, nodes in channels:
+        figures, missed = rest_figures({level: values[column] for level, column in nodes.items()}, values["v(vdd)"])
+        for name, value, note in figures:
+            show(name, value, f"{label}, {note}")
+        failures += [f"{label}: {text}" for text in missed]
+    if failures:
+        raise MeasureError("operating point is not the running channel's: " + "; ".join(failures))
+
+
 def stability(folder):
+    check_rest_point(read_point(os.path.join(folder, "stability_op.txt"), rest_columns(STABILITY_CHANNELS)),
+                     STABILITY_CHANNELS)
     data = read_table(os.path.join(folder, "stability.txt"), ["frequency"] + [loop[0] for loop in STABILITY_LOOPS])
     # an undecided loop prints no figure, so its row fails as not measured while the others are judged;
     # pm_tune_deg carries the tune loop and the two loops inside ref_tune: each is judged, and one
@@ -301,17 +383,57 @@ def startup(folder):
         raise MeasureError("bias nodes not settled before the charge: " + ", ".join(unsettled))
 
 
+LINEAR_CHANNEL = [("1 nA", rest_nodes("xc1", "in1", "out1"))]
+FULL_SCALE_E = 250000
+# the running channel's step of pre_hi against Q/Cf (Cf at the corner: the
+# cap corners move it by 11.5%); measured 98% at tt
+STEP_TOLERANCE = 0.3
+# the ramp of the held block starts at the running channel's pre_hi at rest
+RAMP_START_TOLERANCE = 10e-3
+# and rises over the full-scale step with this margin
+RAMP_MARGIN = 1.2
+
+
 def linear(folder):
-    step = read_table(os.path.join(folder, "linear_step.txt"), ["time", "v(xc1.pre_hi)"])
+    params = read_params(os.path.join(folder, "linear_params.txt"), ["t_charge", "mim_area", "mim_edge", "ramp"])
+    names = ["time"] + rest_columns(LINEAR_CHANNEL)
+    step = read_table(os.path.join(folder, "linear_step.txt"), sorted(set(names)))
     t, v = step["time"], step["v(xc1.pre_hi)"]
-    rest = baseline(t, v, 1e-6, 0.5e-6)
-    excursion = float(np.max(v[t > 1e-6])) - rest
-    if excursion <= 0:
-        raise MeasureError("pre_hi does not rise on the 250,000 e charge")
+    charge = params["t_charge"]
+    check_rest(step, LINEAR_CHANNEL, 1e-6, charge - 0.1e-6)
+
+    # the full-scale step of the running channel against Q/Cf
+    rest = baseline(t, v, charge, 0.5e-6)
+    after = t > charge
+    if np.count_nonzero(after) < 3:
+        raise MeasureError("the step record ends at the charge")
+    excursion = float(np.max(v[after])) - rest
+    try:
+        with open(os.path.join(folder, "cells.spice"), encoding="ascii", errors="replace") as handle:
+            netlist = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read the run's netlist: {error}") from error
+    cf = mim_capacitance(netlist, "csa_preamp", ("in", "cf"), params["mim_area"], params["mim_edge"])
+    expected = FULL_SCALE_E * ELECTRON / cf
+    show("cf_pf", cf * 1e12, "csa_preamp's MIM between in and cf, at this corner")
+    show("excursion_mv", excursion * 1e3, f"pre_hi, 250,000 e with 1 nA; Q/Cf {expected * 1e3:.2f} mV")
+    show("excursion_pct", excursion / expected * 100, "of Q/Cf")
+    if abs(excursion - expected) > STEP_TOLERANCE * expected:
+        raise MeasureError(f"pre_hi steps by {excursion * 1e3:.4g} mV on 250,000 e, not within "
+                           f"{STEP_TOLERANCE:.0%} of Q/Cf {expected * 1e3:.4g} mV: not a running channel")
+
+    # the held block's ramp: from the running channel's rest, over the step
     sweep = read_table(os.path.join(folder, "linear.txt"), ["time", "v(gate2)", "i(vhold)"])
-    near, far, ratio = transconductance_ratio(sweep["v(gate2)"], sweep["i(vhold)"], rest, excursion)
-    lowest, highest = transconductance_span(sweep["v(gate2)"], sweep["i(vhold)"], rest, excursion)
-    show("excursion_mv", excursion * 1e3, "pre_hi, 250,000 e with 1 nA")
+    gate, current = sweep["v(gate2)"], sweep["i(vhold)"]
+    start = float(gate[0])
+    show("ramp_start_mv", (start - rest) * 1e3, "held pre_hi at the ramp's start less the running pre_hi at rest")
+    if abs(start - rest) > RAMP_START_TOLERANCE:
+        raise MeasureError(f"the ramp starts {(start - rest) * 1e3:.1f} mV from the running channel's rest "
+                           f"(limit {RAMP_START_TOLERANCE * 1e3:g} mV)")
+    if gate[-1] - start < RAMP_MARGIN * excursion:
+        raise MeasureError(f"the ramp rises by {(gate[-1] - start) * 1e3:.1f} mV, under {RAMP_MARGIN:g} times "
+                           f"the step {excursion * 1e3:.1f} mV")
+    near, far, ratio, lowest, highest = ramp_transconductance(gate, current, excursion)
     show("gm_rest_ns", abs(near) * 1e9)
     show("gm_fs_ns", abs(far) * 1e9)
     show("gm_ratio_pct", ratio * 100, "at full scale against rest")
@@ -323,8 +445,11 @@ MISMATCH_NODES = ["v(out)", "v(xc.sho)", "v(xc.pre_hi)", "v(xc.xopen.vref_sh)", 
 
 
 def mismatch(folder):
-    data = read_table(os.path.join(folder, "mismatch.txt"), ["time", "i(vs)"] + MISMATCH_NODES)
+    channel = [("1 nA", rest_nodes("xc", "in", "out"))]
+    names = ["time", "i(vs)"] + MISMATCH_NODES + rest_columns(channel)
+    data = read_table(os.path.join(folder, "mismatch.txt"), sorted(set(names)))
     t, v = data["time"], data["v(out)"]
+    check_rest(data, channel, 1e-6, 4.9e-6)
     check_leakage(float(np.mean(data["i(vs)"][(t >= 1e-6) & (t < 4e-6)])))
     heights, _ = pulse_heights(t, v, [(5e-6, 25000), (25e-6, 250000)])
     base = baseline(t, v, 25e-6, BASELINE_SPAN)
@@ -340,9 +465,116 @@ def mismatch(folder):
     show("pair_offset_mv", (rest["v(xc.pre_hi)"] - rest["v(xc.xopen.vref_pre)"]) * 1e3, "pre_hi - vref_pre")
 
 
+# ---- overload, enable glitch and leakage step ----------------------------------
+EVENT_CHANNEL = [("1 nA", rest_nodes("xc", "in", "out"))]
+PROBE_ELECTRONS = 25000
+# a probe's own pulse is back within 2% FS in under 5 us; the return is not judged over it
+PROBE_WINDOW = 10e-6
+# the record must show the channel back for this long
+RETURN_SHOWN = 50e-6
+
+
+def event_record(folder, stem, extra=()):
+    """(params, data, probes) of an event bench: its times, its record and its probe times in order."""
+    params = read_params(os.path.join(folder, stem + "_params.txt"), ["t_ref", "t_event", "t_probe1"])
+    probes = sorted(value for key, value in params.items() if key.startswith("t_probe"))
+    names = ["time", "v(out)", "i(vs)"] + rest_columns(EVENT_CHANNEL) + list(extra)
+    data = read_table(os.path.join(folder, stem + ".txt"), sorted(set(names)))
+    if not params["t_ref"] < params["t_event"] < probes[0]:
+        raise MeasureError(f"{stem}: times not in order: reference, event, probes")
+    return params, data, probes
+
+
+def event_return(data, params, probes, what):
+    """Print the time back within 2% FS after the event and the probe gains; return the time back.
+
+    The running gain is the reference charge's, before the event; full scale is
+    that gain times 250,000 e.
+    """
+    t, v = data["time"], data["v(out)"]
+    reference, event = params["t_ref"], params["t_event"]
+    check_rest(data, EVENT_CHANNEL, 1e-6, reference - 0.1e-6)
+    check_leakage(float(np.mean(data["i(vs)"][(t >= reference / 4) & (t < reference)])))
+    height = pulse_heights(t, v, [(reference, PROBE_ELECTRONS)])[0][PROBE_ELECTRONS]
+    if height <= 0:
+        raise MeasureError("the reference pulse has the wrong polarity")
+    running = gain_mv_fc(height, PROBE_ELECTRONS)
+    full_scale = height / PROBE_ELECTRONS * 250000
+    show("gain_ref_mv_fc", running, "25,000 e before the " + what)
+    show("fs_mv", full_scale * 1e3, "the running gain times 250,000 e")
+    base = baseline(t, v, event, BASELINE_SPAN)
+    windows = [(probe, probe + PROBE_WINDOW) for probe in probes]
+    judged = t >= event
+    for start, stop in windows:
+        judged &= ~((t >= start) & (t <= stop))
+    show("low_pct", (np.min(v[judged]) - base) / full_scale * 100, f"out after the {what}, least, against baseline")
+    show("high_pct", (np.max(v[judged]) - base) / full_scale * 100, f"out after the {what}, most, against baseline")
+    show("departure_pct", np.max(np.abs(v[judged] - base)) / full_scale * 100,
+         f"largest departure of out from its baseline after the {what}, probes left out")
+    back = return_time(t, v, event, base, 0.02 * full_scale, windows, RETURN_SHOWN)
+    show("back_us", back * 1e6, f"from the {what} until out stays within 2% FS of its baseline {base:.4f} V")
+
+    after = []
+    for index, probe in enumerate(probes, start=1):
+        end = min(probe + PROBE_WINDOW, t[-1])
+        local = baseline(t, v, probe, BASELINE_SPAN)
+        probe_height, _ = peak(t, v, probe, end, local, -1)
+        ratio = gain_mv_fc(probe_height, PROBE_ELECTRONS) / running * 100
+        state = "back" if probe >= event + back else "not yet back"
+        show("probe_gain_pct", ratio, f"probe {index}, {(probe - event) * 1e6:.0f} us after the {what}, {state}, "
+             f"baseline {(local - base) / full_scale * 100:+.2f}% FS")
+        if probe >= event + back:
+            after.append(ratio - 100)
+    if not after:
+        raise MeasureError(f"no probe after the return ({back * 1e6:.1f} us): the gain once back is not shown")
+    worst = max(after, key=abs)
+    show("gain_back_pct", abs(worst), f"largest change of a probe's gain once back ({worst:+.3f}%)")
+    return back
+
+
+def overload(folder):
+    params, data, probes = event_record(folder, "overload")
+    event_return(data, params, probes, "overload")
+
+
+def enable(folder):
+    params, data, probes = event_record(folder, "enable", ["v(en)"])
+    t = data["time"]
+    low = params["t_event"], params["t_event_end"]
+    if not low[0] < low[1] < probes[0]:
+        raise MeasureError("enable: the glitch must end after it starts and before the first probe")
+    # what `in` and out do while en is low (from its fall to 1 us after it rises)
+    glitch = (t >= low[0]) & (t <= low[1] + 1e-6)
+    en_low = data["v(en)"][(t >= low[0] + 0.1e-6) & (t <= low[1] - 0.1e-6)]
+    vdd = float(np.mean(data["v(vdd)"]))
+    if len(en_low) < 3 or np.max(en_low) > 0.1 * vdd:
+        raise MeasureError("en is not low during the glitch")
+    rest_in = baseline(t, data["v(in)"], low[0], BASELINE_SPAN)
+    show("in_low_max_v", float(np.max(data["v(in)"][glitch])), f"in while en is low, from {rest_in:.4f} V at rest")
+    show("in_low_end_v", float(np.interp(low[1], t, data["v(in)"])), "in as en rises")
+    show("out_low_min_v", float(np.min(data["v(out)"][glitch])), "out while en is low")
+    event_return(data, params, probes, "glitch")
+
+
+def leakstep(folder):
+    params, data, probes = event_record(folder, "leakstep")
+    t = data["time"]
+    # the step's size from the sensor's current, before it and at the end of the record
+    before = float(np.mean(data["i(vs)"][(t >= params["t_ref"] / 4) & (t < params["t_ref"])]))
+    late = float(np.mean(data["i(vs)"][t >= t[-1] - 10e-6]))
+    step = late - before
+    if abs(step - params["step"]) > 0.02 * params["step"]:
+        raise MeasureError(f"the leakage steps by {step * 1e9:.4g} nA, not {params['step'] * 1e9:.4g} nA within 2%")
+    show("step_na", step * 1e9, "sensor leakage step")
+    back = event_return(data, params, probes, "step")
+    base = baseline(t, data["v(out)"], params["t_event"], BASELINE_SPAN)
+    show("shift_mv", (baseline(t, data["v(out)"], t[-1], BASELINE_SPAN) - base) * 1e3,
+         f"out at the end against before the step ({back * 1e6:.0f} us back)")
+
+
 BENCHES = {"pulses": pulses, "inl": inl, "leakage": leakage, "power": power, "noise": noise,
            "stability": stability, "startup": startup, "linear": linear,
-           "mismatch": mismatch}
+           "mismatch": mismatch, "overload": overload, "enable": enable, "leakstep": leakstep}
 
 
 def main(argv):

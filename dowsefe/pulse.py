@@ -122,3 +122,31 @@ def count_events(t, v, events, gain_v_per_coulomb, polarity, full_scale, span):
         count += counted
         details.append({"height": height, "t_peak_after_start": after, "back": back, "counted": counted})
     return count, details
+
+
+def return_time(t, v, t0, base, band, skip=(), shown=0.0):
+    """Time from t0 until v is last outside base +- band, leaving out the windows in skip.
+
+    skip: (start, stop) windows, such as probe charges, not judged. The record
+    must end inside the band, at least `shown` after the return; otherwise the
+    return is not shown and MeasureError is raised.
+    """
+    t, v = trace(t, v)
+    t0, base, band, shown = number(t0, "t0"), number(base, "base"), positive(band, "band"), number(shown, "shown")
+    judged = t >= t0
+    for start, stop in skip:
+        judged &= ~((t >= number(start, "skip start")) & (t <= number(stop, "skip stop")))
+    if t0 < t[0] or np.count_nonzero(judged) < 2:
+        raise MeasureError(f"record does not cover {t0:g}")
+    outside = np.flatnonzero(judged & (np.abs(v - base) > band))
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(t) - 1:
+        raise MeasureError(f"not back within {band * 1e3:.3g} mV of {base:.4g} V by the end of the record")
+    edge = base + band * np.sign(v[last] - base)
+    crossing = t[last] + (v[last] - edge) / (v[last] - v[last + 1]) * (t[last + 1] - t[last])
+    if t[-1] - crossing < shown:
+        raise MeasureError(f"back at {crossing:g} s, only {t[-1] - crossing:.3g} s before the end of the record; "
+                           f"{shown:g} s needed to show the return")
+    return float(crossing - t0)

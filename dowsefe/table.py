@@ -76,3 +76,56 @@ def _is_number(text):
     except ValueError:
         return False
     return True
+
+
+def read_point(path, columns):
+    """Read an ngspice wrdata file of one operating point: name -> value for each requested name."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = [line.split() for line in handle if line.split()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if len(lines) != 2:
+        raise MeasureError(f"{path}: {len(lines)} lines, an operating point has a header and one row")
+    header, row = lines
+    if len(row) != len(header):
+        raise MeasureError(f"{path}: {len(row)} fields, header has {len(header)}")
+    result = {}
+    for name in columns:
+        found = [index for index, field in enumerate(header) if field == name]
+        if len(found) != 1:
+            raise MeasureError(f"{path}: {'no' if not found else 'more than one'} column {name!r}")
+        try:
+            result[name] = float(row[found[0]])
+        except ValueError as error:
+            raise MeasureError(f"{path}: {name}: {error}") from error
+        if not np.isfinite(result[name]):
+            raise MeasureError(f"{path}: {name} is not finite")
+    return result
+
+
+def read_params(path, names):
+    """Read `name = value` lines (a deck's echo): name -> value for every line; each of names must be there."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = [line.strip() for line in handle if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    values = {}
+    for line in lines:
+        name, equals, value = line.partition("=")
+        if not equals:
+            raise MeasureError(f"{path}: unparsed line {line!r}")
+        name = name.strip()
+        if name in values:
+            raise MeasureError(f"{path}: {name} given twice")
+        try:
+            values[name] = float(value)
+        except ValueError as error:
+            raise MeasureError(f"{path}: {name}: {value.strip()!r} is not a number") from error
+        if not np.isfinite(values[name]):
+            raise MeasureError(f"{path}: {name} is not finite")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no " + ", ".join(missing))
+    return values

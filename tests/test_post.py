@@ -33,6 +33,25 @@ def figures(output):
     return values
 
 
+# a running channel's rest levels, each level a distinct value
+RUNNING = {"pre_hi": 1.0, "vref_pre": 0.95, "in": 1.2, "out": 1.15, "sho": 0.69, "vref_sh": 0.70}
+
+
+def add_running(columns, channels, vdd=1.8):
+    # fill each channel's rest levels not already in the record; vref_pre 50 mV under pre_hi at rest
+    t = columns["time"]
+    for _, nodes in channels:
+        for level, column in nodes.items():
+            if column in columns:
+                continue
+            value = RUNNING[level]
+            if level == "vref_pre" and nodes["pre_hi"] in columns:
+                value = columns[nodes["pre_hi"]][0] - 0.05
+            columns[column] = np.full_like(t, value)
+    columns["v(vdd)"] = np.full_like(t, vdd)
+    return columns
+
+
 def pulse_record(gains_mv_fc, leak=1e-9, polarity=1):
     t = np.arange(0, 150e-6, 10e-9)
     columns = {"time": t}
@@ -48,7 +67,9 @@ def pulse_record(gains_mv_fc, leak=1e-9, polarity=1):
         pre_hi += np.where(t >= start, electrons * ELECTRON / 0.345e-12 * np.exp(-(t - start) / 80e-6), 0.0)
     columns["v(xc1.pre_hi)"] = pre_hi
     columns["v(xc1.xopen.pre)"] = 0.98 * pre_hi - 0.4
-    return columns
+    columns["v(xc1.vtune)"] = np.full_like(t, 1.35)
+    columns["vdsat_tune"] = np.full_like(t, -0.12)
+    return add_running(columns, post.TWO_CHANNELS)
 
 
 def test_pulses_known_answer_both_channels(tmp_path, capsys):
@@ -101,8 +122,8 @@ def test_inl_of_a_known_bow(tmp_path, capsys):
         # 1% of full scale added to the 25,000 e height only
         extra = 0.01 * 1e13 * 250000 * ELECTRON if electrons == 25000 else 0.0
         bowed += shaped(t, 5e-6 + 40e-6 * index, height + extra)
-    write(tmp_path / "inl.txt", {"time": t, "v(out0)": straight, "v(out1)": bowed,
-                                 "i(vs1)": np.full_like(t, 1e-9)})
+    write(tmp_path / "inl.txt", add_running({"time": t, "v(out0)": straight, "v(out1)": bowed,
+                                             "i(vs1)": np.full_like(t, 1e-9)}, post.TWO_CHANNELS))
     post.inl(str(tmp_path))
     values = figures(capsys.readouterr().out)
     assert values["inl_pct"][0] < 0.05
@@ -119,11 +140,11 @@ def test_inl_of_a_known_bow(tmp_path, capsys):
 def test_leakage_shift_and_gain_change(tmp_path, capsys):
     t = np.arange(0, 40e-6, 10e-9)
     height = 1e13 * 25000 * ELECTRON
-    write(tmp_path / "leakage.txt", {
+    write(tmp_path / "leakage.txt", add_running({
         "time": t,
         "v(out0)": 1.20 + shaped(t, 20e-6, height),
         "v(out1)": 1.185 + shaped(t, 20e-6, 0.98 * height),
-        "i(vs1)": np.full_like(t, 1e-9)})
+        "i(vs1)": np.full_like(t, 1e-9)}, post.TWO_CHANNELS))
     post.leakage(str(tmp_path))
     values = figures(capsys.readouterr().out)
     assert values["baseline_shift_mv"] == pytest.approx([15.0], rel=1e-3)
@@ -141,7 +162,8 @@ def power_record(t, supply=-78e-6):
     # the split copy's supplies, unequal shares of the channel's current
     for share, (_, column) in zip(BLOCK_SHARES, post.BLOCK_SUPPLIES):
         columns[column] = np.full_like(t, share * supply)
-    return columns
+    columns["v(out)"] = np.full_like(t, 1.1)
+    return add_running(columns, post.POWER_CHANNELS)
 
 
 def test_power_from_supply_current(tmp_path, capsys, monkeypatch):
@@ -190,9 +212,9 @@ def noise_record(folder, total_scale=1.0):
     # 25k e pulses of two heights; white parts whose rss is the total (times total_scale)
     t = np.arange(0, 30e-6, 10e-9)
     height = 1e13 * 25000 * ELECTRON
-    write(folder / "noise_tran.txt", {
+    write(folder / "noise_tran.txt", add_running({
         "time": t, "v(out0)": 1.2 + shaped(t, 20e-6, height),
-        "v(out1)": 1.2 + shaped(t, 20e-6, height / 2), "i(vs1)": np.full_like(t, 1e-9)})
+        "v(out1)": 1.2 + shaped(t, 20e-6, height / 2), "i(vs1)": np.full_like(t, 1e-9)}, post.TWO_CHANNELS))
     frequency = np.logspace(1, 8, 141)
     mos = "onoise.m.xc{}.xopen.xfb.xm3.msky130_fd_pr__nfet_01v8"
     for stem, channel, parts in (("noise_1na", 1, {"onoise_d.xs1.dl": 80e-9, mos: 60e-9}),
@@ -244,7 +266,8 @@ def mismatch_record(folder, vref_sh=0.7, sho=0.69, out=1.2, pre_hi=0.95, vref_pr
     level = lambda value: np.full_like(t, value)  # noqa: E731
     write(folder / "mismatch.txt", {"time": t, "v(out)": v, "i(vs)": level(1e-9), "v(xc.sho)": level(sho),
                                     "v(xc.pre_hi)": level(pre_hi), "v(xc.xopen.vref_sh)": level(vref_sh),
-                                    "v(xc.xopen.vref_pre)": level(vref_pre)})
+                                    "v(xc.xopen.vref_pre)": level(vref_pre), "v(in)": level(1.2),
+                                    "v(vdd)": level(1.8)})
 
 
 def test_mismatch_baseline_terms(tmp_path, capsys):
@@ -270,7 +293,20 @@ def test_mismatch_without_a_term_fails(tmp_path):
 STABILITY_COLUMNS = ("t_pre", "t_sh", "t_lk", "t_tune", "t_bg", "t_reg")
 
 
+def write_stability_op(path, **changes):
+    # one operating point of the six channels, each running unless changed
+    values = {"v(vdd)": 1.8}
+    for _, nodes in post.STABILITY_CHANNELS:
+        values.update({column: RUNNING[level] for level, column in nodes.items()})
+    values.update({f"v({name})": value for name, value in changes.items()})
+    with open(path, "w") as handle:
+        # ngspice names the first column after the first vector, without v()
+        handle.write("vdd " + " ".join(values) + "\n")
+        handle.write(" ".join(f"{value:.9e}" for value in [1.8] + list(values.values())) + "\n")
+
+
 def write_stability(path, frequency, loops):
+    write_stability_op(path.parent / "stability_op.txt")
     with open(path, "w") as handle:
         handle.write("frequency " + " ".join(f"{n} {n}" for n in STABILITY_COLUMNS) + "\n")
         for index, f in enumerate(frequency):
@@ -465,30 +501,97 @@ def test_stability_undecided_loop_prints_no_figure(tmp_path, capsys):
     assert len(values["pm_tune_deg"]) == 3
 
 
-def linear_record(folder, step=0.1, scale=0.14):
-    # pre_hi rests at 1.0 V and steps by `step`; the held pair is a tanh centred 40 mV below rest
-    t = np.arange(0, 4e-6, 2e-9)
-    write(folder / "linear_step.txt", {"time": t, "v(xc1.pre_hi)": 1.0 + np.where(t > 1e-6, step, 0.0)})
+CF_LINE = "X9 in cf sky130_fd_pr__cap_mim_m3_1 l=12.5 w=12"
+# 2 fF/um2 on (12 + 0.3) x (12.5 + 0.3) um: 250,000 e give 130.3 mV
+CF = 2e-15 * 12.15 * 12.65
+Q_CF = 250000 * ELECTRON / CF
+
+
+def linear_record(folder, step=Q_CF, scale=0.14, rest=1.0, vref_pre=0.95, ramp_start=None, ramp=0.3):
+    # pre_hi rests at `rest` and steps by `step` at 5 us; the held pair is a tanh centred 40 mV
+    # below rest, ramped from `ramp_start` (the rest by default) up by `ramp`, with a capacitive
+    # kick at the ramp's start that dies within a few us
+    (folder / "linear_params.txt").write_text(
+        "t_charge = 5E-06\nmim_area = 2E-15\nmim_edge = 1.5E-07\nramp = 0.3\n")
+    (folder / "cells.spice").write_text(
+        ".subckt krum_fb in pre_hi vref_pre ik lp lpg pz vdd vss\nX0 a b c d sky130_fd_pr__cap_mim_m3_1 l=40 w=40\n"
+        ".ends\n.subckt csa_preamp in pre pre_hi cf vdd vss nb nsink pb pbgate ncas pcas\n" + CF_LINE + "\n.ends\n")
+    t = np.arange(0, 12e-6, 5e-9)
+    pre_hi = rest + np.where(t > 5e-6, step * np.exp(-np.clip(t - 5.02e-6, 0, None) / 55e-6), 0.0)
+    columns = {"time": t, "v(xc1.pre_hi)": pre_hi, "v(xc1.xopen.vref_pre)": np.full_like(t, vref_pre)}
+    write(folder / "linear_step.txt", add_running(columns, post.LINEAR_CHANNEL))
     sweep = np.arange(20e-6, 420e-6, 0.1e-6)
-    gate = 0.95 + (sweep - 20e-6) / 400e-6 * 0.4
-    write(folder / "linear.txt", {"time": sweep, "v(gate2)": gate, "i(vhold)": -1e-9 * np.tanh((gate - 0.96) / scale)})
+    gate = (rest if ramp_start is None else ramp_start) + (sweep - 20e-6) / 400e-6 * ramp
+    current = -1e-9 * np.tanh((gate - rest + 0.04) / scale) - 5e-12 * np.exp(-(sweep - 20e-6) / 1e-6)
+    write(folder / "linear.txt", {"time": sweep, "v(gate2)": gate, "i(vhold)": current})
 
 
 def test_linear_of_a_tanh_pair(tmp_path, capsys):
     linear_record(tmp_path)
     post.linear(str(tmp_path))
     values = figures(capsys.readouterr().out)
-    expected = (np.cosh(0.04 / 0.14) / np.cosh(0.14 / 0.14)) ** 2
-    assert values["excursion_mv"] == pytest.approx([100.0], rel=1e-6)
-    assert values["gm_rest_ns"] == pytest.approx([1 / 0.14 / np.cosh(0.04 / 0.14) ** 2], rel=1e-3)
-    assert values["gm_ratio_pct"] == pytest.approx([100 * expected], rel=1e-3)
-    assert values["gm_span_min_pct"] == pytest.approx([100 * expected], rel=1e-3)
+    expected = (np.cosh(0.04 / 0.14) / np.cosh((0.04 + Q_CF) / 0.14)) ** 2
+    assert values["cf_pf"] == pytest.approx([CF * 1e12], rel=1e-9)
+    assert values["excursion_mv"] == pytest.approx([Q_CF * 1e3], rel=1e-5)
+    assert values["excursion_pct"] == pytest.approx([100.0], rel=1e-5)
+    assert values["ramp_start_mv"] == pytest.approx([0.0], abs=1e-9)
+    assert values["gm_rest_ns"] == pytest.approx([1 / 0.14 / np.cosh(0.04 / 0.14) ** 2], rel=2e-3)
+    assert values["gm_ratio_pct"] == pytest.approx([100 * expected], rel=2e-3)
+    assert 20 < values["gm_ratio_pct"][0] < 50
+    assert values["gm_span_min_pct"] == pytest.approx([100 * expected], rel=2e-3)
     assert values["gm_span_max_pct"] == pytest.approx([100.0], rel=1e-3)
+    assert values["op_pair_mv"] == pytest.approx([50.0])
 
 
-def test_linear_without_a_step_fails(tmp_path):
-    linear_record(tmp_path, step=0.0)
+def test_linear_of_the_latched_channel_fails(tmp_path, capsys):
+    # the case of the release review: pre_hi at the rail, a step of 0.003 mV, and a sweep
+    # that read 100%
+    linear_record(tmp_path, step=0.003e-3, rest=1.80, vref_pre=0.885, scale=10.0)
+    with pytest.raises(MeasureError, match="not the running channel"):
+        post.linear(str(tmp_path))
+    assert "gm_ratio_pct" not in figures(capsys.readouterr().out)
+
+
+@pytest.mark.parametrize("step", [0.003e-3, 0.6 * Q_CF, 1.4 * Q_CF])
+def test_linear_with_a_step_far_from_q_over_cf_fails(tmp_path, capsys, step):
+    # a running operating point whose pre_hi barely moves, or moves 0.6 or 1.4 Q/Cf
+    linear_record(tmp_path, step=step)
+    with pytest.raises(MeasureError, match="Q/Cf"):
+        post.linear(str(tmp_path))
+    assert "gm_ratio_pct" not in figures(capsys.readouterr().out)
+
+
+def test_linear_step_inside_the_window_passes(tmp_path, capsys):
+    linear_record(tmp_path, step=0.75 * Q_CF)
+    post.linear(str(tmp_path))
+    assert figures(capsys.readouterr().out)["excursion_pct"] == pytest.approx([75.0], rel=1e-6)
+
+
+def test_linear_ramp_from_below_rest_fails(tmp_path, capsys):
+    # the ramp of the earlier deck started 50 mV below rest
+    linear_record(tmp_path, ramp_start=0.95, ramp=0.4)
+    with pytest.raises(MeasureError, match="ramp starts"):
+        post.linear(str(tmp_path))
+    assert "gm_ratio_pct" not in figures(capsys.readouterr().out)
+
+
+def test_linear_ramp_short_of_the_step_fails(tmp_path):
+    linear_record(tmp_path, ramp=0.14)
+    with pytest.raises(MeasureError, match="ramp rises"):
+        post.linear(str(tmp_path))
+
+
+def test_linear_without_the_netlist_or_parameters_fails(tmp_path):
+    linear_record(tmp_path)
+    (tmp_path / "cells.spice").write_text(".subckt csa_preamp in cf\n" + CF_LINE.replace("in cf", "in pre") + "\n.ends\n")
+    with pytest.raises(MeasureError, match="MIM"):
+        post.linear(str(tmp_path))
+    (tmp_path / "cells.spice").unlink()
     with pytest.raises(MeasureError):
+        post.linear(str(tmp_path))
+    linear_record(tmp_path)
+    (tmp_path / "linear_params.txt").write_text("t_charge = 5E-06\nmim_area = 2E-15\n")
+    with pytest.raises(MeasureError, match="mim_edge"):
         post.linear(str(tmp_path))
 
 
@@ -497,3 +600,193 @@ def test_linear_without_the_sweep_fails(tmp_path):
     (tmp_path / "linear.txt").unlink()
     with pytest.raises(MeasureError):
         post.linear(str(tmp_path))
+
+
+def event_record(folder, stem="overload", gains=(0.5, 0.99, 1.005), probes=(130e-6, 330e-6, 530e-6), tail=0.5,
+                 tau=50e-6, end=600e-6, extra=None, leak=None):
+    # a 25,000 e reference at 5 us, an event at 30 us leaving a tail of `tail` FS that decays with
+    # tau, and 25,000 e probes at `probes` with gains `gains` of the running 10 mV/fC
+    t = np.arange(0, end, 50e-9)
+    height = 1e13 * 25000 * ELECTRON
+    full_scale = height * 10
+    v = 1.2 + shaped(t, 5e-6, height)
+    v -= np.where(t > 30e-6, tail * full_scale * np.exp(-np.clip(t - 30e-6, 0, None) / tau), 0.0)
+    for probe, gain in zip(probes, gains):
+        v += shaped(t, probe, gain * height)
+    columns = {"time": t, "v(out)": v, "i(vs)": np.full_like(t, 1e-9) if leak is None else leak(t)}
+    columns.update(extra(t) if extra else {})
+    write(folder / f"{stem}.txt", add_running(columns, post.EVENT_CHANNEL))
+    lines = ["t_ref = 5E-06", "t_event = 3E-05"] + [f"t_probe{k} = {p:g}" for k, p in enumerate(probes, 1)]
+    (folder / f"{stem}_params.txt").write_text("\n".join(lines) + "\n")
+    return tau * np.log(tail / 0.02)
+
+
+def test_overload_known_answer(tmp_path, capsys):
+    back = event_record(tmp_path)
+    post.overload(str(tmp_path))
+    values = figures(capsys.readouterr().out)
+    assert values["gain_ref_mv_fc"] == pytest.approx([10.0], rel=2e-3)
+    assert values["fs_mv"] == pytest.approx([1e16 * 250000 * ELECTRON], rel=2e-3)
+    # 0.5 FS decaying with 50 us is within 2% FS after 50 us * ln(25)
+    assert values["back_us"] == pytest.approx([back * 1e6], abs=0.5)
+    assert values["low_pct"] == pytest.approx([-50.0], abs=0.1)
+    # the first probe sits on the falling tail, whose slope it reads as well
+    assert 40 < values["probe_gain_pct"][0] < 55
+    assert values["probe_gain_pct"][1:] == pytest.approx([99.0, 100.5], abs=0.1)
+    # the probe before the return is printed, not judged
+    assert values["gain_back_pct"] == pytest.approx([1.0], abs=0.1)
+
+
+@pytest.mark.parametrize("gains, worst", [((0.5, 0.99, 1.005), 1.0), ((0.5, 1.005, 0.99), 1.0),
+                                          ((0.5, 1.02, 0.995), 2.0), ((0.5, 0.995, 1.02), 2.0)])
+def test_event_takes_the_worst_probe_in_either_order(tmp_path, capsys, gains, worst):
+    event_record(tmp_path, gains=gains)
+    post.overload(str(tmp_path))
+    assert figures(capsys.readouterr().out)["gain_back_pct"] == pytest.approx([worst], abs=0.1)
+
+
+def test_event_probes_are_left_out_of_the_return(tmp_path, capsys):
+    # a probe of 10% FS after the return would otherwise read as the last departure
+    back = event_record(tmp_path, gains=(1.0, 1.0, 1.0), probes=(200e-6, 300e-6, 400e-6))
+    post.overload(str(tmp_path))
+    assert figures(capsys.readouterr().out)["back_us"] == pytest.approx([back * 1e6], abs=0.5)
+
+
+def test_event_not_back_by_the_end_fails(tmp_path, capsys):
+    event_record(tmp_path, tau=200e-6)
+    with pytest.raises(MeasureError, match="not back"):
+        post.overload(str(tmp_path))
+    assert "back_us" not in figures(capsys.readouterr().out)
+
+
+def test_event_back_too_near_the_end_fails(tmp_path):
+    # back at 30 + 161 us, the record ends 20 us later
+    event_record(tmp_path, end=211e-6, probes=(100e-6, 120e-6, 140e-6))
+    with pytest.raises(MeasureError, match="show the return"):
+        post.overload(str(tmp_path))
+
+
+def test_event_without_a_probe_after_the_return_fails(tmp_path):
+    event_record(tmp_path, probes=(100e-6, 130e-6, 160e-6))
+    with pytest.raises(MeasureError, match="no probe after the return"):
+        post.overload(str(tmp_path))
+
+
+def test_event_on_a_latched_channel_fails(tmp_path, capsys):
+    event_record(tmp_path, extra=lambda t: {"v(xc.pre_hi)": np.full_like(t, 1.8),
+                                            "v(xc.xopen.vref_pre)": np.full_like(t, 0.885)})
+    with pytest.raises(MeasureError, match="not the running channel"):
+        post.overload(str(tmp_path))
+    assert "back_us" not in figures(capsys.readouterr().out)
+
+
+def test_event_without_its_times_fails(tmp_path):
+    event_record(tmp_path)
+    (tmp_path / "overload_params.txt").write_text("t_ref = 5E-06\nt_event = 3E-05\n")
+    with pytest.raises(MeasureError, match="t_probe1"):
+        post.overload(str(tmp_path))
+    (tmp_path / "overload_params.txt").write_text("t_ref = 5E-06\nt_event = garbled\nt_probe1 = 1E-04\n")
+    with pytest.raises(MeasureError, match="t_event"):
+        post.overload(str(tmp_path))
+
+
+def enable_columns(t, low=True):
+    # en low from 30 to 32 us; `in` rises to 1.63 V meanwhile
+    glitch = (t >= 30e-6) & (t <= 32e-6)
+    return {"v(en)": np.where(glitch & low, 0.0, 1.8), "v(in)": np.where(glitch, 1.63, 1.2)}
+
+
+def test_enable_prints_in_while_en_is_low(tmp_path, capsys):
+    back = event_record(tmp_path, "enable", extra=enable_columns)
+    with open(tmp_path / "enable_params.txt", "a") as handle:
+        handle.write("t_event_end = 3.2E-05\n")
+    post.enable(str(tmp_path))
+    values = figures(capsys.readouterr().out)
+    assert values["in_low_max_v"] == pytest.approx([1.63])
+    assert values["op_in_v"] == pytest.approx([1.2])
+    assert values["back_us"] == pytest.approx([back * 1e6], abs=0.5)
+
+
+def test_enable_with_en_never_low_fails(tmp_path):
+    event_record(tmp_path, "enable", extra=lambda t: enable_columns(t, low=False))
+    with open(tmp_path / "enable_params.txt", "a") as handle:
+        handle.write("t_event_end = 3.2E-05\n")
+    with pytest.raises(MeasureError, match="not low"):
+        post.enable(str(tmp_path))
+
+
+def leak_step(size):
+    return lambda t: 1e-9 + np.where(t > 30e-6, size, 0.0)
+
+
+def test_leakstep_known_answer(tmp_path, capsys):
+    # a 2 mV dip that stays: inside the 2% FS band, so back at once
+    event_record(tmp_path, "leakstep", tail=0.005, tau=1.0, leak=leak_step(0.1e-9))
+    with open(tmp_path / "leakstep_params.txt", "a") as handle:
+        handle.write("step = 1E-10\n")
+    post.leakstep(str(tmp_path))
+    values = figures(capsys.readouterr().out)
+    assert values["step_na"] == pytest.approx([0.1], rel=1e-6)
+    assert values["back_us"] == [0.0]
+    # the probes' own tails past their windows add about 0.01%
+    assert values["departure_pct"] == pytest.approx([0.5], abs=0.02)
+    assert values["shift_mv"] == pytest.approx([-0.005 * 1e16 * 250000 * ELECTRON], rel=1e-3)
+
+
+def test_leakstep_of_the_wrong_size_fails(tmp_path):
+    event_record(tmp_path, "leakstep", tail=0.005, tau=1.0, leak=leak_step(0.05e-9))
+    with open(tmp_path / "leakstep_params.txt", "a") as handle:
+        handle.write("step = 1E-10\n")
+    with pytest.raises(MeasureError, match="steps by"):
+        post.leakstep(str(tmp_path))
+
+
+def test_pulses_on_a_latched_channel_fails(tmp_path, capsys):
+    # the 1 nA channel with pre_hi at the rail, the 0 nA channel running
+    columns = pulse_record([10.0, 10.0])
+    columns["v(xc1.pre_hi)"] = np.full_like(columns["time"], 1.8)
+    columns["v(xc1.xopen.vref_pre)"] = np.full_like(columns["time"], 0.885)
+    write(tmp_path / "pulses.txt", columns)
+    with pytest.raises(MeasureError, match="1 nA: pre_hi"):
+        post.pulses(str(tmp_path))
+    values = figures(capsys.readouterr().out)
+    assert "gain_mv_fc" not in values and len(values["op_pair_mv"]) == 2
+
+
+def test_pulses_tune_output_margin(tmp_path, capsys):
+    write(tmp_path / "pulses.txt", pulse_record([10.0, 10.0]))
+    post.pulses(str(tmp_path))
+    values = figures(capsys.readouterr().out)
+    # vdd 1.8 V, vtune 1.35 V, V_dsat 0.12 V
+    assert values["vsd_tune_out_v"] == pytest.approx([0.45])
+    assert values["tune_out_margin_v"] == pytest.approx([0.33])
+
+
+def test_power_on_a_drifting_channel_fails(tmp_path, monkeypatch):
+    t = np.arange(0, 200e-6, 100e-9)
+    columns = power_record(t)
+    columns["v(sho2)"] = 0.69 + 1e-3 * t / t[-1]
+    write(tmp_path / "power.txt", columns)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(MeasureError, match="split copy: sho moves"):
+        post.power(str(tmp_path))
+
+
+def test_stability_on_a_latched_operating_point_fails(tmp_path, capsys):
+    frequency = np.logspace(-1, 9, 201)
+    loops = {name: two_poles(frequency, 100, 1e3, 1e5) for name in STABILITY_COLUMNS}
+    write_stability(tmp_path / "stability.txt", frequency, loops)
+    write_stability_op(tmp_path / "stability_op.txt", prehi3=1.8)
+    with pytest.raises(MeasureError, match="channel 3: pre_hi"):
+        post.stability(str(tmp_path))
+    values = figures(capsys.readouterr().out)
+    assert "pm_preamp_deg" not in values and len(values["op_pair_mv"]) == 6
+
+
+def test_stability_without_its_operating_point_fails(tmp_path):
+    frequency = np.logspace(-1, 9, 201)
+    loops = {name: two_poles(frequency, 100, 1e3, 1e5) for name in STABILITY_COLUMNS}
+    write_stability(tmp_path / "stability.txt", frequency, loops)
+    (tmp_path / "stability_op.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.stability(str(tmp_path))

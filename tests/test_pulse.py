@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from dowsefe import MeasureError
-from dowsefe.pulse import baseline, count_events, peak, recovery_time, residual_pct
+from dowsefe.pulse import baseline, count_events, peak, recovery_time, residual_pct, return_time
 
 STEP = 37e-9
 BASE = 0.9
@@ -181,3 +181,30 @@ def test_count_events_errors():
         count_events(t, v, events, 0.5e15, -1, 1.0, 3e-6)
     with pytest.raises(MeasureError):
         count_events(t, v, [(2e-6, -1e-15)], 0.5e15, -1, 1.0, 1e-6)
+
+
+def test_return_time_of_a_decay_with_a_probe_left_out():
+    t = np.arange(0, 1e-3, 0.1e-6)
+    v = 1.0 - 0.2 * np.exp(-t / 100e-6)
+    # 0.2 exp(-t/100 us) under 8 mV after 100 us ln(25); a 50 mV probe at 600 us, left out
+    probe = np.where((t > 600e-6) & (t < 605e-6), 0.05, 0.0)
+    assert return_time(t, v + probe, 0.0, 1.0, 8e-3, [(600e-6, 610e-6)], 50e-6) == pytest.approx(
+        100e-6 * np.log(25), rel=1e-4)
+    # judged over the probe, the probe is the last departure
+    assert return_time(t, v + probe, 0.0, 1.0, 8e-3) == pytest.approx(605e-6, abs=0.2e-6)
+    # rising back from above: the same time
+    assert return_time(t, 2.0 - v, 0.0, 1.0, 8e-3) == pytest.approx(100e-6 * np.log(25), rel=1e-4)
+    assert return_time(t, np.full_like(t, 1.001), 0.0, 1.0, 8e-3) == 0.0
+
+
+def test_return_time_not_shown_fails():
+    t = np.arange(0, 1e-3, 0.1e-6)
+    v = 1.0 - 0.2 * np.exp(-t / 400e-6)
+    with pytest.raises(MeasureError, match="not back"):
+        return_time(t, v, 0.0, 1.0, 8e-3)
+    v = 1.0 - 0.2 * np.exp(-t / 300e-6)
+    # back at 966 us, 34 us before the end
+    with pytest.raises(MeasureError, match="needed"):
+        return_time(t, v, 0.0, 1.0, 8e-3, shown=50e-6)
+    with pytest.raises(MeasureError):
+        return_time(t, v, 2e-3, 1.0, 8e-3)

@@ -206,16 +206,31 @@ and source stepping fail to find an operating point, ngspice takes it from a
 5 ms transient (`[spice] init`), and signoff notes each bench where that
 happened.
 
+Such an operating point can leave the channel latched or metastable, so every
+channel bench first checks that it holds the running channel, before its first
+charge (`dowsefe/rest.py`). It prints, for each channel, `pre_hi` less
+`vref_pre` (within 0.2 V, where the pair still holds the leakage), `in` and
+`out` (0.25 V and 0.3 V or more from the rails, `out` 0.1 V under vdd),
+`sho` less `vref_sh` (within 50 mV), and the largest movement of these levels
+over the quiet time before the first charge (at most 0.1 mV), and fails when
+one is missed. The stability bench checks the operating point that its ac
+runs solve. In the running channel these read 56 to 86 mV, 0.40 to 0.80 V
+under vdd for `in`, 0.9 to 1.35 V for `out`, -18 to -3 mV and under 7 uV of
+movement (pulses, overload and linear benches, every corner).
+
 | Bench | Rows | What it runs |
 |---|---|---|
-| pulses | function_tt, function, gain, peaking, recovery | 1k, 25k and 250k e at 5, 45 and 85 us; V_DS minima of the preamp's load, cascode and follower and of the pair, mirror and tail; V_REF and vtune |
+| pulses | function_tt, function, gain, peaking, recovery | 1k, 25k and 250k e at 5, 45 and 85 us; V_DS minima of the preamp's load, cascode and follower and of the pair, mirror and tail; V_REF and vtune; the tune loop's output device (ref_tune MU5), its V_SD over its V_dsat |
 | inl | inl, inl_stretch | nine charges, 1k to 250k e, 40 us apart |
 | noise | enc, enc_stretch | .noise at `out`, 10 Hz to 100 MHz, over the 25k e height of the same run; each device's part of the ENC |
 | leakage | leak_shift, leak_gain | 25k e with 0 and 1 nA, at 85 C |
 | power | power | idle supply current from a transient, and its split by block from a copy of the leaves on their own supplies |
 | stability | pm_preamp, pm_shaper, pm_leak, pm_tune | return ratio at each split port by voltage and current injection; a ratio that is not positive and real at low frequency is refused |
 | startup | startup, startup_gain, startup_peaking | en rising, and a supply ramp with en high, against a channel started from its operating point; every bias node's and vtune's settling; then 25k e |
-| linear | linear_range | the pair's transconductance along a slow ramp of its gate over the full-scale step of `pre_hi`, with 1 nA |
+| linear | linear_range | the pair's transconductance along a slow ramp of `pre_hi` from the running channel's rest point over 1.2 times its full-scale step, with 1 nA; fails unless that step is within 30% of Q/Cf (Cf from the run's netlist at the corner) and the ramp starts within 10 mV of rest |
+| overload | overload_return, overload_gain | 25k e, then 2.5 Me (ten times full scale) with 1 nA; time back within 2% FS, and 25k e probes against the running gain |
+| enable | enable_return, enable_gain | a 2 us low glitch on `en`; `in` and `out` while `en` is low, time back within 2% FS, and 25k e probes |
+| leakstep | leakstep_departure, leakstep_gain | the leakage steps from 1 to 1.1 nA (100 ns edges); the output's departure, time back and 25k e probes |
 | model | model_agree | a command bench: block runs of the front end, the feedback pair and the shaper give the model's card; the model and the transistor channel on 25k e (section 7) |
 | mismatch | gain_mc, baseline_mc, pz_mc | 25k and 250k e on 16 fixed-seed samples; each term of the baseline |
 | preamp (csa_preamp.toml) | preamp_step | the drawn preamplifier's charge step |

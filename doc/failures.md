@@ -402,3 +402,18 @@ shaper's compression is offset in the channel by something the blocks' benches
 do not show; the PZ replica's current during a large pulse is the suspect,
 not yet confirmed by a run. Not fixed: the INL record says that it is the
 model's and prints the transistor check beside it.
+
+## 39. A false state after the enable glitch from coarse time steps
+
+The first cut of the enable bench, with a largest time step of 0.5 us over
+its slow return, did not see the channel return at ff_hot: after `en` rose,
+`pre_hi` fell to 0.22 V at 500 us and wandered between 0.27 and 0.43 V to
+the end of the 1.5 ms run, 0.5 V under `vref_pre`. The same deck with
+largest steps of 0.25 and 0.1 us agreed with each other: `pre_hi` back at
+rest (0.887 V) by 300 us and `out` within 2% FS at 716 us. The 0.5 us
+steps also read the 25,000 e peak 1% high at tt. Fix: the overload, enable
+and leakage-step benches take 0.2 us steps on their slow returns, and a
+grid of breakpoints every 20 ns over each charge's first 3 us
+(`spice/time_grid.spice`), which brings the peak within 0.02% of a run with
+20 ns steps; at ss_cold the overload bench gave the same return (509.5 us)
+with 0.1 us steps.
