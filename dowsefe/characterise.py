@@ -6,9 +6,11 @@
 Runs the decks of benches/model/ in $SIGNOFF_DIR on this corner's netlist
 ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), derives the model's parameters from the
 block runs, writes them as the .model card dowsefe_model.spice, runs the model
-and the transistor channel on 25,000 e, and prints every parameter and
-agree_pct. Exits non-zero when a run or a measurement fails.
+and the transistor channel on 25,000 and 250,000 e, and prints every parameter
+with the block run it came from, and agree_pct. Exits non-zero when a run or a
+measurement fails.
 """
+import concurrent.futures
 import math
 import os
 import re
@@ -18,24 +20,44 @@ import sys
 import numpy as np
 
 from dowsefe import MeasureError, enc_electrons, read_table
-from dowsefe.fits import agree_pct, basis_fit, crrc_fit, decay_fit, lowpass_fit, power_law_fit, rise_time
-from dowsefe.fits import scaled_copy, tanh_fit
+from dowsefe.fits import _lowpass, admittance_rc, agree_pct, basis_fit, crrc_fit, decay_fit, divider_fit, flat_gain
+from dowsefe.fits import gain_polynomial, lowpass_fit, mirror_fit, power_law_fit, rise_time, scaled_copy
+from dowsefe.fits import shaper_input_peak, tanh_fit
 from dowsefe.post import ELECTRON, gain_mv_fc, pulse_heights, show
 
 ROOT = os.getcwd()
 DECKS = os.path.join(ROOT, "benches", "model")
 OSDI = os.path.join(ROOT, "build", "model", "dowsefe.osdi")
-INCLUDES = [os.path.join(ROOT, "spice", "nip_sensor.spice"), os.path.join(ROOT, "spice", "dowsefe_channel.spice")]
+CHANNEL = os.path.join(ROOT, "spice", "dowsefe_channel.spice")
+INCLUDES = [os.path.join(ROOT, "spice", "nip_sensor.spice"), CHANNEL]
 
 CHARGE = 25000 * ELECTRON
 SENSOR_C = 0.2e-12
-# the input device's gate (csa_preamp M1, 40 x 1 um) with its overlaps; an
-# estimate, used only to split the input-referred noise and the rise
-INPUT_C = 0.3e-12
 R1_LOAD = 56e3
-# the follower's output capacitor (sf_buffer C1, 31 x 31 um MIM) and the bench's load
-OUT_C = 2e-12
+# the bench's load on out
 LOAD_C = 1e-12
+# the open-loop preamplifier's DC loop; its gain and its input capacitance are
+# read below its own pole (near 300 kHz), where the input's Miller share is
+# whole: above it the capacitance falls by about a third
+R_FB = 1e12
+GAIN_BAND = (10.0, 100.0)
+INPUT_BAND = (10e3, 100e3)
+# the follower's output impedance, below its second pole
+FOLLOWER_BAND = (100e3, 3e6)
+# the front end's large-signal runs: charges in units of 25,000 e, charge at 8 us
+CHARGES = [1, 4, 7, 10]
+CHARGE_AT = 8e-6
+# the span after each charge over which the shaper's input is taken
+PULSE_SPAN = 6e-6
+# pre_hi's rest for the large-signal terms: its low-pass over the time the
+# pair's source nodes take to settle, so that a charge's terms act on its own
+# step and not on the level that earlier charges left
+TAU_REST = 10e-6
+# the shaper bench's steps: sizes in units of the 25,000 e step, 12 us apart from 4 us
+STEPS = [1, 4, 7, 10]
+STEP_AT = [4e-6, 16e-6, 28e-6, 40e-6]
+# the channel's wire loads kept on the front end's nets (dowsefe_open's names)
+WIRES = {"in": "cw_in", "cf": "cw_prehi"}
 # the front end's input-referred spectrum is fitted over a wider band than the
 # back end's, which, referred to pre, rises steeply below the shaper's band
 FRONT_BAND = (1e3, 10e6)
@@ -47,10 +69,18 @@ SIM_ERRORS = re.compile(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep t
 
 
 # ---- runs ---------------------------------------------------------------------
-def run(folder, name, params, header, netlist, cards=""):
-    """Write benches/model/NAME.sp into folder with the corner's files and params; run ngspice."""
+def run(folder, name, params, header, netlist, cards="", as_name=None):
+    """Write benches/model/NAME.sp into folder with the corner's files and params; run ngspice.
+
+    With as_name the deck, its log and its NAME.txt output take that name.
+    """
     with open(os.path.join(DECKS, name + ".sp"), encoding="ascii") as handle:
         title, *body = handle.read().splitlines()
+    if as_name:
+        body = [line.replace(f"{name}.txt", f"{as_name}.txt") for line in body]
+        name_out = as_name
+    else:
+        name_out = name
     lines = [title, f".include {header}", f".include {netlist}"] + [f".include {path}" for path in INCLUDES]
     lines += [f".param {key} = {value:.9g}" for key, value in params.items()]
     lines += cards.splitlines()
@@ -58,18 +88,18 @@ def run(folder, name, params, header, netlist, cards=""):
         lines.append(line)
         if line.strip().lower() == ".control" and name == "model":
             lines.append(f"pre_osdi {OSDI}")
-    deck = os.path.join(folder, name + ".sp")
+    deck = os.path.join(folder, name_out + ".sp")
     with open(deck, "w", encoding="ascii") as handle:
         handle.write("\n".join(lines) + "\n")
 
-    log = os.path.join(folder, name + ".log")
+    log = os.path.join(folder, name_out + ".log")
     with open(log, "w", encoding="ascii") as out:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     with open(log, encoding="ascii", errors="replace") as handle:
         text = handle.read()
     found = SIM_ERRORS.search(text)
     if result.returncode != 0 or found:
-        raise MeasureError(f"{name}: ngspice failed ({found.group(0) if found else 'exit ' + str(result.returncode)}), see {log}")
+        raise MeasureError(f"{name_out}: ngspice failed ({found.group(0) if found else 'exit ' + str(result.returncode)}), see {log}")
 
 
 def subcircuit_device(netlist, cell, nodes, kind):
@@ -88,6 +118,42 @@ def subcircuit_device(netlist, cell, nodes, kind):
     if len(found) != 1:
         raise MeasureError(f"{cell}: {len(found)} devices of {kind} on {' '.join(nodes)}, expected one")
     return found[0]
+
+
+def wire_loads(path=CHANNEL):
+    """Capacitance of the wire loads on each of WIRES' nets in dowsefe_open: deck parameter -> F."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    match = re.search(r"^\.subckt\s+dowsefe_open\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise MeasureError(f"no subcircuit dowsefe_open in {path}")
+    loads = {name: 0.0 for name in WIRES.values()}
+    for fields in (line.split() for line in match.group(0).splitlines()):
+        if len(fields) == 4 and fields[0].lower().startswith("cw") and fields[2] == "vss" and fields[1] in WIRES:
+            loads[WIRES[fields[1]]] += spice_number(fields[3])
+    if not all(loads.values()):
+        raise MeasureError(f"{path}: no wire load on {', '.join(net for net in WIRES if not loads[WIRES[net]])}")
+    return loads
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix (f p n u m k meg g t)."""
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkgt])?\w*", text.strip().lower())
+    if not match:
+        raise MeasureError(f"unreadable value {text!r}")
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+    return float(match.group(1)) * scales.get(match.group(2), 1.0)
+
+
+def ac_table(path, columns):
+    """Frequency and complex columns of an .ac wrdata (NAME_re, NAME_im) file: frequency, name -> array."""
+    names = [f"{name}_{part}" for name in columns for part in ("re", "im")]
+    data = read_table(path, ["frequency"] + names)
+    frequency = np.real(np.asarray(data["frequency"]))
+    return frequency, {name: np.real(data[f"{name}_re"]) + 1j * np.real(data[f"{name}_im"]) for name in columns}
 
 
 # ---- block figures --------------------------------------------------------------
@@ -134,16 +200,18 @@ def shaper(folder, step):
     area, tau1, tau2, delay = crrc_fit(t[first], data["v(sho)"][first] - sho, 4e-6, step)
     pulse = (t >= 3.9e-6) & (t < 12e-6)
 
-    # compression: the ten times larger step's height against the first's, as
-    # a square law in the excursion of sho; the fitted C1 R2 is the small
-    # signal's, so the first step's own compression is taken out of it
-    small = sho - float(np.min(data["v(sho)"][(t > 4e-6) & first]))
-    level = float(np.mean(data["v(sho)"][(t >= 14.5e-6) & (t < 15.95e-6)]))
-    large = level - float(np.min(data["v(sho)"][t > 16e-6]))
-    if small <= 0 or large <= 0:
+    # compression: the four steps' excursions of sho as a cubic in the
+    # excursion; the fitted C1 R2 is the small signal's, so the first step's
+    # own compression is taken out of it
+    excursions = []
+    for start in STEP_AT:
+        level = float(np.mean(data["v(sho)"][(t >= start - 1.5e-6) & (t < start - 0.05e-6)]))
+        excursions.append(float(np.min(data["v(sho)"][(t > start) & (t < start + 11.9e-6)])) - level)
+    if max(excursions) >= 0:
         raise MeasureError("shaper: a step gives no falling pulse at sho")
-    k_nl = (1 - large / (10 * small)) / (large - small)
-    area /= 1 - k_nl * small
+    linear, r1, r2 = gain_polynomial(STEPS, excursions)
+    k_nl, k_nl3 = r1 / linear, r2 / linear**2
+    area /= 1 + r1 + r2
     a_sf, tau_out = lowpass_fit(t[pulse], data["v(sho)"][pulse] - sho, data["v(out)"][pulse] - out)
 
     # noise referred to pre: white and 1/f at pre, white and 1/f current into
@@ -155,17 +223,20 @@ def shaper(folder, step):
     spectrum = read_table(os.path.join(folder, "shaper_noise.txt"), ["frequency", "inoise_spectrum"])
     terms, error = basis_fit(spectrum["frequency"], spectrum["inoise_spectrum"], bases, *BACK_BAND)
     return {"sho": sho, "out": out, "vsh": vsh, "c1": c1, "area": area, "tau1": tau1, "tau2": tau2,
-            "delay": delay, "a_sf": a_sf, "tau_out": tau_out, "k_nl": k_nl,
-            "compression": 1 - large / (10 * small), "noise": terms, "noise_error": error}
+            "delay": delay, "a_sf": a_sf, "tau_out": tau_out, "k_nl": k_nl, "k_nl3": k_nl3,
+            "compression": 1 - excursions[-1] / (STEPS[-1] * excursions[0]), "noise": terms, "noise_error": error}
 
 
 def feedback(folder):
+    frequency, ac = ac_table(os.path.join(folder, "feedback_ac.txt"), ["g"])
+    k_pg, tau_pg = divider_fit(frequency, ac["g"])
+
     lp = read_table(os.path.join(folder, "feedback_lp.txt"), ["time", "i(vin)", "v(lp)"])
     t = lp["time"]
     rest = (t >= 30e-6) & (t < 49.9e-6)
     lp_rest = float(np.mean(lp["v(lp)"][rest]))
     # the pair's source nodes settle within tens of us; the mirror after them
-    _, tau_lp, _ = decay_fit(t, lp["i(vin)"], 100e-6)
+    tau_lp = mirror_fit(t, lp["i(vin)"], 50e-6, 100e-6, k_pg, tau_pg)
 
     sweep = read_table(os.path.join(folder, "feedback_dc.txt"), ["v-sweep", "i(vin)", "i(vpz)", "v(vref_pre)"])
     x = sweep["v-sweep"]
@@ -173,7 +244,7 @@ def feedback(folder):
     gain, pz_offset = scaled_copy(x, sweep["i(vpz)"], centre, scale)
     return {"lp_rest": lp_rest, "tau_lp": tau_lp, "offset": offset, "ik": 2 * amplitude, "centre": centre,
             "veff": scale / 2, "vref": float(np.mean(sweep["v(vref_pre)"])) + centre,
-            "n_pz": gain / amplitude, "i_pz0": pz_offset}
+            "n_pz": gain / amplitude, "i_pz0": pz_offset, "k_pg": k_pg, "tau_pg": tau_pg}
 
 
 def lp_rest_first(folder):
@@ -182,25 +253,171 @@ def lp_rest_first(folder):
     return float(np.mean(lp["v(lp)"][rest]))
 
 
+def preamp_open(folder, cf_step):
+    """Open-loop gain and the input's capacitance less Cf's share, from the .ac of preamp_open.sp."""
+    frequency, ac = ac_table(os.path.join(folder, "preamp_open.txt"), ["in", "out"])
+    gain = ac["out"] / ac["in"]
+    a_pre = flat_gain(frequency, gain, *GAIN_BAND)
+    # Iin is 1 A: Y = 1 / v(in), less what Rfb returns from pre_hi
+    admittance = 1 / ac["in"] - (1 - gain) / R_FB
+    _, total = admittance_rc(frequency, admittance, *INPUT_BAND, spread=0.05, conductance=False)
+    return {"a_pre": a_pre, "c_total": total}
+
+
+def follower(folder):
+    """The follower's output resistance and capacitor from the .ac of follower.sp."""
+    frequency, ac = ac_table(os.path.join(folder, "follower.txt"), ["z"])
+    conductance, capacitance = admittance_rc(frequency, 1 / ac["z"], *FOLLOWER_BAND, spread=0.05)
+    if conductance <= 0:
+        raise MeasureError("follower: no conductance at out")
+    return {"r": 1 / conductance, "c": capacitance}
+
+
+def supply(folder):
+    """Idle supply current of the leaves on their own sources, and the ibias pin."""
+    columns = ["i(vbias)", "i(vpre)", "i(vfb)", "i(vsh)", "i(vbuf)", "i(vtune)"]
+    data = read_table(os.path.join(folder, "supply.txt"), ["time"] + columns + ["i(vpin)", "v(ibias)"])
+    idle = data["time"] >= data["time"][-1] - 10e-6
+    if np.count_nonzero(idle) < 3:
+        raise MeasureError("supply: fewer than 3 samples in the last 10 us")
+    blocks = {name: -float(np.mean(data[name][idle])) for name in columns}
+    if min(blocks.values()) <= 0:
+        raise MeasureError(f"supply: a block draws no current ({blocks})")
+    pin, level = float(np.mean(data["i(vpin)"][idle])), float(np.mean(data["v(ibias)"][idle]))
+    if pin <= 0 or level <= 0:
+        raise MeasureError(f"supply: ibias takes {pin:.4g} A at {level:.4g} V")
+    return {"idd": sum(blocks.values()), "pin": pin, "r_ib": level / pin}
+
+
+def large_signal(folder, fe, sh, fb):
+    """The front end's large-signal terms (k_pf2, k_pf3, tau_rest) from the runs at CHARGES.
+
+    Each run's currents into C1's copy and from the PZ replica are taken
+    through the shaper's fitted time constants to what the shaper receives
+    over the pulse. The model's own is the first run's load current scaled by
+    the charge, with the model's replica, a tanh of the same pre_hi through the
+    same divider. What the model lacks is fitted, over every run at once, by
+    the square and cube of pre_hi's excursion from its low-pass through
+    TAU_REST, as the pre follower carries them, at each run's peak, with a
+    linear term that is fitted but left out (the small-signal runs set the
+    gain).
+    """
+    runs = []
+    for multiple in CHARGES:
+        data = read_table(os.path.join(folder, f"frontend_charge_{multiple}.txt"),
+                          ["time", "v(pre_hi)", "v(pre)", "i(vpz)", "i(vload)"])
+        t = data["time"]
+        rest = (t >= CHARGE_AT - 3e-6) & (t < CHARGE_AT - 0.1e-6)
+        grid = np.arange(CHARGE_AT - 1e-6, min(t[-1], CHARGE_AT + PULSE_SPAN), 2e-9)
+        columns = {}
+        for name in ("v(pre_hi)", "i(vpz)", "i(vload)"):
+            columns[name] = np.interp(grid, t, data[name] - float(np.mean(data[name][rest])))
+        runs.append((multiple, grid, columns))
+    first_grid, first = runs[0][1], runs[0][2]
+
+    def shaped(grid, load, replica):
+        return _lowpass(grid, load + _lowpass(grid, replica, sh["tau1"]), sh["tau2"])
+
+    def through_c1(grid, wave):
+        return _lowpass(grid, sh["c1"] * np.gradient(wave, grid), sh["tau1"])
+
+    targets, peaks, tops = [], [], []
+    for multiple, grid, columns in runs:
+        pre_hi = columns["v(pre_hi)"]
+        gate = pre_hi - (1 - fb["k_pg"]) * (pre_hi - _lowpass(grid, pre_hi, fb["tau_pg"])) if fb["tau_pg"] else pre_hi
+        ours = fb["n_pz"] * fb["ik"] / 2 * np.tanh(gate / (2 * fb["veff"]))
+        measured = shaped(grid, columns["i(vload)"], columns["i(vpz)"])
+        modelled = shaped(grid, multiple / CHARGES[0] * np.interp(grid, first_grid, first["i(vload)"]), ours)
+        top = int(np.argmax(np.abs(measured)))
+        targets.append(measured[top] - modelled[top])
+        tops.append((top, modelled[top]))
+        peaks.append(measured[top] / modelled[top])
+
+    # the terms at each run's peak: y = modelled + a u + k2 u^2 + k3 u^3, through the shaper
+    rows, values = [], []
+    for (multiple, grid, run_columns), target, (top, modelled) in zip(runs, targets, tops):
+        excursion = run_columns["v(pre_hi)"] - _lowpass(grid, run_columns["v(pre_hi)"], TAU_REST)
+        rows.append([shaped(grid, through_c1(grid, excursion**power), 0 * grid)[top] for power in (1, 2, 3)])
+        values.append(target)
+    (_, k_pf2, k_pf3), *_ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
+    return {"k_pf2": float(k_pf2), "k_pf3": float(k_pf3), "tau_rest": TAU_REST,
+            "gain_pct": 100 * (peaks[-1] / peaks[0] - 1)}
+
+
 # ---- the model card -------------------------------------------------------------
-def card(fe, sh, fb, idd, r_ib):
-    cf = CHARGE / fe["step"]
-    total = SENSOR_C + INPUT_C + cf
+# the block run each parameter comes from, printed beside it
+SOURCES = {
+    "cf": "frontend.sp: 25,000 e over the pre_hi step, less the finite gain's share",
+    "cin": "preamp_open.sp: Im(Y)/w at in, 10-100 kHz, less cf; the wire load on in included",
+    "vin0": "frontend.sp: in at rest, 1 nA",
+    "gbw_pre": "frontend.sp: 10-90% rise of pre_hi, with cf, cin and the 0.2 pF sensor",
+    "a_pre": "preamp_open.sp: |pre_hi / in|, 10-100 Hz",
+    "a_pf": "frontend.sp: pre against pre_hi and the load current, from the step on",
+    "v_pf": "frontend.sp: as a_pf",
+    "r_pf": "frontend.sp: as a_pf",
+    "k_pf2": "frontend_charge.sp: shaper input at 1, 4, 7 and 10 x 25,000 e less the model's own, at the peak",
+    "k_pf3": "frontend_charge.sp: as k_pf2",
+    "tau_rest": "the time the pair's source nodes take to settle, set",
+    "vref": "feedback_dc.sp: centre of the pair's tanh, above vref_pre",
+    "ik": "feedback_dc.sp: twice the tanh's amplitude",
+    "veff": "feedback_dc.sp: half the tanh's scale",
+    "k_pg": "feedback_dc.sp: .ac of the pair's current, its high-frequency share (1: flat, no divider)",
+    "tau_pg": "feedback_dc.sp: .ac of the pair's current, its corner",
+    "tau_lp": "feedback_lp.sp: the in current after a 5 mV step of pre_hi",
+    "n_pz": "feedback_dc.sp: the PZ current's tanh over the pair's",
+    "i_pz0": "feedback_dc.sp: the PZ current's offset",
+    "c1": "shaper.sp: C1's copy charged at 1 V/us",
+    "tau1": "shaper.sp: CR-RC fit of the first step",
+    "tau2": "shaper.sp: as tau1",
+    "k_sh": "shaper.sp: as tau1, C1 R2 over tau2",
+    "vsh": "shaper.sp: vref_sh at rest",
+    "gbw_sh": "shaper.sp: the CR-RC fit's delay",
+    "a_sf": "shaper.sp: out against sho, low-pass fit",
+    "v_sf": "shaper.sp: out and sho at rest",
+    "k_nl": "shaper.sp: sho at 1, 4, 7 and 10 x the 25,000 e step",
+    "k_nl3": "shaper.sp: as k_nl",
+    "r_out": "shaper.sp: the low-pass fit's time constant over c_out and the bench's 1 pF",
+    "c_out": "follower.sp: Im(Y)/w at out, 0.1-3 MHz",
+    "r_ib": "supply.sp: ibias over the pin current",
+    "ib0": "supply.sp: the pin current",
+    "idd": "supply.sp: the leaves' own supplies, added",
+    "sin_w": "frontend.sp: .noise at pre, less the sensor's shot noise",
+    "sin_f": "frontend.sp: .noise at pre",
+    "sen_w": "frontend.sp: .noise at pre, over the input's capacitance",
+    "sen_f": "frontend.sp: as sen_w",
+    "sb_w": "shaper.sp: .noise at out referred to pre",
+    "sb_f": "shaper.sp: as sb_w",
+    "si_w": "shaper.sp: as sb_w",
+    "si_f": "shaper.sp: as sb_w",
+    "so_w": "shaper.sp: as sb_w",
+}
+
+
+def card(fe, sh, fb, op, fo, su, ls):
+    cin = op["c_total"] - CHARGE / fe["step"]
+    if cin <= 0:
+        raise MeasureError(f"the input capacitance less Cf reads {cin:.4g} F")
+    # step = Q / (cf + (cf + sensor + cin) / a_pre)
+    cf = (CHARGE / fe["step"] - (SENSOR_C + cin) / op["a_pre"]) / (1 + 1 / op["a_pre"])
+    cin = op["c_total"] - cf
+    total = SENSOR_C + cin + cf
     tau_r = fe["rise"] / math.log(9)
     omega = 2 * math.pi * total
     parallel_f, parallel_w, series_f, series_w = fe["noise"]
     back_w, back_f, sum_w, sum_f, out_w = sh["noise"]
     beta = 1 / (1 + sh["area"] / sh["tau2"])
     params = {
-        "cf": cf, "cin": INPUT_C, "vin0": fe["in"], "gbw_pre": total / (2 * math.pi * cf * tau_r),
-        "a_pf": fe["a_pf"], "v_pf": fe["v_pf"], "r_pf": fe["r_pf"],
-        "vref": fb["vref"], "ik": fb["ik"], "veff": fb["veff"], "tau_lp": fb["tau_lp"],
+        "cf": cf, "cin": cin, "vin0": fe["in"], "gbw_pre": total / (2 * math.pi * cf * tau_r), "a_pre": op["a_pre"],
+        "a_pf": fe["a_pf"], "v_pf": fe["v_pf"], "r_pf": fe["r_pf"], "k_pf2": ls["k_pf2"], "k_pf3": ls["k_pf3"],
+        "tau_rest": ls["tau_rest"],
+        "vref": fb["vref"], "ik": fb["ik"], "veff": fb["veff"], "k_pg": fb["k_pg"],
+        "tau_pg": fb["tau_pg"] or 20e-3, "tau_lp": fb["tau_lp"],
         "n_pz": fb["n_pz"], "i_pz0": fb["i_pz0"],
         "c1": sh["c1"], "tau1": sh["tau1"], "tau2": sh["tau2"], "k_sh": sh["area"] / sh["tau2"],
         "vsh": sh["vsh"], "gbw_sh": min(max(1 / (2 * math.pi * beta * max(sh["delay"], 1e-9)), 5e6), 500e6),
         "a_sf": sh["a_sf"], "v_sf": sh["out"] - sh["a_sf"] * sh["sho"],
-        "k_nl": sh["k_nl"], "r_out": sh["tau_out"] / (OUT_C + LOAD_C), "c_out": OUT_C,
-        "r_ib": r_ib, "idd": idd,
+        "k_nl": sh["k_nl"], "k_nl3": sh["k_nl3"], "r_out": sh["tau_out"] / (fo["c"] + LOAD_C), "c_out": fo["c"],
+        "r_ib": su["r_ib"], "ib0": su["pin"], "idd": su["idd"],
         # the sensor's own shot noise is taken out: the model's bench adds its sensor
         "sin_w": max(parallel_w - 2 * ELECTRON * abs(fe["leak"]), 0.0), "sin_f": parallel_f,
         "sen_w": series_w / omega**2, "sen_f": series_f / omega**2,
@@ -220,42 +437,66 @@ def main():
         raise MeasureError(f"{OSDI} is missing: make model")
     copy = subcircuit_device(netlist, "crrc_shaper", ["pre", "pz"], "cap_mim")
     c1_copy = ".subckt c1_copy a b\n" + " ".join([copy[0], "a", "b"] + copy[3:]) + "\n.ends"
+    wires = wire_loads()
 
-    run(folder, "frontend", {"r1_load": R1_LOAD}, header, netlist, c1_copy)
+    # block runs
+    run(folder, "frontend", {"r1_load": R1_LOAD, **wires}, header, netlist, c1_copy)
     fe = front_end(folder)
+    run(folder, "preamp_open", {"r1_load": R1_LOAD, "prehi_rest": fe["pre_hi"], "in_rest": fe["in"], "r_fb": R_FB,
+                                **wires}, header, netlist, c1_copy)
+    op = preamp_open(folder, CHARGE / fe["step"])
     run(folder, "shaper", {"pre_rest": fe["pre"], "step": fe["step"] * fe["a_pf"]}, header, netlist, c1_copy)
     sh = shaper(folder, fe["step"] * fe["a_pf"])
+    run(folder, "follower", {"sho_rest": sh["sho"]}, header, netlist)
+    fo = follower(folder)
     run(folder, "feedback_lp", {"in_rest": fe["in"]}, header, netlist)
     run(folder, "feedback_dc", {"in_rest": fe["in"], "lp_rest": lp_rest_first(folder)}, header, netlist)
     fb = feedback(folder)
+    run(folder, "supply", {}, header, netlist)
+    su = supply(folder)
+    # two at a time, the limit for one bench
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(run, folder, "frontend_charge", {"r1_load": R1_LOAD, "charge": 25000 * multiple, **wires},
+                            header, netlist, c1_copy, f"frontend_charge_{multiple}") for multiple in CHARGES]
+        for job in jobs:
+            job.result()
+    ls = large_signal(folder, fe, sh, fb)
 
+    # the transistor channel and the model
     run(folder, "channel", {}, header, netlist)
-    channel = read_table(os.path.join(folder, "channel_tran.txt"), ["time", "v(out)", "i(vdd)", "v(ibias)"])
+    channel = read_table(os.path.join(folder, "channel_tran.txt"), ["time", "v(out)", "v(out2)", "i(vdd)"])
     idle = (channel["time"] >= 2e-6) & (channel["time"] < 4.9e-6)
-    idd = -float(np.mean(channel["i(vdd)"][idle]))
-    v_ibias = float(np.mean(channel["v(ibias)"][idle]))
-    r_ib = v_ibias / (1e-6 - v_ibias / 100e6)
+    idd_channel = -float(np.mean(channel["i(vdd)"][idle])) / 2
     heights, times = pulse_heights(channel["time"], channel["v(out)"], [(5e-6, 25000)])
+    full, _ = pulse_heights(channel["time"], channel["v(out2)"], [(5e-6, 250000)])
 
-    params, text = card(fe, sh, fb, idd, r_ib)
+    params, text = card(fe, sh, fb, op, fo, su, ls)
     with open(os.path.join(folder, "dowsefe_model.spice"), "w", encoding="ascii") as handle:
         handle.write(text + "\n")
     run(folder, "model", {}, header, netlist, text)
-    model = read_table(os.path.join(folder, "model_tran.txt"), ["time", "v(out0)", "v(out1)"])
+    model = read_table(os.path.join(folder, "model_tran.txt"), ["time", "v(out0)", "v(out1)", "v(out2)"])
     model_heights, model_times = pulse_heights(model["time"], model["v(out0)"], [(5e-6, 25000)])
     leak_heights, _ = pulse_heights(model["time"], model["v(out1)"], [(5e-6, 25000)])
+    model_full, _ = pulse_heights(model["time"], model["v(out2)"], [(5e-6, 250000)])
 
     # figures
+    sources = dict(SOURCES)
+    if fb["tau_pg"] is None:
+        sources["tau_pg"] = "feedback_dc.sp: the .ac is flat, no divider; the default, unused"
     for key, value in params.items():
-        show(f"p_{key}", value)
+        show(f"p_{key}", value, sources[key])
     show("step_prehi_mv", fe["step"] * 1e3, "front end, 25,000 e with 1 nA")
     show("tau_f_us", fe["tau_f"] * 1e6, "front end, decay of pre_hi")
-    show("tau_f_pair_us", params["cf"] * 4 * fb["veff"] / fb["ik"] * 1e6, "Cf over the pair's slope at balance")
+    show("tau_f_pair_us", params["cf"] * 4 * fb["veff"] / (fb["ik"] * fb["k_pg"]) * 1e6,
+         "Cf over the pair's slope at balance, seen from pre_hi")
     show("ilim_na", fb["ik"] / 2 * 1e9, "pair's current limit, half its tail")
     show("tau_lp_us", fb["tau_lp"] * 1e6)
     show("rise_ns", fe["rise"] * 1e9, "pre_hi, 10 to 90%")
+    show("r_follower_ac", fo["r"], "follower.sp: 1/Re(Y) at out, against r_out")
+    show("idd_channel_ua", idd_channel * 1e6, "channel.sp, against idd")
     show("shaper_gain", sh["area"] / sh["tau2"] / math.e, "C1 R2 / (e tau2)")
     show("shaper_compression_pct", sh["compression"] * 100, "gain at ten times the 25,000 e step, less")
+    show("front_end_gain_250k_pct", ls["gain_pct"], "shaper input at 250,000 e over the model's own, against 25,000 e")
     show("shaper_tau1_us", sh["tau1"] * 1e6)
     show("shaper_tau2_us", sh["tau2"] * 1e6)
     show("noise_fit_error_front", fe["noise_error"], "largest relative error of the fitted power")
@@ -267,6 +508,12 @@ def main():
     show("gain_transistor_mv_fc", gain_mv_fc(transistor, 25000), "transistor channel, 0 nA")
     show("gain_model_mv_fc", gain_mv_fc(ours, 25000), "model, 0 nA")
     show("gain_model_1na_mv_fc", gain_mv_fc(leak_heights[25000], 25000), "model, 1 nA")
+    show("gain_250k_transistor_mv_fc", gain_mv_fc(full[250000], 250000), "transistor channel, 0 nA")
+    show("gain_250k_model_mv_fc", gain_mv_fc(model_full[250000], 250000), "model, 0 nA")
+    show("compression_transistor_pct", 100 * (1 - full[250000] / (10 * transistor)),
+         "250,000 e gain under the 25,000 e gain, transistors")
+    show("compression_model_pct", 100 * (1 - model_full[250000] / (10 * ours)),
+         "250,000 e gain under the 25,000 e gain, model")
     show("tpeak_transistor_us", (times[25000] - 5e-6) * 1e6)
     show("tpeak_model_us", (model_times[25000] - 5e-6) * 1e6)
     for label, stem, height in (("1 nA", "model_noise_1na", leak_heights[25000]),
@@ -274,6 +521,7 @@ def main():
         spectrum = read_table(os.path.join(folder, stem + ".txt"), ["frequency", "onoise_spectrum"])
         enc = enc_electrons(spectrum["frequency"], spectrum["onoise_spectrum"], height / 25000)
         show("enc_model_e" if label == "1 nA" else "enc_model_noleak_e", enc, f"model, {label}")
+    show("agree_250k_pct", agree_pct(model_full[250000], full[250000]), "250,000 e peak, model against transistors")
     show("agree_pct", agree_pct(ours, transistor), "25,000 e peak, model against transistors")
 
 

@@ -5,7 +5,7 @@ import numpy as np
 from scipy.optimize import curve_fit, nnls
 
 from dowsefe import MeasureError
-from dowsefe.checks import number, positive, trace
+from dowsefe.checks import number, positive, trace, vector
 
 FIT_RESIDUAL = 0.02
 
@@ -201,3 +201,165 @@ def agree_pct(model, transistor):
     if transistor == 0:
         raise MeasureError("agreement: the transistor figure is zero")
     return float(100 * abs(number(model, "model") - transistor) / abs(transistor))
+
+
+def _band(frequency, values, low, high, what, count=3):
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if frequency.shape != values.shape or not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{what}: frequency and values must be finite and of one length")
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < count:
+        raise MeasureError(f"{what}: fewer than {count} points in [{low:g}, {high:g}] Hz")
+    return frequency[inside], values[inside]
+
+
+def admittance_rc(frequency, admittance, low, high, spread=0.05, conductance=True):
+    """(conductance, capacitance) of Y = G + j w C over [low, high]; each must hold within spread.
+
+    With conductance False, G is the median and is not held to one value.
+    """
+    check = conductance
+    f, y = _band(frequency, admittance, low, high, "RC fit")
+    conductance, capacitance = y.real, y.imag / (2 * np.pi * f)
+    c = float(np.median(capacitance))
+    if c <= 0:
+        raise MeasureError(f"RC fit: the capacitance reads {c:.4g} F")
+    if np.ptp(capacitance) > spread * c:
+        raise MeasureError(f"RC fit: the capacitance moves by {np.ptp(capacitance) / c:.1%} over the band")
+    g = float(np.median(conductance))
+    if check and (g < 0 or np.ptp(conductance) > spread * max(abs(g), 1e-30)):
+        raise MeasureError(f"RC fit: the conductance is not one positive value over the band ({g:.4g} S)")
+    return g, c
+
+
+def flat_gain(frequency, gain, low, high, spread=0.02):
+    """|gain| over [low, high], which must hold within spread."""
+    f, g = _band(frequency, gain, low, high, "flat gain")
+    size = np.abs(g)
+    value = float(np.median(size))
+    if value <= 0 or np.ptp(size) > spread * value:
+        raise MeasureError(f"flat gain: |gain| moves by {np.ptp(size) / max(value, 1e-30):.1%} over the band")
+    return value
+
+
+# a transfer whose size stays within this share of its lowest-frequency value has no divider
+DIVIDER_FLAT = 0.02
+
+
+def _divider(omega, share, tau):
+    return np.sqrt((1 + (share * omega * tau)**2) / (1 + (omega * tau)**2))
+
+
+def divider_fit(frequency, transfer):
+    """(share, tau) of a capacitive divider that returns to unity through a resistor.
+
+    transfer is the pair's current over pre_hi from the lowest frequency up;
+    its size over that at the lowest frequency is |1 + j k w tau| / |1 + j w tau|.
+    A transfer flat within DIVIDER_FLAT gives (1, None): no divider.
+    """
+    frequency, transfer = trace(frequency, np.abs(np.asarray(transfer, dtype=complex)), 8, "frequency", "transfer")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("divider fit: frequencies must rise from above zero")
+    if transfer[0] <= 0:
+        raise MeasureError("divider fit: no transfer at the lowest frequency")
+    ratio = transfer / transfer[0]
+    if np.all(np.abs(ratio - 1) <= DIVIDER_FLAT):
+        return 1.0, None
+    if ratio[-1] >= 1:
+        raise MeasureError("divider fit: the transfer rises with frequency")
+    omega = 2 * np.pi * frequency
+    # the corner is where the size is halfway, in log, to its high-frequency end
+    middle = np.sqrt(ratio[-1])
+    corner = float(omega[int(np.argmin(np.abs(ratio - middle)))])
+    guess = [float(ratio[-1]), 1 / (corner * np.sqrt(max(ratio[-1], 1e-3)))]
+    share, tau = _fitted(_divider, omega, ratio, guess, "divider fit", ([1e-4, 0], [1, np.inf]))
+    return float(share), float(tau)
+
+
+def _mirror(s, offset, amplitude, tau, share, tau_pg):
+    # the in-side current after a step of pre_hi: the pair's own current and the
+    # mirror's low-passed copy, both seen through the gate divider
+    gate = 1 - (1 - share) * np.exp(-s / tau_pg)
+    if abs(tau_pg - tau) < 1e-9 * tau_pg:
+        tau_pg = tau * (1 + 1e-6)
+    mirrored = (1 - np.exp(-s / tau) - (1 - share) * tau_pg / (tau_pg - tau) * (np.exp(-s / tau_pg) - np.exp(-s / tau)))
+    return offset + amplitude * (gate + mirrored)
+
+
+def mirror_fit(t, current, t_step, t_from, share=1.0, tau_pg=None):
+    """The leakage mirror's time constant from the in-side current after a step of pre_hi at t_step.
+
+    Fitted from t_from on. With no divider (share 1) this is the decay fitted
+    from t_from; with one, the gate's return through tau_pg is part of the fit.
+    """
+    if share >= 1:
+        _, tau, _ = decay_fit(t, current, t_from)
+        return tau
+    t, current = trace(t, current)
+    tau_pg = positive(tau_pg, "tau_pg")
+    inside = t >= number(t_from, "t_from")
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError(f"mirror fit: fewer than 8 samples after {t_from:g}")
+    s, y = t[inside] - number(t_step, "t_step"), current[inside]
+    span = float(np.ptp(y))
+    if span <= 0:
+        raise MeasureError("mirror fit: the current is flat")
+    unit = float(s[-1])
+    _, guess, _ = decay_fit(t, current, t_from)
+
+    def model(x, offset, amplitude, tau):
+        return _mirror(x * unit, offset, amplitude, tau * unit, share, tau_pg)
+
+    first = (y[0] - y[-1]) / span
+    values = _fitted(model, s / unit, (y - y[-1]) / span, [0.0, -first, guess / unit], "mirror fit",
+                     ([-np.inf, -np.inf, 1e-6], [np.inf, np.inf, 100]))
+    return float(values[2] * unit)
+
+
+def shaper_input_peak(t, load, replica, t0, tau1, tau2, step=2e-9):
+    """Peak, after t0, of what the shaper makes of the front end's currents.
+
+    load is the current into C1's copy (into a virtual ground through R1), and
+    replica the PZ current into pz, both less their rest before t0. The
+    replica's current reaches R1 through C1 R1 (tau1); the sum is low-passed
+    by tau2, the shaper's feedback.
+    """
+    t, load = trace(t, load, 20, "t", "load")
+    _, replica = trace(t, replica, 20, "t", "replica")
+    t0, tau1, tau2 = number(t0, "t0"), positive(tau1, "tau1"), positive(tau2, "tau2")
+    if t[0] >= t0 or t[-1] <= t0 + 5 * max(tau1, tau2):
+        raise MeasureError("shaper input: the run does not cover the rest and five time constants after t0")
+    # from rest: a zero sample just before t0
+    grid = np.concatenate([[t0 - step], np.arange(t0, t[-1], step)])
+    load, replica = np.interp(grid, t, load), np.interp(grid, t, replica)
+    load[0] = replica[0] = 0.0
+    response = _lowpass(grid, load + _lowpass(grid, replica, tau1), tau2)
+    peak = response[int(np.argmax(np.abs(response)))]
+    if peak == 0:
+        raise MeasureError("shaper input: no response")
+    return float(peak)
+
+
+# relative rms residual allowed in a large-signal gain fit
+GAIN_FIT_RESIDUAL = 2e-3
+
+
+def gain_polynomial(multiples, responses):
+    """(c0, r1, r2) of responses / multiples = c0 (1 + r1 m + r2 m**2).
+
+    multiples are the input's sizes in units of the first, responses the
+    signed outputs. For y = x (1 + b1 x + b2 x**2) with x = m x1, c0 is x1's
+    output, b1 = r1 / x1 and b2 = r2 / x1**2.
+    """
+    m, y = vector(multiples, "multiples"), vector(responses, "responses")
+    if len(m) != len(y) or len(m) < 3:
+        raise MeasureError("gain fit: sizes and responses must pair up, three at least")
+    if np.any(m <= 0) or len(np.unique(m)) < 3:
+        raise MeasureError("gain fit: at least three different positive sizes are needed")
+    if not (np.all(y > 0) or np.all(y < 0)):
+        raise MeasureError("gain fit: the responses do not share one sign")
+    c2, c1, c0 = np.polyfit(m, y / m, 2)
+    if np.sqrt(np.mean((np.polyval([c2, c1, c0], m) - y / m)**2)) > GAIN_FIT_RESIDUAL * abs(c0):
+        raise MeasureError("gain fit: the gain is not a quadratic in the size")
+    return float(c0), float(c1 / c0), float(c2 / c0)

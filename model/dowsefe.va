@@ -11,22 +11,27 @@
 module dowsefe(in, out, ibias, en, vdd, vss);
     inout in, out, ibias, en, vdd, vss;
     electrical in, out, ibias, en, vdd, vss;
-    electrical pre_hi, pre_src, pre, lp, pz, sum, sho, ob, vn, vb, vo;
+    electrical pre_hi, rest, pre_src, pre, slow, lp, pz, sum, sho, ob, vn, vb, vo;
 
     // preamplifier
     parameter real cf       = 0.31e-12 from (0:inf);   // feedback capacitance, from the charge step (F)
-    parameter real cin      = 0.3e-12  from [0:inf);   // input device capacitance, estimated (F)
+    parameter real cin      = 0.3e-12  from [0:inf);   // input capacitance besides Cf, with the wire (F)
     parameter real vin0     = 1.10     from (0:inf);   // input rest level above vss (V)
     parameter real gbw_pre  = 100e6    from (0:inf);   // open-loop unity-gain frequency (Hz)
     parameter real a_pre    = 3000     from (1:inf);   // open-loop DC gain
     parameter real a_pf     = 0.985    from (0:inf);   // pre follower gain, pre over pre_hi
     parameter real v_pf     = -0.40;                   // pre follower level, pre less a_pf pre_hi (V)
     parameter real r_pf     = 5e3      from (0:inf);   // pre follower output resistance (Ohm)
+    parameter real k_pf2    = 0;                       // front end's large-signal gain, square term in pre_hi's excursion (1/V)
+    parameter real k_pf3    = 0;                       // front end's large-signal gain, cubic term in pre_hi's excursion (1/V^2)
+    parameter real tau_rest = 1e-3     from (0:inf);   // pre_hi's rest for those terms, its low-pass (s)
 
     // Krummenacher feedback
     parameter real vref     = 0.80     from (0:inf);   // pre_hi where the pair is balanced, above vss (V)
     parameter real ik       = 2.0e-9   from (0:inf);   // pair tail at 1 uA bias; the current limit is ik/2 (A)
     parameter real veff     = 0.10     from (0:inf);   // pair's tanh scale: g = ik/(4 veff) (V)
+    parameter real k_pg     = 1        from (0:1];     // pair gate's fast share of pre_hi, CA/(CA+CB); 1 is no divider
+    parameter real tau_pg   = 20e-3    from (0:inf);   // pair gate's return to pre_hi through its resistor (s)
     parameter real tau_lp   = 300e-6   from (0:inf);   // low-pass of the leakage mirror (s)
     parameter real n_pz     = 46       from [0:inf);   // PZ replica current over the pair's
     parameter real i_pz0    = 0;                       // PZ replica standing current left by its sink (A)
@@ -42,12 +47,14 @@ module dowsefe(in, out, ibias, en, vdd, vss);
     // output follower
     parameter real a_sf     = 0.95     from (0:inf);   // out over sho
     parameter real v_sf     = 0.60;                    // out less a_sf sho (V)
-    parameter real k_nl     = 0;                       // shaper compression, square law in sho's excursion (1/V)
+    parameter real k_nl     = 0;                       // shaper compression, square term in sho's excursion (1/V)
+    parameter real k_nl3    = 0;                       // shaper compression, cubic term in sho's excursion (1/V^2)
     parameter real r_out    = 20e3     from (0:inf);   // output low-pass resistor (Ohm)
     parameter real c_out    = 2.0e-12  from [0:inf);   // output low-pass capacitor (F)
 
     // bias and supply
-    parameter real r_ib     = 650e3    from (0:inf);   // ibias pin resistance at 1 uA (Ohm)
+    parameter real r_ib     = 650e3    from (0:inf);   // ibias pin resistance (Ohm)
+    parameter real ib0      = 1e-6     from (0:inf);   // ibias pin current at which the card was taken (A)
     parameter real idd      = 100e-6   from [0:inf);   // supply current when enabled (A)
 
     // noise: the front end's at in, the back end's at pre, sum and ob
@@ -62,7 +69,7 @@ module dowsefe(in, out, ibias, en, vdd, vss);
     parameter real so_w     = 0        from [0:inf);   // white voltage at the follower (V^2/Hz)
 
     real c_pre, gm_pre, gm_sh, c_ota, c2, r1, r2;
-    real scale, enable, ik_now, x, i_fast, i_pair_in, i_mirror, i_pair_lp;
+    real scale, enable, ik_now, x, u, w, i_fast, i_pair_in, i_mirror, i_pair_lp;
 
     analog begin
         // internal sizes from the measured figures
@@ -77,7 +84,7 @@ module dowsefe(in, out, ibias, en, vdd, vss);
         // bias: ibias is a diode-like load, and every current follows it
         I(ibias, vss) <+ V(ibias, vss) / r_ib;
         enable = 0.5 * (1 + tanh((V(en, vss) - 0.5 * V(vdd, vss)) / 0.05));
-        scale  = enable * max(V(ibias, vss), 0) / (r_ib * 1e-6);
+        scale  = enable * max(V(ibias, vss), 0) / r_ib / ib0;
         I(vdd, vss) <+ idd * enable;
 
         // preamplifier: an integrator onto Cf with one open-loop pole
@@ -86,12 +93,19 @@ module dowsefe(in, out, ibias, en, vdd, vss);
         I(pre_hi, vss) <+ gm_pre * (V(in, vss) - vin0 + V(vn))
                         + gm_pre / a_pre * (V(pre_hi, vss) - vref)
                         + c_pre * ddt(V(pre_hi, vss));
-        V(pre_src, vss) <+ a_pf * V(pre_hi, vss) + v_pf + V(vb);
+        // the large-signal terms act on pre_hi's excursion from its rest, a slow low-pass
+        I(rest, vss) <+ V(rest, vss) - V(pre_hi, vss) + tau_rest * ddt(V(rest, vss));
+        u = V(pre_hi, rest);
+        V(pre_src, vss) <+ a_pf * V(pre_hi, vss) + k_pf2 * u * u + k_pf3 * u * u * u + v_pf + V(vb);
         I(pre_src, pre) <+ V(pre_src, pre) / r_pf;
 
-        // Krummenacher pair: tanh in the pre_hi excursion, its tail the limit
+        // pair gate pg: pre_hi less the divider's drop, (1 - k_pg) times pre_hi's
+        // excursion from slow, its low-pass through tau_pg
+        I(slow, vss) <+ V(slow, vss) - V(pre_hi, vss) + tau_pg * ddt(V(slow, vss));
+
+        // Krummenacher pair: tanh in the pg excursion, its tail the limit
         ik_now    = ik * scale;
-        x         = V(pre_hi, vss) - vref;
+        x         = V(pre_hi, vss) - (1 - k_pg) * V(pre_hi, slow) - vref;
         i_fast    = 0.5 * ik_now * tanh(x / (2 * veff));
         i_pair_in = 0.5 * ik_now - i_fast;
         i_pair_lp = 0.5 * ik_now + i_fast;
@@ -112,7 +126,8 @@ module dowsefe(in, out, ibias, en, vdd, vss);
                      + c_ota * ddt(V(sho, vss));
 
         // output follower with its low-pass; parked at vss when disabled
-        V(ob, vss)  <+ enable * (a_sf * (V(sho, vss) + k_nl * pow(V(sho, vss) - vsh, 2)) + v_sf) + V(vo);
+        w = V(sho, vss) - vsh;
+        V(ob, vss)  <+ enable * (a_sf * (V(sho, vss) + k_nl * w * w + k_nl3 * w * w * w) + v_sf) + V(vo);
         I(ob, out)  <+ V(ob, out) / r_out;
         I(out, vss) <+ c_out * ddt(V(out, vss));
 

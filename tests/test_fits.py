@@ -138,3 +138,145 @@ def test_device_from_netlist(tmp_path):
         subcircuit_device(str(netlist), "missing_cell", ["pre", "pz"], "cap_mim")
     with pytest.raises(MeasureError):
         subcircuit_device(str(tmp_path / "missing.spice"), "crrc_shaper", ["pre", "pz"], "cap_mim")
+
+
+# ---- large signal, divider and impedances ------------------------------------------
+from dowsefe.characterise import spice_number, wire_loads  # noqa: E402
+from dowsefe.fits import _lowpass, admittance_rc, divider_fit, flat_gain, gain_polynomial  # noqa: E402
+from dowsefe.fits import mirror_fit, shaper_input_peak  # noqa: E402
+
+F = np.geomspace(1e3, 1e8, 101)
+
+
+def test_admittance_rc_known():
+    # 25 kOhm beside 2 pF, against 2 kOhm beside 20 pF: a swap of R and C shows
+    y = 1 / 25e3 + 1j * 2 * np.pi * F * 2e-12
+    g, c = admittance_rc(F, y, 1e5, 3e6)
+    assert 1 / g == pytest.approx(25e3, rel=1e-9) and c == pytest.approx(2e-12, rel=1e-9)
+    g, c = admittance_rc(F, 1 / 2e3 + 1j * 2 * np.pi * F * 20e-12, 1e5, 3e6)
+    assert 1 / g == pytest.approx(2e3, rel=1e-9) and c == pytest.approx(20e-12, rel=1e-9)
+
+
+def test_admittance_rc_not_a_capacitor_fails():
+    # a second pole in the band: the capacitance moves
+    y = 1 / (25e3 / (1 + 1j * F / 1e6) / (1 + 1j * F / 2e6))
+    with pytest.raises(MeasureError):
+        admittance_rc(F, y, 1e5, 3e6)
+    with pytest.raises(MeasureError):
+        admittance_rc(F, 1 / 25e3 + 0j * F, 1e5, 3e6)
+    with pytest.raises(MeasureError):
+        admittance_rc(F, np.full(F.shape, np.nan, dtype=complex), 1e5, 3e6)
+    with pytest.raises(MeasureError):
+        admittance_rc(F, 1j * F, 1e9, 1e10)
+
+
+def test_flat_gain():
+    f = np.geomspace(1, 1e7, 71)
+    gain = -1737 / (1 + 1j * f / 3e5)
+    assert flat_gain(f, gain, 10, 100) == pytest.approx(1737, rel=1e-6)
+    with pytest.raises(MeasureError):
+        flat_gain(f, gain, 1e5, 1e6)
+
+
+def divider_transfer(f, share, tau, gain=7e-9):
+    omega = 2 * np.pi * f
+    return gain * (1 + 1j * share * omega * tau) / (1 + 1j * omega * tau)
+
+
+def test_divider_known():
+    f = np.geomspace(1e-3, 1e3, 61)
+    for share, tau in ((1 / 7, 20e-3), (0.4, 5e-3)):
+        found_share, found_tau = divider_fit(f, divider_transfer(f, share, tau))
+        assert found_share == pytest.approx(share, rel=1e-3)
+        assert found_tau == pytest.approx(tau, rel=1e-3)
+
+
+def test_divider_flat_is_none():
+    f = np.geomspace(1e-3, 1e3, 61)
+    # the pair's own roll-off far above the band stays inside the flat share
+    assert divider_fit(f, 7e-9 / (1 + 1j * f / 50e3)) == (1.0, None)
+
+
+def test_divider_garbled_fails():
+    f = np.geomspace(1e-3, 1e3, 61)
+    with pytest.raises(MeasureError):
+        divider_fit(f, divider_transfer(f, 1 / 7, 20e-3)[:-1])
+    with pytest.raises(MeasureError):
+        divider_fit(f[::-1], divider_transfer(f, 1 / 7, 20e-3))
+    # a transfer that rises is no divider
+    with pytest.raises(MeasureError):
+        divider_fit(f, divider_transfer(f, 7, 20e-3))
+
+
+def mirror_current(t, share, tau_pg, tau_lp, step_at=50e-6):
+    s = np.maximum(t - step_at, 0)
+    gate = np.where(t >= step_at, 1 - (1 - share) * np.exp(-s / tau_pg), 0)
+    return -2e-11 * (gate + _lowpass(t, gate, tau_lp))
+
+
+def test_mirror_fit_known():
+    t = np.linspace(0, 3e-3, 6001)
+    assert mirror_fit(t, mirror_current(t, 1, 1, 385e-6), 50e-6, 100e-6) == pytest.approx(385e-6, rel=5e-3)
+    found = mirror_fit(t, mirror_current(t, 1 / 7, 20e-3, 385e-6), 50e-6, 100e-6, 1 / 7, 20e-3)
+    assert found == pytest.approx(385e-6, rel=5e-3)
+    # read as no divider, the slow gate would pass for a mirror that is far off
+    assert abs(mirror_fit(t, mirror_current(t, 1 / 7, 20e-3, 385e-6), 50e-6, 100e-6) / 385e-6 - 1) > 0.1
+
+
+def test_shaper_input_peak_known():
+    # a charge q into C1's copy through R1 (exp(-t/tau1) q/tau1), low-passed by tau2 = tau1: q / (e tau)
+    tau, q = 0.8e-6, 1e-13
+    t = np.linspace(0, 20e-6, 20001)
+    load = np.where(t >= 2e-6, q / tau * np.exp(-(t - 2e-6) / tau), 0)
+    peak = shaper_input_peak(t, load, 0 * t, 2e-6, tau, tau, step=1e-9)
+    assert peak == pytest.approx(q / (np.e * tau), rel=2e-3)
+    # a replica current of q in a short pulse gives the same through tau1
+    replica = np.where((t >= 2e-6) & (t < 2.01e-6), q / 10e-9, 0)
+    assert shaper_input_peak(t, 0 * t, replica, 2e-6, tau, tau, step=1e-9) == pytest.approx(peak, rel=2e-2)
+    with pytest.raises(MeasureError):
+        shaper_input_peak(t[:100], load[:100], 0 * t[:100], 2e-6, tau, tau)
+
+
+def test_gain_polynomial_known():
+    # y = x (1 + b1 x + b2 x^2), x = m x1: the fit gives x1, b1 x1, b2 x1^2
+    x1, b1, b2 = -0.043, 0.145, 0.085
+    m = np.array([1, 4, 7, 10])
+    y = m * x1 * (1 + b1 * m * x1 + b2 * (m * x1)**2)
+    c0, r1, r2 = gain_polynomial(m, y)
+    assert c0 == pytest.approx(x1, rel=1e-9)
+    assert r1 / c0 == pytest.approx(b1, rel=1e-6) and r2 / c0**2 == pytest.approx(b2, rel=1e-6)
+    # the same sizes in the other order
+    c0, r1, r2 = gain_polynomial(m[::-1], y[::-1])
+    assert r1 / c0 == pytest.approx(b1, rel=1e-6)
+
+
+def test_gain_polynomial_garbled_fails():
+    with pytest.raises(MeasureError):
+        gain_polynomial([1, 4], [1.0, 4.0])
+    with pytest.raises(MeasureError):
+        gain_polynomial([1, 4, 7, 10], [1.0, 4.0, -7.0, 10.0])
+    with pytest.raises(MeasureError):
+        gain_polynomial([1, 1, 1, 1], [1.0, 1.0, 1.0, 1.0])
+    # far from a quadratic gain
+    with pytest.raises(MeasureError):
+        gain_polynomial([1, 2, 3, 4, 5], [1.0, 1.0, 9.0, 1.0, 25.0])
+
+
+def test_spice_numbers():
+    assert spice_number("30f") == pytest.approx(30e-15)
+    assert spice_number("1meg") == pytest.approx(1e6)
+    assert spice_number("2.5e-3") == pytest.approx(2.5e-3)
+    with pytest.raises(MeasureError):
+        spice_number("abc")
+
+
+def test_wire_loads(tmp_path):
+    netlist = tmp_path / "channel.spice"
+    netlist.write_text(".subckt dowsefe_open in out cf vss\nCw_in in vss 30f\nCw_prehi cf vss 20f\n"
+                       "Cw_out out vss 30f\n.ends\n")
+    assert wire_loads(str(netlist)) == {"cw_in": pytest.approx(30e-15), "cw_prehi": pytest.approx(20e-15)}
+    netlist.write_text(".subckt dowsefe_open in out cf vss\nCw_in in vss 30f\n.ends\n")
+    with pytest.raises(MeasureError):
+        wire_loads(str(netlist))
+    with pytest.raises(MeasureError):
+        wire_loads(str(tmp_path / "missing.spice"))

@@ -4,7 +4,8 @@ model front end: charge step, decay and noise of csa_preamp with krum_fb
 * ------------------------------------------------------------------------------
 * pz is held at the level of vref_sh, where the shaper holds it, by a bench
 * buffer that leaves vref_sh unloaded; pre carries the shaper's input
-* network, its current read by Vload. Iin is the reference input of the noise analysis (0 A).
+* network, its current read by Vload. Iin is the reference input of the noise
+* analysis (0 A). The nets in and pre_hi carry the channel's wire loads.
 
 Vdd vdd 0 {vdd}
 Ven en_src 0 {vdd}
@@ -18,6 +19,8 @@ Vs sens 0 0
 Iin 0 in dc 0 ac 1
 Xp in pre pre_hi pre_hi vdd 0 nb nsink pb pbgate ncas pcas csa_preamp
 Xfb in pre_hi vref_pre ik lp lp pz vdd 0 krum_fb
+Cw_in in 0 {cw_in}
+Cw_prehi pre_hi 0 {cw_prehi}
 Epz pzs 0 vref_sh 0 1
 Vpz pz pzs 0
 Vload pre prel 0

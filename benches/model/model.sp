@@ -1,4 +1,4 @@
-model check, Verilog-A: the model on 25,000 e with 0 and 1 nA, and its noise
+model check, Verilog-A: the model on 25,000 e with 0 and 1 nA, on 250,000 e, and its noise
 * ------------------------------------------------------------------------------
 * model.sp: the behavioural model in the channel's bench
 * ------------------------------------------------------------------------------
@@ -22,13 +22,19 @@ Xs1 in1 sens1 nip_sensor leak=1n q1=25000 t1=5u
 Vs1 sens1 0 0
 N1 in1 out1 ibias1 en vdd 0 dowsefe_ch
 Cl1 out1 0 1p
+Ib2 0 ibias2 1u
+Rb2 ibias2 0 100meg
+Xs2 in2 sens2 nip_sensor leak=0 q1=250000 t1=5u
+Vs2 sens2 0 0
+N2 in2 out2 ibias2 en vdd 0 dowsefe_ch
+Cl2 out2 0 1p
 
 .control
 set wr_singlescale
 set wr_vecnames
 set num_threads=1
 tran 10n 14u
-wrdata model_tran.txt v(out0) v(out1) i(vdd)
+wrdata model_tran.txt v(out0) v(out1) v(out2) i(vdd)
 noise v(out1) Vnin dec 20 10 100meg 1
 setplot noise1
 wrdata model_noise_1na.txt onoise_spectrum
