@@ -21,8 +21,8 @@ import numpy as np
 
 from dowsefe import MeasureError, enc_electrons, read_table
 from dowsefe.fits import _lowpass, admittance_rc, agree_pct, basis_fit, crrc_fit, decay_fit, divider_fit, flat_gain
-from dowsefe.fits import gain_polynomial, lowpass_fit, mirror_fit, power_law_fit, rise_time, scaled_copy
-from dowsefe.fits import shaper_input_peak, tanh_fit
+from dowsefe.fits import gain_polynomial, lowpass_fit, mirror_fit, power_law_fit, rise_time, scaled_copy, shaper_fit
+from dowsefe.fits import tanh_fit
 from dowsefe.post import ELECTRON, gain_mv_fc, pulse_heights, show
 
 ROOT = os.getcwd()
@@ -49,10 +49,14 @@ CHARGES = [1, 4, 7, 10]
 CHARGE_AT = 8e-6
 # the span after each charge over which the shaper's input is taken
 PULSE_SPAN = 6e-6
-# pre_hi's rest for the large-signal terms: its low-pass over the time the
-# pair's source nodes take to settle, so that a charge's terms act on its own
-# step and not on the level that earlier charges left
-TAU_REST = 10e-6
+# two charges 40 us apart, as the INL bench's last two, in units of 25,000 e
+SEQUENCE = [7, 10]
+SECOND_AT = 48e-6
+# pre_hi's rest for the large-signal terms is its low-pass through the one of
+# these that gives the second charge of SEQUENCE best; none is longer than the
+# pair's source nodes take to settle, so that the leakage loop's slow level
+# (hundreds of us) stays out of a charge's terms
+REST_TIMES = [2e-6, 5e-6, 10e-6, 20e-6, 50e-6]
 # the shaper bench's steps: sizes in units of the 25,000 e step, 12 us apart from 4 us
 STEPS = [1, 4, 7, 10]
 STEP_AT = [4e-6, 16e-6, 28e-6, 40e-6]
@@ -84,7 +88,13 @@ def run(folder, name, params, header, netlist, cards="", as_name=None):
     lines = [title, f".include {header}", f".include {netlist}"] + [f".include {path}" for path in INCLUDES]
     lines += [f".param {key} = {value:.9g}" for key, value in params.items()]
     lines += cards.splitlines()
+    control = False
     for line in body:
+        # ngspice's control language reads no .param: the deck's {NAME} there is filled in
+        control = control or line.strip().lower() == ".control"
+        if control:
+            for key, value in params.items():
+                line = line.replace("{" + key + "}", f"{value:.9g}")
         lines.append(line)
         if line.strip().lower() == ".control" and name == "model":
             lines.append(f"pre_osdi {OSDI}")
@@ -167,10 +177,23 @@ def front_end(folder):
 
     # step at the charge from the decay fitted after it
     start = 10e-6 + 10e-9
-    amplitude, tau_f, offset = decay_fit(t, data["v(pre_hi)"], 12e-6)
-    step = offset + amplitude * math.exp((12e-6 - start) / tau_f) - pre_hi
+    try:
+        amplitude, tau_f, offset = decay_fit(t, data["v(pre_hi)"], 12e-6)
+        step = offset + amplitude * math.exp((12e-6 - start) / tau_f) - pre_hi
+    except MeasureError:
+        # a decay far slower than the run (the pair behind a gate divider): a line over 20 us
+        early = (t >= 12e-6) & (t < 32e-6)
+        slope, level = np.polyfit(t[early], data["v(pre_hi)"][early], 1)
+        step = slope * start + level - pre_hi
+        if slope >= 0 or step <= 0:
+            raise MeasureError("front end: pre_hi neither decays as one exponential nor falls along a line")
+        tau_f = step / -slope
     if step <= 0:
         raise MeasureError(f"front end: pre_hi steps by {step:.4g} V, not up")
+    # the step the model takes is pre_hi's top within 1 us: the pair starts late
+    # and the decay's line back to the charge overstates it by about 2%
+    top = float(np.max(data["v(pre_hi)"][(t > start) & (t < start + 1e-6)])) - pre_hi
+    extrapolated, step = step, top
     # pre = a_pf pre_hi + v_pf - r_pf i(vload), from the step on
     after = t > 9e-6
     basis = np.column_stack([data["v(pre_hi)"][after], np.ones(np.count_nonzero(after)), -data["i(vload)"][after]])
@@ -182,6 +205,7 @@ def front_end(folder):
     spectrum = read_table(os.path.join(folder, "frontend_noise.txt"), ["frequency", "inoise_spectrum"])
     terms, error = power_law_fit(spectrum["frequency"], spectrum["inoise_spectrum"], [-1, 0, 1, 2], *FRONT_BAND)
     return {"pre_hi": pre_hi, "pre": pre, "in": vin, "leak": leak, "step": step, "tau_f": tau_f,
+            "extrapolated": extrapolated,
             "a_pf": float(slope), "v_pf": float(level), "r_pf": float(r_pf), "rise": rise,
             "noise": terms, "noise_error": error}
 
@@ -197,7 +221,10 @@ def shaper(folder, step):
     if c1 <= 0:
         raise MeasureError(f"shaper: C1's copy reads {c1:.4g} F")
     first = t < 15.9e-6
+    # a CR-RC with a delay for the start, then the model's own shaper, OTA pole and all
     area, tau1, tau2, delay = crrc_fit(t[first], data["v(sho)"][first] - sho, 4e-6, step)
+    tau1, tau2, k_sh, gbw = shaper_fit(t[first], data["v(sho)"][first] - sho, 4e-6, step, c1, (tau1, tau2, area / tau2))
+    area = k_sh * tau2
     pulse = (t >= 3.9e-6) & (t < 12e-6)
 
     # compression: the four steps' excursions of sho as a cubic in the
@@ -222,7 +249,7 @@ def shaper(folder, step):
     bases = [lambda f: np.ones_like(f), lambda f: 1 / f, at_sum, lambda f: at_sum(f) / f, at_out]
     spectrum = read_table(os.path.join(folder, "shaper_noise.txt"), ["frequency", "inoise_spectrum"])
     terms, error = basis_fit(spectrum["frequency"], spectrum["inoise_spectrum"], bases, *BACK_BAND)
-    return {"sho": sho, "out": out, "vsh": vsh, "c1": c1, "area": area, "tau1": tau1, "tau2": tau2,
+    return {"sho": sho, "out": out, "vsh": vsh, "c1": c1, "area": area, "tau1": tau1, "tau2": tau2, "gbw": gbw,
             "delay": delay, "a_sf": a_sf, "tau_out": tau_out, "k_nl": k_nl, "k_nl3": k_nl3,
             "compression": 1 - excursions[-1] / (STEPS[-1] * excursions[0]), "noise": terms, "noise_error": error}
 
@@ -253,7 +280,7 @@ def lp_rest_first(folder):
     return float(np.mean(lp["v(lp)"][rest]))
 
 
-def preamp_open(folder, cf_step):
+def preamp_open(folder):
     """Open-loop gain and the input's capacitance less Cf's share, from the .ac of preamp_open.sp."""
     frequency, ac = ac_table(os.path.join(folder, "preamp_open.txt"), ["in", "out"])
     gain = ac["out"] / ac["in"]
@@ -290,64 +317,83 @@ def supply(folder):
 
 
 def large_signal(folder, fe, sh, fb):
-    """The front end's large-signal terms (k_pf2, k_pf3, tau_rest) from the runs at CHARGES.
+    """The front end's gain beyond the model's own structure: k_pf1, k_pf2, k_pf3 and tau_rest.
 
     Each run's currents into C1's copy and from the PZ replica are taken
-    through the shaper's fitted time constants to what the shaper receives
-    over the pulse. The model's own is the first run's load current scaled by
-    the charge, with the model's replica, a tanh of the same pre_hi through the
-    same divider. What the model lacks is fitted, over every run at once, by
-    the square and cube of pre_hi's excursion from its low-pass through
-    TAU_REST, as the pre follower carries them, at each run's peak, with a
-    linear term that is fitted but left out (the small-signal runs set the
-    gain).
+    through the shaper's fitted time constants to what the shaper receives.
+    The model's own is the first run's load current scaled by the charge, with
+    the model's replica, a tanh of the same pre_hi through the same divider.
+    What the model lacks at each isolated charge's peak is fitted by a linear,
+    a square and a cube term of pre_hi's excursion from its low-pass through
+    tau_rest, as the pre follower carries them. The linear term is the
+    replica's fast share that a static tanh lacks. tau_rest is the one of
+    REST_TIMES whose terms give the second charge of SEQUENCE, which arrives
+    on what the first left, closest to its run.
     """
-    runs = []
-    for multiple in CHARGES:
-        data = read_table(os.path.join(folder, f"frontend_charge_{multiple}.txt"),
-                          ["time", "v(pre_hi)", "v(pre)", "i(vpz)", "i(vload)"])
-        t = data["time"]
-        rest = (t >= CHARGE_AT - 3e-6) & (t < CHARGE_AT - 0.1e-6)
-        grid = np.arange(CHARGE_AT - 1e-6, min(t[-1], CHARGE_AT + PULSE_SPAN), 2e-9)
-        columns = {}
-        for name in ("v(pre_hi)", "i(vpz)", "i(vload)"):
-            columns[name] = np.interp(grid, t, data[name] - float(np.mean(data[name][rest])))
-        runs.append((multiple, grid, columns))
-    first_grid, first = runs[0][1], runs[0][2]
-
     def shaped(grid, load, replica):
         return _lowpass(grid, load + _lowpass(grid, replica, sh["tau1"]), sh["tau2"])
 
     def through_c1(grid, wave):
         return _lowpass(grid, sh["c1"] * np.gradient(wave, grid), sh["tau1"])
 
-    targets, peaks, tops = [], [], []
-    for multiple, grid, columns in runs:
+    def read(name):
+        data = read_table(os.path.join(folder, f"{name}.txt"), ["time", "v(pre_hi)", "v(pre)", "i(vpz)", "i(vload)"])
+        t = data["time"]
+        rest = (t >= CHARGE_AT - 3e-6) & (t < CHARGE_AT - 0.1e-6)
+        grid = np.arange(CHARGE_AT - 1e-6, t[-1], 2e-9)
+        return grid, {name: np.interp(grid, t, data[name] - float(np.mean(data[name][rest])))
+                      for name in ("v(pre_hi)", "i(vpz)", "i(vload)")}
+
+    # events: (grid, columns, charge time, the model's own load current)
+    first_grid, first = read(f"frontend_charge_{CHARGES[0]}")
+    events = []
+    for multiple in CHARGES:
+        grid, columns = read(f"frontend_charge_{multiple}")
+        events.append((grid, columns, CHARGE_AT, multiple / CHARGES[0] * np.interp(grid, first_grid, first["i(vload)"])))
+    grid, columns = read("frontend_charge_sequence")
+    own = sum(multiple / CHARGES[0] * np.interp(grid - start + CHARGE_AT, first_grid, first["i(vload)"], left=0)
+              for multiple, start in zip(SEQUENCE, (CHARGE_AT, SECOND_AT)))
+    sequence = (grid, columns, SECOND_AT, own)
+
+    def peak(grid, wave, start, at=None):
+        # the response's change from the charge on: at its own peak, or at index at
+        level = float(np.interp(start, grid, wave))
+        after = np.flatnonzero((grid >= start) & (grid < start + PULSE_SPAN))
+        top = after[int(np.argmax(np.abs(wave[after] - level)))] if at is None else at
+        return wave[top] - level, top
+
+    def figures(event, tau_rest):
+        grid, columns, start, own = event
         pre_hi = columns["v(pre_hi)"]
         gate = pre_hi - (1 - fb["k_pg"]) * (pre_hi - _lowpass(grid, pre_hi, fb["tau_pg"])) if fb["tau_pg"] else pre_hi
         ours = fb["n_pz"] * fb["ik"] / 2 * np.tanh(gate / (2 * fb["veff"]))
-        measured = shaped(grid, columns["i(vload)"], columns["i(vpz)"])
-        modelled = shaped(grid, multiple / CHARGES[0] * np.interp(grid, first_grid, first["i(vload)"]), ours)
-        top = int(np.argmax(np.abs(measured)))
-        targets.append(measured[top] - modelled[top])
-        tops.append((top, modelled[top]))
-        peaks.append(measured[top] / modelled[top])
+        measured, top = peak(grid, shaped(grid, columns["i(vload)"], columns["i(vpz)"]), start)
+        modelled, _ = peak(grid, shaped(grid, own, ours), start, top)
+        excursion = pre_hi - _lowpass(grid, pre_hi, tau_rest)
+        terms = [peak(grid, shaped(grid, through_c1(grid, excursion**power), 0 * grid), start, top)[0]
+                 for power in (1, 2, 3)]
+        return measured, modelled, terms
 
-    # the terms at each run's peak: y = modelled + a u + k2 u^2 + k3 u^3, through the shaper
-    rows, values = [], []
-    for (multiple, grid, run_columns), target, (top, modelled) in zip(runs, targets, tops):
-        excursion = run_columns["v(pre_hi)"] - _lowpass(grid, run_columns["v(pre_hi)"], TAU_REST)
-        rows.append([shaped(grid, through_c1(grid, excursion**power), 0 * grid)[top] for power in (1, 2, 3)])
-        values.append(target)
-    (_, k_pf2, k_pf3), *_ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
-    return {"k_pf2": float(k_pf2), "k_pf3": float(k_pf3), "tau_rest": TAU_REST,
-            "gain_pct": 100 * (peaks[-1] / peaks[0] - 1)}
+    best = None
+    for tau_rest in REST_TIMES:
+        found = [figures(event, tau_rest) for event in events]
+        rows = np.array([terms for _, _, terms in found])
+        values = np.array([measured - modelled for measured, modelled, _ in found])
+        ks, *_ = np.linalg.lstsq(rows, values, rcond=None)
+        measured, modelled, terms = figures(sequence, tau_rest)
+        miss = abs((modelled + float(np.dot(ks, terms))) / measured - 1)
+        if best is None or miss < best[0]:
+            best = (miss, tau_rest, ks, found)
+    miss, tau_rest, (k_pf1, k_pf2, k_pf3), found = best
+    ratios = [measured / modelled for measured, modelled, _ in found]
+    return {"k_pf1": float(k_pf1), "k_pf2": float(k_pf2), "k_pf3": float(k_pf3), "tau_rest": tau_rest,
+            "gain_pct": 100 * (ratios[-1] / ratios[0] - 1), "sequence_miss_pct": 100 * miss}
 
 
 # ---- the model card -------------------------------------------------------------
 # the block run each parameter comes from, printed beside it
 SOURCES = {
-    "cf": "frontend.sp: 25,000 e over the pre_hi step, less the finite gain's share",
+    "cf": "frontend.sp: 25,000 e over pre_hi's top within 1 us, less the finite gain's share",
     "cin": "preamp_open.sp: Im(Y)/w at in, 10-100 kHz, less cf; the wire load on in included",
     "vin0": "frontend.sp: in at rest, 1 nA",
     "gbw_pre": "frontend.sp: 10-90% rise of pre_hi, with cf, cin and the 0.2 pF sensor",
@@ -355,9 +401,10 @@ SOURCES = {
     "a_pf": "frontend.sp: pre against pre_hi and the load current, from the step on",
     "v_pf": "frontend.sp: as a_pf",
     "r_pf": "frontend.sp: as a_pf",
-    "k_pf2": "frontend_charge.sp: shaper input at 1, 4, 7 and 10 x 25,000 e less the model's own, at the peak",
-    "k_pf3": "frontend_charge.sp: as k_pf2",
-    "tau_rest": "the time the pair's source nodes take to settle, set",
+    "k_pf1": "frontend_charge.sp: shaper input at 1, 4, 7 and 10 x 25,000 e less the model's own, at the peak",
+    "k_pf2": "frontend_charge.sp: as k_pf1",
+    "k_pf3": "frontend_charge.sp: as k_pf1",
+    "tau_rest": "frontend_charge.sp: 250,000 e 40 us after 175,000 e, the best of 2 to 50 us",
     "vref": "feedback_dc.sp: centre of the pair's tanh, above vref_pre",
     "ik": "feedback_dc.sp: twice the tanh's amplitude",
     "veff": "feedback_dc.sp: half the tanh's scale",
@@ -367,11 +414,11 @@ SOURCES = {
     "n_pz": "feedback_dc.sp: the PZ current's tanh over the pair's",
     "i_pz0": "feedback_dc.sp: the PZ current's offset",
     "c1": "shaper.sp: C1's copy charged at 1 V/us",
-    "tau1": "shaper.sp: CR-RC fit of the first step",
+    "tau1": "shaper.sp: the model's shaper fitted to the first step",
     "tau2": "shaper.sp: as tau1",
-    "k_sh": "shaper.sp: as tau1, C1 R2 over tau2",
+    "k_sh": "shaper.sp: as tau1, C1 R2 over tau2, less the first step's compression",
     "vsh": "shaper.sp: vref_sh at rest",
-    "gbw_sh": "shaper.sp: the CR-RC fit's delay",
+    "gbw_sh": "shaper.sp: as tau1",
     "a_sf": "shaper.sp: out against sho, low-pass fit",
     "v_sf": "shaper.sp: out and sho at rest",
     "k_nl": "shaper.sp: sho at 1, 4, 7 and 10 x the 25,000 e step",
@@ -405,16 +452,15 @@ def card(fe, sh, fb, op, fo, su, ls):
     omega = 2 * math.pi * total
     parallel_f, parallel_w, series_f, series_w = fe["noise"]
     back_w, back_f, sum_w, sum_f, out_w = sh["noise"]
-    beta = 1 / (1 + sh["area"] / sh["tau2"])
     params = {
         "cf": cf, "cin": cin, "vin0": fe["in"], "gbw_pre": total / (2 * math.pi * cf * tau_r), "a_pre": op["a_pre"],
-        "a_pf": fe["a_pf"], "v_pf": fe["v_pf"], "r_pf": fe["r_pf"], "k_pf2": ls["k_pf2"], "k_pf3": ls["k_pf3"],
+        "a_pf": fe["a_pf"], "v_pf": fe["v_pf"], "r_pf": fe["r_pf"], "k_pf1": ls["k_pf1"], "k_pf2": ls["k_pf2"], "k_pf3": ls["k_pf3"],
         "tau_rest": ls["tau_rest"],
         "vref": fb["vref"], "ik": fb["ik"], "veff": fb["veff"], "k_pg": fb["k_pg"],
         "tau_pg": fb["tau_pg"] or 20e-3, "tau_lp": fb["tau_lp"],
         "n_pz": fb["n_pz"], "i_pz0": fb["i_pz0"],
         "c1": sh["c1"], "tau1": sh["tau1"], "tau2": sh["tau2"], "k_sh": sh["area"] / sh["tau2"],
-        "vsh": sh["vsh"], "gbw_sh": min(max(1 / (2 * math.pi * beta * max(sh["delay"], 1e-9)), 5e6), 500e6),
+        "vsh": sh["vsh"], "gbw_sh": sh["gbw"],
         "a_sf": sh["a_sf"], "v_sf": sh["out"] - sh["a_sf"] * sh["sho"],
         "k_nl": sh["k_nl"], "k_nl3": sh["k_nl3"], "r_out": sh["tau_out"] / (fo["c"] + LOAD_C), "c_out": fo["c"],
         "r_ib": su["r_ib"], "ib0": su["pin"], "idd": su["idd"],
@@ -444,7 +490,7 @@ def main():
     fe = front_end(folder)
     run(folder, "preamp_open", {"r1_load": R1_LOAD, "prehi_rest": fe["pre_hi"], "in_rest": fe["in"], "r_fb": R_FB,
                                 **wires}, header, netlist, c1_copy)
-    op = preamp_open(folder, CHARGE / fe["step"])
+    op = preamp_open(folder)
     run(folder, "shaper", {"pre_rest": fe["pre"], "step": fe["step"] * fe["a_pf"]}, header, netlist, c1_copy)
     sh = shaper(folder, fe["step"] * fe["a_pf"])
     run(folder, "follower", {"sho_rest": sh["sho"]}, header, netlist)
@@ -456,8 +502,13 @@ def main():
     su = supply(folder)
     # two at a time, the limit for one bench
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(run, folder, "frontend_charge", {"r1_load": R1_LOAD, "charge": 25000 * multiple, **wires},
+        jobs = [pool.submit(run, folder, "frontend_charge", {"r1_load": R1_LOAD, "charge": 25000 * multiple, "second": 0,
+                                                             "stop": CHARGE_AT + 8e-6, **wires},
                             header, netlist, c1_copy, f"frontend_charge_{multiple}") for multiple in CHARGES]
+        jobs.append(pool.submit(run, folder, "frontend_charge", {"r1_load": R1_LOAD, "charge": 25000 * SEQUENCE[0],
+                                                                  "second": 25000 * SEQUENCE[1],
+                                                                  "stop": SECOND_AT + 8e-6, **wires},
+                                header, netlist, c1_copy, "frontend_charge_sequence"))
         for job in jobs:
             job.result()
     ls = large_signal(folder, fe, sh, fb)
@@ -485,7 +536,8 @@ def main():
         sources["tau_pg"] = "feedback_dc.sp: the .ac is flat, no divider; the default, unused"
     for key, value in params.items():
         show(f"p_{key}", value, sources[key])
-    show("step_prehi_mv", fe["step"] * 1e3, "front end, 25,000 e with 1 nA")
+    show("step_prehi_mv", fe["step"] * 1e3, "front end, 25,000 e with 1 nA, top within 1 us")
+    show("step_prehi_line_mv", fe["extrapolated"] * 1e3, "the decay's line back to the charge")
     show("tau_f_us", fe["tau_f"] * 1e6, "front end, decay of pre_hi")
     show("tau_f_pair_us", params["cf"] * 4 * fb["veff"] / (fb["ik"] * fb["k_pg"]) * 1e6,
          "Cf over the pair's slope at balance, seen from pre_hi")
@@ -497,6 +549,7 @@ def main():
     show("shaper_gain", sh["area"] / sh["tau2"] / math.e, "C1 R2 / (e tau2)")
     show("shaper_compression_pct", sh["compression"] * 100, "gain at ten times the 25,000 e step, less")
     show("front_end_gain_250k_pct", ls["gain_pct"], "shaper input at 250,000 e over the model's own, against 25,000 e")
+    show("front_end_sequence_miss_pct", ls["sequence_miss_pct"], "the second charge of two, the fitted terms against the run")
     show("shaper_tau1_us", sh["tau1"] * 1e6)
     show("shaper_tau2_us", sh["tau2"] * 1e6)
     show("noise_fit_error_front", fe["noise_error"], "largest relative error of the fitted power")

@@ -317,30 +317,6 @@ def mirror_fit(t, current, t_step, t_from, share=1.0, tau_pg=None):
     return float(values[2] * unit)
 
 
-def shaper_input_peak(t, load, replica, t0, tau1, tau2, step=2e-9):
-    """Peak, after t0, of what the shaper makes of the front end's currents.
-
-    load is the current into C1's copy (into a virtual ground through R1), and
-    replica the PZ current into pz, both less their rest before t0. The
-    replica's current reaches R1 through C1 R1 (tau1); the sum is low-passed
-    by tau2, the shaper's feedback.
-    """
-    t, load = trace(t, load, 20, "t", "load")
-    _, replica = trace(t, replica, 20, "t", "replica")
-    t0, tau1, tau2 = number(t0, "t0"), positive(tau1, "tau1"), positive(tau2, "tau2")
-    if t[0] >= t0 or t[-1] <= t0 + 5 * max(tau1, tau2):
-        raise MeasureError("shaper input: the run does not cover the rest and five time constants after t0")
-    # from rest: a zero sample just before t0
-    grid = np.concatenate([[t0 - step], np.arange(t0, t[-1], step)])
-    load, replica = np.interp(grid, t, load), np.interp(grid, t, replica)
-    load[0] = replica[0] = 0.0
-    response = _lowpass(grid, load + _lowpass(grid, replica, tau1), tau2)
-    peak = response[int(np.argmax(np.abs(response)))]
-    if peak == 0:
-        raise MeasureError("shaper input: no response")
-    return float(peak)
-
-
 # relative rms residual allowed in a large-signal gain fit
 GAIN_FIT_RESIDUAL = 2e-3
 
@@ -363,3 +339,54 @@ def gain_polynomial(multiples, responses):
     if np.sqrt(np.mean((np.polyval([c2, c1, c0], m) - y / m)**2)) > GAIN_FIT_RESIDUAL * abs(c0):
         raise MeasureError("gain fit: the gain is not a quadratic in the size")
     return float(c0), float(c1 / c0), float(c2 / c0)
+
+
+def shaper_transfer(c1, tau1, tau2, k_sh, gbw, c_ota=1e-12, gain=1e4):
+    """sho over pre of the model's shaper: C1 and R1 into an OTA of one pole with R2 // C2 back."""
+    from scipy import signal
+    poly = np.polynomial.polynomial
+    r1, r2 = tau1 / c1, k_sh * tau2 / c1
+    c2 = tau2 / r2
+    gm = 2 * np.pi * gbw * c_ota
+    y1, y2, yc = [1 / r1], [1 / r2, c2], [0, c1]
+    load, back = [1 / r2 + gm / gain, c2 + c_ota], [1 / r2 - gm, c2]
+    numerator = poly.polymul(poly.polymul(y1, yc), back)
+    through = poly.polysub(poly.polymul(poly.polyadd(yc, y1), poly.polyadd(y1, y2)), poly.polymul(y1, y1))
+    denominator = poly.polysub(poly.polymul(load, through), poly.polymul(poly.polymul(poly.polyadd(yc, y1), y2), back))
+    return signal.lti(numerator[::-1], denominator[::-1])
+
+
+def shaper_fit(t, v, t0, step, c1, guess, c_ota=1e-12, gain=1e4):
+    """(tau1, tau2, k_sh, gbw) of the model's shaper whose step response fits v after a step at t0.
+
+    v is sho less its rest; guess is (tau1, tau2, k_sh). The whole pulse is
+    fitted with the model's own structure, so that its OTA's bandwidth is
+    what the block shows.
+    """
+    from scipy import signal
+    from scipy.optimize import least_squares
+    t, v = trace(t, v)
+    t0, step, c1 = number(t0, "t0"), number(step, "step"), positive(c1, "c1")
+    inside = t >= t0
+    if np.count_nonzero(inside) < 20:
+        raise MeasureError(f"shaper fit: fewer than 20 samples after {t0:g}")
+    s, y = t[inside] - t0, v[inside]
+    span = float(np.ptp(y))
+    if span <= 0 or step == 0:
+        raise MeasureError("shaper fit: no pulse")
+    grid = np.linspace(0, s[-1], 4000)
+
+    def misfit(values):
+        tau1, tau2, k_sh, decade = values
+        _, response = signal.step(shaper_transfer(c1, tau1, tau2, k_sh, 10**decade, c_ota, gain), T=grid)
+        return (np.interp(s, grid, response * step) - y) / span
+
+    tau1, tau2, k_sh = (positive(value, "guess") for value in guess)
+    start = [tau1, tau2, k_sh, 8.0]
+    bounds = ([tau1 / 5, tau2 / 5, k_sh / 5, 6.0], [tau1 * 5, tau2 * 5, k_sh * 5, 10.0])
+    found = least_squares(misfit, start, x_scale=[tau1 / 10, tau2 / 10, k_sh / 10, 0.5], bounds=bounds)
+    if not found.success or np.sqrt(np.mean(found.fun**2)) > FIT_RESIDUAL:
+        raise MeasureError("shaper fit: the model's shaper does not follow the step")
+    tau1, tau2, k_sh, decade = found.x
+    # tau1 (C1 R1) and tau2 (R2 C2) play different parts here: they are not sorted
+    return float(tau1), float(tau2), float(k_sh), float(10**decade)

@@ -22,9 +22,10 @@ module dowsefe(in, out, ibias, en, vdd, vss);
     parameter real a_pf     = 0.985    from (0:inf);   // pre follower gain, pre over pre_hi
     parameter real v_pf     = -0.40;                   // pre follower level, pre less a_pf pre_hi (V)
     parameter real r_pf     = 5e3      from (0:inf);   // pre follower output resistance (Ohm)
-    parameter real k_pf2    = 0;                       // front end's large-signal gain, square term in pre_hi's excursion (1/V)
-    parameter real k_pf3    = 0;                       // front end's large-signal gain, cubic term in pre_hi's excursion (1/V^2)
-    parameter real tau_rest = 1e-3     from (0:inf);   // pre_hi's rest for those terms, its low-pass (s)
+    parameter real k_pf1    = 0;                       // front end's fast gain beyond its tanh, in pre_hi's excursion
+    parameter real k_pf2    = 0;                       // front end's large-signal gain, square term in that excursion (1/V)
+    parameter real k_pf3    = 0;                       // front end's large-signal gain, cubic term in that excursion (1/V^2)
+    parameter real tau_rest = 10e-6    from (0:inf);   // pre_hi's rest for those terms, its low-pass (s)
 
     // Krummenacher feedback
     parameter real vref     = 0.80     from (0:inf);   // pre_hi where the pair is balanced, above vss (V)
@@ -93,10 +94,10 @@ module dowsefe(in, out, ibias, en, vdd, vss);
         I(pre_hi, vss) <+ gm_pre * (V(in, vss) - vin0 + V(vn))
                         + gm_pre / a_pre * (V(pre_hi, vss) - vref)
                         + c_pre * ddt(V(pre_hi, vss));
-        // the large-signal terms act on pre_hi's excursion from its rest, a slow low-pass
+        // the extra terms act on pre_hi's excursion from its rest, a low-pass over tau_rest
         I(rest, vss) <+ V(rest, vss) - V(pre_hi, vss) + tau_rest * ddt(V(rest, vss));
         u = V(pre_hi, rest);
-        V(pre_src, vss) <+ a_pf * V(pre_hi, vss) + k_pf2 * u * u + k_pf3 * u * u * u + v_pf + V(vb);
+        V(pre_src, vss) <+ a_pf * V(pre_hi, vss) + k_pf1 * u + k_pf2 * u * u + k_pf3 * u * u * u + v_pf + V(vb);
         I(pre_src, pre) <+ V(pre_src, pre) / r_pf;
 
         // pair gate pg: pre_hi less the divider's drop, (1 - k_pg) times pre_hi's

@@ -138,3 +138,50 @@ def test_figure_lines(tmp_path):
     with pytest.raises(MeasureError):
         sheet.figure(figures, "settle_ms", log)
     assert sheet.fmt(16898.3) == "16,898" and sheet.fmt(0.0736847) == "0.07368" and sheet.fmt(3.0) == "3"
+
+
+def load_datasheet_tool():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("datasheet_tool", ROOT / "tools" / "datasheet.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+CLEAN_COMMIT = "at commit " + "0123456789abcdef" * 2 + "01234567, a clean tree"
+
+
+@pytest.mark.parametrize("inl_text, rate_text, shown, left_out", [
+    # both pass: both listed with their pictures
+    (f"Record check: passed. x\n{CLEAN_COMMIT}\n", f"Record check: passed. x\n{CLEAN_COMMIT}\n",
+     ["inl.md", "inl.png", "rate.md", "rate.png"], []),
+    # the INL check failed: its record and picture are left out, the rate's stay
+    (f"Record check: failed. 1 failure\n{CLEAN_COMMIT}\n", f"Record check: passed. x\n{CLEAN_COMMIT}\n",
+     ["rate.md", "rate.png"], ["inl.md"]),
+    # passed, but made from a tree with uncommitted changes: left out
+    ("Record check: passed. x\nat commit " + "ab" * 20 + " with uncommitted changes\n",
+     f"Record check: passed. x\n{CLEAN_COMMIT}\n", ["rate.md", "rate.png"], ["inl.md"]),
+    # no check line at all (an older record): left out, in the other order too
+    (f"Record check: passed. x\n{CLEAN_COMMIT}\n", f"{CLEAN_COMMIT}\n", ["inl.md", "inl.png"], ["rate.md"]),
+])
+def test_records_published_only_when_checked(tmp_path, inl_text, rate_text, shown, left_out):
+    tool = load_datasheet_tool()
+    folder = tmp_path / "records"
+    folder.mkdir()
+    (folder / "inl.md").write_text(inl_text)
+    (folder / "rate.md").write_text(rate_text)
+    (folder / "inl.png").write_bytes(b"png")
+    (folder / "rate.png").write_bytes(b"png")
+    ds = tool.Sheet("test run", str(tmp_path))
+    text = "\n".join(tool.section_records(ds, str(folder)))
+    for name in shown:
+        assert f"records/{name}" in text
+    for name in left_out:
+        assert f"record {name} is left out" in text
+        assert f"records/{name}" not in text and f"records/{name[:-3]}.png" not in text
+
+
+def test_record_unreadable_fails(tmp_path):
+    tool = load_datasheet_tool()
+    with pytest.raises(MeasureError):
+        tool.record_state(str(tmp_path / "missing.md"))

@@ -143,7 +143,7 @@ def test_device_from_netlist(tmp_path):
 # ---- large signal, divider and impedances ------------------------------------------
 from dowsefe.characterise import spice_number, wire_loads  # noqa: E402
 from dowsefe.fits import _lowpass, admittance_rc, divider_fit, flat_gain, gain_polynomial  # noqa: E402
-from dowsefe.fits import mirror_fit, shaper_input_peak  # noqa: E402
+from dowsefe.fits import mirror_fit  # noqa: E402
 
 F = np.geomspace(1e3, 1e8, 101)
 
@@ -223,20 +223,6 @@ def test_mirror_fit_known():
     assert abs(mirror_fit(t, mirror_current(t, 1 / 7, 20e-3, 385e-6), 50e-6, 100e-6) / 385e-6 - 1) > 0.1
 
 
-def test_shaper_input_peak_known():
-    # a charge q into C1's copy through R1 (exp(-t/tau1) q/tau1), low-passed by tau2 = tau1: q / (e tau)
-    tau, q = 0.8e-6, 1e-13
-    t = np.linspace(0, 20e-6, 20001)
-    load = np.where(t >= 2e-6, q / tau * np.exp(-(t - 2e-6) / tau), 0)
-    peak = shaper_input_peak(t, load, 0 * t, 2e-6, tau, tau, step=1e-9)
-    assert peak == pytest.approx(q / (np.e * tau), rel=2e-3)
-    # a replica current of q in a short pulse gives the same through tau1
-    replica = np.where((t >= 2e-6) & (t < 2.01e-6), q / 10e-9, 0)
-    assert shaper_input_peak(t, 0 * t, replica, 2e-6, tau, tau, step=1e-9) == pytest.approx(peak, rel=2e-2)
-    with pytest.raises(MeasureError):
-        shaper_input_peak(t[:100], load[:100], 0 * t[:100], 2e-6, tau, tau)
-
-
 def test_gain_polynomial_known():
     # y = x (1 + b1 x + b2 x^2), x = m x1: the fit gives x1, b1 x1, b2 x1^2
     x1, b1, b2 = -0.043, 0.145, 0.085
@@ -280,3 +266,30 @@ def test_wire_loads(tmp_path):
         wire_loads(str(netlist))
     with pytest.raises(MeasureError):
         wire_loads(str(tmp_path / "missing.spice"))
+
+
+def test_shaper_fit_known():
+    from scipy import signal
+    from dowsefe.fits import shaper_fit, shaper_transfer
+    c1, step = 15e-12, 0.0128
+    t = np.linspace(0, 11.9e-6, 2381)
+    for tau1, tau2, k_sh, gbw in ((0.72e-6, 0.74e-6, 10.0, 22e6), (0.5e-6, 1.1e-6, 6.0, 80e6)):
+        _, response = signal.step(shaper_transfer(c1, tau1, tau2, k_sh, gbw), T=t)
+        v = np.concatenate([np.zeros(200), response * step])
+        times = np.concatenate([np.linspace(-2e-6, -1e-8, 200), t]) + 4e-6
+        found = shaper_fit(times, v, 4e-6, step, c1, (0.8e-6, 0.8e-6, 9.0))
+        # the response, not each parameter, is what the fit must give back
+        _, again = signal.step(shaper_transfer(c1, *found), T=t)
+        assert np.max(np.abs(again - response)) < 5e-3 * np.ptp(response)
+    # the shaper inverts: a rising pulse cannot be fitted with the step's sign
+    with pytest.raises(MeasureError):
+        shaper_fit(times, -v, 4e-6, step, c1, (0.8e-6, 0.8e-6, 9.0))
+    with pytest.raises(MeasureError):
+        shaper_fit(times[:10], v[:10], 4e-6, step, c1, (0.8e-6, 0.8e-6, 9.0))
+
+
+def test_large_signal_missing_runs_fail(tmp_path):
+    from dowsefe.characterise import large_signal
+    fb = {"k_pg": 1.0, "tau_pg": None, "n_pz": 46, "ik": 2e-9, "veff": 0.07}
+    with pytest.raises(MeasureError):
+        large_signal(str(tmp_path), {"step": 0.013, "a_pf": 0.98}, {"tau1": 7e-7, "tau2": 7e-7, "c1": 15e-12}, fb)

@@ -407,19 +407,46 @@ def figure_enc(ds, main):
     return out
 
 
-def section_records(ds):
+# a record is published only when its own check passed and it names a commit
+# made from a clean tree (tools/records.py writes both lines)
+RECORD_PASSED = "Record check: passed."
+RECORD_COMMIT = re.compile(r"at commit ([0-9a-f]{40}), a clean tree")
+
+
+def record_state(path):
+    """None where the record at path may be published, else the reason it may not."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {shown(path)}: {error}") from error
+    if RECORD_PASSED not in text:
+        return "its check against the transistors failed or was not read"
+    if not RECORD_COMMIT.search(text):
+        return "it names no commit made from a clean tree"
+    return None
+
+
+def section_records(ds, folder=RECORDS):
     out = ["### 3.4 Records", ""]
-    files = sorted(filter(os.path.isfile, glob.glob(os.path.join(RECORDS, "*"))))
+    files = sorted(filter(os.path.isfile, glob.glob(os.path.join(folder, "*"))))
     if not files:
-        return out + [f"The count-rate and full INL records are not recorded yet ({RECORDS}/ is empty)."]
-    out += [f"The records in {RECORDS}/ are listed below.", ""]
-    for path in files:
+        return out + [f"The count-rate and full INL records are not recorded yet ({folder}/ is empty)."]
+    states = {os.path.splitext(path)[0]: record_state(path) for path in files if path.lower().endswith(".md")}
+    shown_files = [path for path in files if os.path.splitext(path)[0] in states
+                   and states[os.path.splitext(path)[0]] is None]
+    withheld = sorted((stem, reason) for stem, reason in states.items() if reason)
+    if shown_files:
+        out += [f"The records in {folder}/ that passed their checks are listed below.", ""]
+    for path in shown_files:
         ds.read.append(path)
         title = os.path.splitext(os.path.basename(path))[0].replace("_", " ")
         if path.lower().endswith(".png"):
             out += [f"![{title}]({ds.link(path)})", "", f"*Record {os.path.basename(path)}.*", ""]
         else:
             out += [f"* [{os.path.basename(path)}]({ds.link(path)})", ""]
+    for stem, reason in withheld:
+        out += [f"The record {os.path.basename(stem)}.md is left out because {reason}.", ""]
     return out[:-1]
 
 

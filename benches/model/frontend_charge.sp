@@ -1,8 +1,10 @@
-model front end, large signal: one charge with no leakage into csa_preamp with krum_fb
+model front end, large signal: a charge, or two, with no leakage into csa_preamp with krum_fb
 * ------------------------------------------------------------------------------
 * frontend_charge.sp: the front end on one charge, its shaper input current
 * ------------------------------------------------------------------------------
-* As frontend.sp, with no leakage and the charge a parameter. Vload reads the
+* As frontend.sp, with no leakage and the charge a parameter; a second charge
+* 40 us later, as the INL bench spaces its charges, shows what the first
+* leaves behind. Vload reads the
 * current into C1's copy and Vpz the PZ replica's current; together, through
 * the shaper's fitted time constants, they give what the shaper receives.
 
@@ -13,7 +15,7 @@ Ib 0 ibias 1u
 Rb ibias 0 100meg
 Xb ibias en nb nsink pb pbgate ncas pcas vref_pre vref_sh ik vdd 0 bias_gen
 
-Xs in sens nip_sensor leak=0 q1={charge} t1=8u
+Xs in sens nip_sensor leak=0 q1={charge} t1=8u q2={second} t2=48u
 Vs sens 0 0
 Xp in pre pre_hi pre_hi vdd 0 nb nsink pb pbgate ncas pcas csa_preamp
 Xfb in pre_hi vref_pre ik lp lp pz vdd 0 krum_fb
@@ -31,7 +33,7 @@ set wr_singlescale
 set wr_vecnames
 set num_threads=1
 optran 1 1 1 2u 5m 0
-tran 5n 16u
+tran 5n {stop}
 wrdata frontend_charge.txt v(pre_hi) v(pre) i(vpz) i(vload)
 .endc
 .end
