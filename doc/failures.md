@@ -402,3 +402,32 @@ shaper's compression is offset in the channel by something the blocks' benches
 do not show; the PZ replica's current during a large pulse is the suspect,
 not yet confirmed by a run. Not fixed: the INL record says that it is the
 model's and prints the transistor check beside it.
+
+## 39. What offsets the shaper's compression: the PZ replica's fast current
+
+Failure 38's suspect, confirmed on the front-end bench at 25,000 and 250,000 e
+with no leakage (model bench, tt): the PZ replica's current rises to about
+twice its static value in the first microsecond after a charge, because the
+pair's source nodes lag its gate, and for 250,000 e that rise is larger again.
+Through the shaper it adds 0.9% to a 25,000 e pulse and 2.0% to a 250,000 e
+one, so the front end gains 1.7% at full scale while the shaper alone
+compresses 4.1%. Fix: the model bench runs the front end at 1, 4, 7 and 10
+times 25,000 e and at 250,000 e 40 us after 175,000 e; what the model's own
+tanh pair leaves out is fitted as linear, square and cubic terms of `pre_hi`'s
+fast excursion at the pre follower (k_pf1 to k_pf3, tau_rest), and the
+shaper's compression is a cubic from four steps.
+
+## 40. Model gain right only by two errors that cancelled
+
+Tried with a gate divider on the pair (an ideal 0.4 pF / 2.2 pF / 5 GOhm put
+into a copy of the extracted krum_fb, model bench run by hand at tt), the model
+read 1.5% low where it had agreed within 0.4% without one. The front end's
+step had been taken from its decay's line back to the charge, 2% above
+`pre_hi`'s top, because the pair starts late; and the model's OTA pole came
+from the CR-RC fit's delay (67 MHz), which let the summing node move more
+than the shaper's does, about 2% of the pulse. The divider slowed the decay,
+so the first error went and the second showed. Fix: the step is `pre_hi`'s
+top within 1 us, and the shaper's four parameters (tau1, tau2, k_sh and the
+OTA's gbw, 22 MHz at tt) are fitted with the model's own shaper to the whole
+first step. With the divider copy the model then reads 0.9% high; without
+it, 0.01%.
