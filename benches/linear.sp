@@ -17,6 +17,7 @@ linear: the feedback pair's transconductance at full scale against rest, 1 nA
 .param t_charge=5u ramp=0.3 t_hold=20u t_ramp=400u
 .csparam t_charge={t_charge}
 .csparam t_step_end={t_charge+7u}
+.csparam t_rest={t_charge-0.1u}
 .csparam t_hold={t_hold}
 .csparam t_ramp_end={t_hold+t_ramp}
 .csparam ramp={ramp}
@@ -40,7 +41,7 @@ Cl1 out1 0 1p
 Ib2 0 ibias2 1u
 Rb2 ibias2 0 100meg
 Xb2 ibias2 en nb2 nsink2 pb2 pbgate2 ncas2 pcas2 vrefpre2 vrefsh2 ik2 clamp2 vdd 0 bias_gen
-Xf2 in2 gate2 vrefpre2 ik2 0 lp2 low2 pz2 vdd 0 krum_fb
+Xf2 in2 gate2 vrefpre2 ik2 clamp2 lp2 low2 pz2 vdd 0 krum_fb
 Vhold in2 0 dc 1
 Vgate gate2 0 dc 1 pwl(0 1 1 1)
 Vlow low2 0 dc 1
@@ -53,22 +54,23 @@ Vsum pz2 vrefsh2 dc 0
 set wr_singlescale
 set wr_vecnames
 set num_threads=1
-op
-let rest_in = v(in1)
-let rest_gate = v(xc1.pre_hi)
-let rest_low = v(xc1.lp)
-alter vhold dc = $&rest_in
-alter vgate dc = $&rest_gate
-alter vlow dc = $&rest_low
-let high = rest_gate + ramp
 echo "t_charge = $&t_charge" > linear_params.txt
 echo "mim_area = $&mim_area" >> linear_params.txt
 echo "mim_edge = $&mim_edge" >> linear_params.txt
 echo "ramp = $&ramp" >> linear_params.txt
-* the running channel: quiet before the charge, then the step
+* the running channel: quiet before the charge, then the step. Its rest is
+* read from this run just before the charge, not from a separate op, which
+* can settle the channel elsewhere than its transient does
 tran 5n $&t_step_end
 wrdata linear_step.txt v(xc1.pre_hi) v(in1) v(out1) v(xc1.sho) v(xc1.xopen.vref_pre) v(xc1.xopen.vref_sh) v(vdd)
-alter @vgate[pwl] = [ 0 $&op1.rest_gate $&t_hold $&op1.rest_gate $&t_ramp_end $&op1.high ]
+meas tran rest_in find v(in1) at=$&t_rest
+meas tran rest_gate find v(xc1.pre_hi) at=$&t_rest
+meas tran rest_low find v(xc1.lp) at=$&t_rest
+let high = rest_gate + ramp
+alter vhold dc = $&rest_in
+alter vlow dc = $&rest_low
+alter @vgate[pwl] = [ 0 $&rest_gate $&t_hold $&rest_gate $&t_ramp_end $&high ]
+* the held block alone sets its op here; the running channel is not read again
 tran 0.1u $&t_ramp_end $&t_hold
 wrdata linear.txt v(gate2) i(vhold)
 .endc
