@@ -9,6 +9,10 @@ stability: loop gain of the preamp, shaper, leakage and tune loops by double inj
 * loops closed. A voltage source in series and a current source into the
 * split carry the injections (two ac runs); the return ratio follows from both.
 .param vinj=1 iinj=0
+* the kit's MIM capacitance per area (F/um2) and edge growth (m) at this corner,
+* for the feedback's gate divider CA
+.csparam mim_area={sw_cap_mim_ca}
+.csparam mim_edge={sw_cap_mim_dw}
 
 Vdd vdd 0 {vdd}
 Ven en_src 0 {vdd}
@@ -94,6 +98,11 @@ let tv_lk = -v(lp3)/v(lpg3)
 let tv_tune = -v(vtune4)/v(vtg4)
 let tv_bg = -v(bgo5)/v(bgg5)
 let tv_reg = -v(rm6)/v(rmg6)
+* the feedback's gate divider in the first channel: pg against krum_fb's pre_hi (cf1)
+let div_pg = v(xc1.xfb.pg)/v(cf1)
+wrdata stability_div.txt div_pg
+echo "mim_area = $&mim_area" > stability_params.txt
+echo "mim_edge = $&mim_edge" >> stability_params.txt
 alterparam vinj=0
 alterparam iinj=1
 reset
