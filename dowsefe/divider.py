@@ -56,3 +56,23 @@ def doublet(frequency, ratio, low, high):
     if spread > 0.05:
         raise MeasureError(f"the time constants spread by {spread * 100:.1f}% over the band")
     return zero, pole
+
+
+def scaled_doublet(frequency, ratio, low, high, rounds=3):
+    """(k, tau_zero, tau_pole) of ratio = k (1 + s tau_zero) / (1 + s tau_pole).
+
+    k under 1 is pg's loss to nodes other than pre_hi (leakage to vss). It is
+    read at the lowest frequency, where the doublet itself is taken out, and
+    the time constants are read from the ratio divided by k; a few rounds
+    settle both, since each corrects the other.
+    """
+    frequency, ratio = trace(frequency, ratio, 2, "frequency", "ratio", complex)
+    lowest = int(np.argmin(frequency))
+    if frequency[lowest] >= low:
+        raise MeasureError(f"no frequency under the band's {low:g} Hz to read the DC ratio")
+    s = 2j * np.pi * frequency[lowest]
+    scale = abs(ratio[lowest])
+    for _ in range(rounds):
+        tau_zero, tau_pole = doublet(frequency, ratio / scale, low, high)
+        scale = abs(ratio[lowest]) / abs((1 + s * tau_zero) / (1 + s * tau_pole))
+    return float(scale), tau_zero, tau_pole

@@ -20,7 +20,7 @@ from dowsefe.linear import mim_capacitance, ramp_transconductance
 from dowsefe.noise import contributions, largest, noise_part, read_raw
 from dowsefe.rest import quiet_figures, rest_figures
 from dowsefe.tracking import step_ratio
-from dowsefe.divider import doublet
+from dowsefe.divider import scaled_doublet
 
 ELECTRON = 1.602177e-19
 GAIN_V_PER_C = 10e-3 / 1e-15
@@ -358,13 +358,11 @@ def gate_divider(folder):
     except OSError as error:
         raise MeasureError(f"cannot read the run's netlist: {error}") from error
     ca = mim_capacitance(netlist, "krum_fb", ("pre_hi", "pg"), params["mim_area"], params["mim_edge"])
-    tau_zero, tau_pole = doublet(data["frequency"], data["div_pg"], *DIVIDER_BAND)
-    lowest = float(np.abs(data["div_pg"][np.argmin(data["frequency"])]))
+    scale, tau_zero, tau_pole = scaled_doublet(data["frequency"], data["div_pg"], *DIVIDER_BAND)
     show("div_ratio", tau_zero / tau_pole, "pg's share of a fast pre_hi step, tau_zero over tau_pole")
     show("div_tau_ms", tau_pole * 1e3, "pg's time constant to pre_hi")
     show("div_r_gohm", tau_zero / ca * 1e-9, f"resistance pg to pre_hi, tau_zero over CA ({ca * 1e12:.3f} pF)")
-    show("div_dc_loss_pct", (1 - lowest) * 100,
-         f"pg's loss against pre_hi at {np.min(data['frequency']):g} Hz: any leakage path other than to pre_hi")
+    show("div_dc_loss_pct", (1 - scale) * 100, "pg's DC loss against pre_hi: leakage to nodes other than pre_hi")
 
 
 TUNE_BAND = 0.005

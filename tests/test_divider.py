@@ -52,3 +52,17 @@ def test_garbled_input_fails():
         doublet(FREQ, ratio, 1.0, 200.0)
     with pytest.raises(MeasureError):
         doublet(FREQ[:-1], ratio, 1.0, 200.0)
+
+
+def test_scaled_doublet_reads_the_loss():
+    from dowsefe.divider import scaled_doublet
+    for k in (1.0, 0.999, 0.97):
+        scale, zero, pole = scaled_doublet(FREQ, k * divider(2.8e-3, 18.2e-3), 1.0, 200.0)
+        assert scale == pytest.approx(k, abs=1e-7)
+        assert (zero, pole) == (pytest.approx(2.8e-3, rel=1e-5), pytest.approx(18.2e-3, rel=1e-5))
+
+
+def test_scaled_doublet_needs_a_frequency_under_the_band():
+    from dowsefe.divider import scaled_doublet
+    with pytest.raises(MeasureError, match="under the band"):
+        scaled_doublet(FREQ[FREQ > 2], divider(2.8e-3, 18.2e-3)[FREQ > 2], 1.0, 200.0)

@@ -305,8 +305,30 @@ def write_stability_op(path, **changes):
         handle.write(" ".join(f"{value:.9e}" for value in [1.8] + list(values.values())) + "\n")
 
 
+# krum_fb's gate divider in the stability bench: CA W14 L14 at 2 fF/um2 (0.392 pF)
+# and R 7.14 GOhm give a zero at 2.8 ms; the pole at 18.2 ms
+DIVIDER_NETLIST = """.subckt krum_fb in pre_hi vref_pre ik clamp lp lpg pz vdd vss
+XCA pre_hi pg sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+XCB pg vss sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=1 m=1
+.ends
+"""
+
+
+def write_divider(folder, tau_zero=2.8e-3, tau_pole=18.2e-3, dc=1.0):
+    frequency = np.logspace(-1, 9, 201)
+    s = 2j * np.pi * frequency
+    ratio = dc * (1 + s * tau_zero) / (1 + s * tau_pole)
+    with open(folder / "stability_div.txt", "w") as handle:
+        handle.write("frequency div_pg div_pg\n")
+        for f, value in zip(frequency, ratio):
+            handle.write(f"{f:.12e} {value.real:.12e} {value.imag:.12e}\n")
+    (folder / "stability_params.txt").write_text("mim_area = 2e-15\nmim_edge = 0\n")
+    (folder / "cells.spice").write_text(DIVIDER_NETLIST)
+
+
 def write_stability(path, frequency, loops):
     write_stability_op(path.parent / "stability_op.txt")
+    write_divider(path.parent)
     with open(path, "w") as handle:
         handle.write("frequency " + " ".join(f"{n} {n}" for n in STABILITY_COLUMNS) + "\n")
         for index, f in enumerate(frequency):
@@ -788,5 +810,36 @@ def test_stability_without_its_operating_point_fails(tmp_path):
     loops = {name: two_poles(frequency, 100, 1e3, 1e5) for name in STABILITY_COLUMNS}
     write_stability(tmp_path / "stability.txt", frequency, loops)
     (tmp_path / "stability_op.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.stability(str(tmp_path))
+
+
+def test_stability_reads_the_gate_divider(tmp_path, capsys):
+    frequency = np.logspace(-1, 9, 201)
+    loops = {name: two_poles(frequency, 100, 1e3, 1e5) for name in STABILITY_COLUMNS}
+    write_stability(tmp_path / "stability.txt", frequency, loops)
+    write_divider(tmp_path, dc=0.99)
+    post.stability(str(tmp_path))
+    values = figures(capsys.readouterr().out)
+    assert values["div_ratio"] == pytest.approx([2.8 / 18.2], rel=1e-4)
+    assert values["div_tau_ms"] == pytest.approx([18.2], rel=1e-4)
+    assert values["div_r_gohm"] == pytest.approx([2.8e-3 / 0.392e-12 * 1e-9], rel=1e-4)
+    assert values["div_dc_loss_pct"] == pytest.approx([1.0], abs=1e-4)
+
+
+def test_stability_with_pole_and_zero_of_the_divider_swapped_fails(tmp_path):
+    frequency = np.logspace(-1, 9, 201)
+    loops = {name: two_poles(frequency, 100, 1e3, 1e5) for name in STABILITY_COLUMNS}
+    write_stability(tmp_path / "stability.txt", frequency, loops)
+    write_divider(tmp_path, tau_zero=18.2e-3, tau_pole=2.8e-3)
+    with pytest.raises(MeasureError):
+        post.stability(str(tmp_path))
+
+
+def test_stability_without_the_divider_record_fails(tmp_path):
+    frequency = np.logspace(-1, 9, 201)
+    loops = {name: two_poles(frequency, 100, 1e3, 1e5) for name in STABILITY_COLUMNS}
+    write_stability(tmp_path / "stability.txt", frequency, loops)
+    (tmp_path / "stability_div.txt").unlink()
     with pytest.raises(MeasureError):
         post.stability(str(tmp_path))
