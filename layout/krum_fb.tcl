@@ -2,19 +2,26 @@
 # krum_fb.tcl: layout of the Krummenacher feedback, by coordinates
 # ------------------------------------------------------------------------------
 # Run from build/layout/ (make layout). Units are um, origin at the lower
-# left. Floorplan, bottom to top:
+# left of the main blocks. Floorplan, bottom to top:
 #   y   0 - 53   M2 (ik capacitor, in its vdd well) and the tail mirror array:
 #                M1 M3 M14 M21 as one common-centroid array of 143 units in a
 #                ring of dummies
 #   y  55 -117   pair array: the pair M4-M7 at the centre of its 46 replica
-#                copies (M15-M18), in a ring of dummies
+#                copies (M15-M18), in a ring of dummies; gates of M4 and M15
+#                on the track pg
 #   y 117 -141   M12 M13 (lp capacitors), the low-pass mirror M8-M11, and the
 #                PZ mirror M19 M20
 #   y 143 -160   R1A R1B R2B R2A
+# and a column left of these (x -33 to 2), bottom to top:
+#   y  29 - 43   clamp inverter M29 M30, the sink stack M24-M27 (gates on ik)
+#   y  43 - 52   M22 M23 M28 in one well on pre_hi
+#   y  52 -102   gate divider: CA (pre_hi over pg) under CB (pg over vss)
 # metal1: device straps, gate bars, tap rails; metal2: each row's tracks;
 # metal3: the straps that join the tracks at the arrays' sides, and the main
 # pair's own nets (lp, in, tail), which leave the pair array's centre apart
 # from the replica's. in runs straight up from M6's drain to M11's drain.
+# metal3/capm/metal4: the divider; metal4 takes pg and vss from it over the
+# left straps.
 
 load krum_fb -force
 select top cell
@@ -36,7 +43,7 @@ set pair_map {
 }
 # device columns j = 0..29 (0 and 29 dummies) at 3 um, rows 0..8 (0 and 8
 # dummies) at 6.8 um. Below each row: tracks d1r s1r tailr s2r vdd, then a
-# substrate tap rail; above it: pre_hi and vref_pre
+# substrate tap rail; above it: pg and vref_pre
 set X0 10.0
 set Y0 59.0
 set pdx 3.0
@@ -48,9 +55,9 @@ set pxr [expr {$X0+($pnj-1)*$pdx+1.29}]
 set pyb [expr {$Y0-4.18}]
 set pyt [expr {$Y0+$pnr*$pdy-3.62}]
 # track offsets from the row centre
-array set ptk {d1r -1.3 s1r -1.8 tailr -2.3 s2r -2.8 vdd -3.3 pre_hi 1.55 vref_pre 2.3}
+array set ptk {d1r -1.3 s1r -1.8 tailr -2.3 s2r -2.8 vdd -3.3 pg 1.55 vref_pre 2.3}
 # side straps (metal3)
-array set pleft  {pre_hi 2.9 vref_pre 3.8 s1r 4.7 d1r 5.6 tailr 6.5 vdd 7.4}
+array set pleft  {pg 2.9 vref_pre 3.8 s1r 4.7 d1r 5.6 tailr 6.5 vdd 7.4}
 array set pright {s2r 1.9 d1r 2.8 tailr 3.7 vdd 4.6 pz 5.5}
 foreach n [array names pleft]  { set psx($n,l) [expr {$X0-$pleft($n)}] }
 foreach n [array names pright] { set psx($n,r) [expr {$pxr+$pright($n)}] }
@@ -87,8 +94,8 @@ for {set row 0} {$row < $pnr} {incr row} {
         }
         switch $pos {
             M4 {
-                strip $x [expr {$y+1.2}] [expr {$y+$ptk(pre_hi)}]
-                v1 $x [expr {$y+$ptk(pre_hi)}]
+                strip $x [expr {$y+1.2}] [expr {$y+$ptk(pg)}]
+                v1 $x [expr {$y+$ptk(pg)}]
                 strip [expr {$x-1.145}] [expr {$y+$ptk(d1r)}] [expr {$y-0.9}]
                 v1 [expr {$x-1.145}] [expr {$y+$ptk(d1r)}]
                 # s1: M4's source to M5's drain
@@ -137,7 +144,7 @@ foreach {n bx} [list d1r $lp_x tailr $tl_x vdd $in_x] {
 # tracks of the active rows, out to their straps
 for {set row 1} {$row < $pnr-1} {incr row} {
     set y [expr {$Y0+$row*$pdy}]
-    foreach n {d1r s1r tailr s2r vdd pre_hi vref_pre} {
+    foreach n {d1r s1r tailr s2r vdd pg vref_pre} {
         set yt [expr {$y+$ptk($n)}]
         set x1 [expr {[info exists psx($n,l)] ? $psx($n,l)-0.25 : $pxl}]
         set x2 [expr {[info exists psx($n,r)] ? $psx($n,r)+0.25 : $pxr}]
@@ -462,20 +469,169 @@ track $yh [expr {$head(xR2A,r)-0.16}] [expr {$psx(vdd,r)+0.2}]
 vstrap $psx(vdd,r) [expr {$py7+$ptk(vdd)}] [expr {$yh+0.25}]
 
 # ==============================================================================
+# Gate divider: MIM CA (W=L=14, pre_hi over pg) under CB (W=L=33, pg over vss),
+# left of the pair array. Each has its bottom plate (metal3) brought up to
+# metal4 on a strip at its right edge, its top plate (capm) under metal4.
+# ==============================================================================
+set xca -8.0
+set yca 60.0
+set xcb -15.5
+set ycb 85.2
+dev xCA cap_mim_m3_1 $xca $yca {w 14 l 14}
+# the generator stops at 30 um unless told otherwise
+dev xCB cap_mim_m3_1 $xcb $ycb {w 33 l 33 wmax 33 lmax 33}
+# pg: CA's plate strip up into CB's top plate, and over the left straps onto
+# the pair array's pg strap
+set ypg 67.7
+r metal4 [expr {$xca+7.43}] [expr {$ypg-0.5}] [expr {$psx(pg,l)+0.2}] [expr {$ypg+0.5}]
+r metal4 [expr {$xca+7.43}] [expr {$yca+6.0}] [expr {$xca+7.91}] [expr {$ycb-16.1}]
+v3 $psx(pg,l) $ypg
+# vss: CB's plate strip over the straps to the tap rail under pair row 4
+set xvs [expr {$pxl-0.7}]
+set yvs [expr {$Y0+3*$pdy+2.9}]
+r metal4 [expr {$xcb+16.93}] [expr {$yvs-0.2}] [expr {$xvs+0.2}] [expr {$yvs+0.2}]
+v3 $xvs $yvs
+v2 $xvs $yvs
+v1 $xvs $yvs
+
+# ==============================================================================
+# DC path of pg, under CA, in one well on pre_hi: M23 (10 units) and M22
+# (pfet_01v8 W=0.5 L=8) as four rows of fingers with sources on pre_hi,
+# drains and gates on hold, except the last drain of row C, M22's, on pg; the
+# clamp switch M28 (pfet_01v8_lvt W=0.42 L=0.35) beside row D
+# ==============================================================================
+set x0 -30.0
+set ypr {50.7 48.7 46.7 44.7}
+lassign $ypr yA yB yC yD
+foreach n {xM23a xM23b xM22c xM23d} y $ypr nf {3 3 3 2} {
+    dev $n pfet_01v8 [expr {$x0+$nf*4.145}] $y [list w 0.5 l 8 nf $nf topc 1 botc 0]
+    set xe [expr {$x0+$nf*8.29}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xr [expr {$x0+$k*8.29}]
+        if {$k % 2 == 0} {
+            strip $xr [expr {$y-0.865}] [expr {$y-0.2}]
+            set xsrc $xr
+        } elseif {$n eq "xM22c" && $k == $nf} {
+            v1 $xr $y
+        } else {
+            strip $xr [expr {$y+0.2}] [expr {$y+0.685}]
+        }
+    }
+    # gate bar (hold) over the row, onto the drains; source bar (pre_hi) below
+    set xg [expr {$nf % 2 && $n ne "xM22c" ? $xe+0.115 : $xe-0.165}]
+    hstrip [expr {$y+0.57}] [expr {$x0+0.165}] $xg
+    hstrip [expr {$y-0.75}] [expr {$x0-0.9}] [expr {$n eq "xM23d" ? -3.8 : $xsrc+0.115}]
+    v1 [expr {$x0+0.6}] [expr {$y+0.57}]
+}
+set xm28 -5.5
+dev xM28 pfet_01v8_lvt $xm28 $yD {w 0.42 l 0.35 nf 1 topc 1 botc 0}
+strip [expr {$xm28-0.32}] [expr {$yD-0.865}] [expr {$yD-0.1}]
+v1 [expr {$xm28+0.32}] $yD
+# the well tapped at both ends (pdiff within 15 um of a tap)
+r nwell [expr {$x0-1.6}] [expr {$yD-1.4}] -3.4 [expr {$yA+1.1}]
+tap n [expr {$x0-1.2}] [expr {$yD-1.0}] [expr {$x0-0.6}] [expr {$yA+0.7}]
+tap n -4.4 [expr {$yD-1.0}] -3.8 [expr {$yA+0.7}]
+# hold: the rows' gate bars joined in metal2 on the left
+r metal2 [expr {$x0+0.44}] 41.34 [expr {$x0+0.76}] [expr {$yA+0.73}]
+# pre_hi: from the tap column to CA's top plate, the vias 1.34 um clear of
+# CA's capm
+set ypre 51.9
+set xpre -17.6
+r metal1 [expr {$x0-1.2}] [expr {$yA+0.7}] [expr {$x0-0.6}] [expr {$ypre+0.15}]
+r metal1 [expr {$x0-1.2}] [expr {$ypre-0.15}] [expr {$xpre+0.16}] [expr {$ypre+0.15}]
+v1 $xpre $ypre
+v2 $xpre $ypre
+v3 $xpre $ypre
+r metal4 [expr {$xpre-0.2}] [expr {$ypre-0.2}] [expr {$xpre+0.2}] [expr {$yca-6.0}]
+r metal4 [expr {$xpre-0.2}] [expr {$yca-6.6}] [expr {$xca-7.3}] [expr {$yca-6.0}]
+# pg: M22's and M28's drains, to CA's plate strip brought down
+set xd3 [expr {$x0+3*8.29}]
+r metal2 [expr {$xm28+0.16}] [expr {$yD-0.16}] [expr {$xd3+0.16}] [expr {$yC+0.16}]
+r metal2 [expr {$xm28+0.16}] [expr {$yD-0.16}] [expr {$xd3-0.16}] [expr {$yC+0.16}]
+set xpg [expr {$xca+7.67}]
+track $yC [expr {$xd3-0.16}] [expr {$xpg+0.2}]
+v2 $xpg $yC
+v3 $xpg $yC
+r metal4 [expr {$xca+7.43}] [expr {$yC-0.25}] [expr {$xca+7.91}] [expr {$yca-7.0}]
+# clampb: M28's gate out to the left, down to the inverter in metal3
+set xcb_r -9.0
+r metal1 [expr {$xcb_r-0.16}] [expr {$yD+0.415}] $xm28 [expr {$yD+0.645}]
+v1 $xcb_r [expr {$yD+0.53}]
+v2 $xcb_r [expr {$yD+0.53}]
+
+# ==============================================================================
+# Sink M24-M27 (nfet_01v8 W=0.5 L=20, in series, gates on ik) under the well,
+# rows linked end to end in metal2: hold, hold1 (right), hold2 (left), hold3
+# (right), vss
+# ==============================================================================
+set xsk -17.0
+set ysk {41.5 39.3 37.1 34.9}
+set xsl [expr {$xsk-10.145}]
+set xsr [expr {$xsk+10.145}]
+foreach n {xM24 xM25 xM26 xM27} y $ysk {
+    dev $n nfet_01v8 $xsk $y {w 0.5 l 20 nf 1 topc 1 botc 0}
+    v1 $xsk [expr {$y+0.525}]
+}
+foreach {x ys1 ys2} [list $xsr 39.3 41.5 $xsl 37.1 39.3 $xsr 34.9 37.1] {
+    v1 $x $ys1
+    v1 $x $ys2
+    r metal2 [expr {$x-0.16}] [expr {$ys1-0.16}] [expr {$x+0.16}] [expr {$ys2+0.16}]
+}
+# hold: M24's drain to the well's hold riser
+v1 $xsl 41.5
+track 41.5 [expr {$x0+0.44}] $xsl
+# ik: the gates joined in metal2, out to the ik strap
+r metal2 [expr {$xsk-0.16}] [expr {34.9+0.365}] [expr {$xsk+0.16}] [expr {41.5+0.685}]
+track 38.2 [expr {$xsk-0.16}] [expr {$tsx(ik)+0.16}]
+# vss: M27's source onto a tap rail, joined to the tail array's left taps
+tap p -28.0 33.0 -6.0 33.56
+strip $xsl 33.3 [expr {34.9-0.2}]
+v1 -6.5 33.28
+track 33.28 -6.66 [expr {$txl-1.41+0.16}]
+v1 [expr {$txl-1.41}] 33.28
+
+# ==============================================================================
+# Clamp inverter M30 (nfet_01v8) M29 (pfet_01v8, in a vdd well), W=0.42 L=1,
+# input clamp, output clampb up to M28's gate
+# ==============================================================================
+set yi 30.5
+set xn -12.0
+set xp -6.0
+dev xM30 nfet_01v8 $xn $yi {w 0.42 l 1 nf 1 topc 1 botc 0}
+dev xM29 pfet_01v8 $xp $yi {w 0.42 l 1 nf 1 topc 1 botc 0}
+r metal1 [expr {$xn-0.48}] [expr {$yi+0.37}] [expr {$xp+0.48}] [expr {$yi+0.645}]
+strip [expr {$xn+0.645}] [expr {$yi-0.865}] [expr {$yi-0.1}]
+strip [expr {$xp-0.645}] [expr {$yi-0.865}] [expr {$yi-0.1}]
+hstrip [expr {$yi-0.75}] [expr {$xn+0.53}] [expr {$xp-0.53}]
+v1 $xcb_r [expr {$yi-0.75}]
+v2 $xcb_r [expr {$yi-0.75}]
+vstrap $xcb_r [expr {$yi-1.0}] [expr {$yD+0.78}]
+# vss: tap left of M30, up to the sink's tap rail
+tap p [expr {$xn-1.9}] [expr {$yi-0.6}] [expr {$xn-1.3}] 33.56
+hstrip $yi [expr {$xn-1.3}] [expr {$xn-0.645}]
+# vdd: tap right of M29, over to M2's vdd rail
+r nwell [expr {$xp-1.2}] [expr {$yi-1.0}] [expr {$xp+2.1}] [expr {$yi+1.1}]
+tap n [expr {$xp+1.2}] [expr {$yi-0.6}] [expr {$xp+1.8}] [expr {$yi+0.6}]
+hstrip $yi [expr {$xp+0.645}] -0.2
+
+# ==============================================================================
 # ports, in the schematic's order
 # ==============================================================================
 label_port in       metal3 [expr {$in_x-0.25}] 117.0 [expr {$in_x+0.25}] 118.0 1
-label_port pre_hi   metal3 [expr {$psx(pre_hi,l)-0.25}] 80.0 [expr {$psx(pre_hi,l)+0.25}] 81.0 2
+label_port pre_hi   metal4 [expr {$xpre-0.2}] [expr {$ypre+0.3}] [expr {$xpre+0.2}] [expr {$ypre+0.8}] 2
 label_port vref_pre metal3 [expr {$psx(vref_pre,l)-0.25}] 80.0 [expr {$psx(vref_pre,l)+0.25}] 81.0 3
 label_port ik       metal2 [expr {$tsx(ik)-0.16}] 30.0 [expr {$tsx(ik)+0.16}] 31.0 4
-label_port lp       metal3 [expr {$lp_x-0.25}] 120.0 [expr {$lp_x+0.25}] 121.0 5
-label_port lpg      metal1 [expr {$x11-0.5}] [expr {$yb+$wm+0.25}] [expr {$x11+0.5}] [expr {$yb+$wm+0.4}] 6
-label_port pz       metal3 [expr {$psx(pz,r)-0.25}] 100.0 [expr {$psx(pz,r)+0.25}] 101.0 7
-label_port vdd      metal3 [expr {$psx(vdd,r)-0.25}] 100.0 [expr {$psx(vdd,r)+0.25}] 101.0 8
-label_port vss      metal1 30.0 [expr {$pyt-0.45}] 31.0 [expr {$pyt-0.1}] 9
-# d1r named for the bench's probe
+label_port clamp    metal1 [expr {$xn+1.0}] [expr {$yi+0.4}] [expr {$xn+2.0}] [expr {$yi+0.6}] 5
+label_port lp       metal3 [expr {$lp_x-0.25}] 120.0 [expr {$lp_x+0.25}] 121.0 6
+label_port lpg      metal1 [expr {$x11-0.5}] [expr {$yb+$wm+0.25}] [expr {$x11+0.5}] [expr {$yb+$wm+0.4}] 7
+label_port pz       metal3 [expr {$psx(pz,r)-0.25}] 100.0 [expr {$psx(pz,r)+0.25}] 101.0 8
+label_port vdd      metal3 [expr {$psx(vdd,r)-0.25}] 100.0 [expr {$psx(vdd,r)+0.25}] 101.0 9
+label_port vss      metal1 30.0 [expr {$pyt-0.45}] 31.0 [expr {$pyt-0.1}] 10
+# d1r and pg named for the benches' probes
 box [f [expr {$psx(d1r,r)-0.25}]]um 100.0um [f [expr {$psx(d1r,r)+0.25}]]um 101.0um
 label d1r FreeSans 0.1um 0 0 0 c metal3
+box [f [expr {$psx(pg,l)-0.25}]]um 90.0um [f [expr {$psx(pg,l)+0.25}]]um 91.0um
+label pg FreeSans 0.1um 0 0 0 c metal3
 
 save krum_fb
 writeall force
