@@ -496,9 +496,10 @@ v1 $xvs $yvs
 
 # ==============================================================================
 # DC path of pg, under CA, in one well on pre_hi: M23 (10 units) and M22
-# (pfet_01v8 W=0.5 L=8) as four rows of fingers with sources on pre_hi,
-# drains and gates on hold, except the last drain of row C, M22's, on pg; the
-# clamp switch M28 (pfet_01v8_lvt W=0.42 L=0.35) beside row D
+# (pfet_01v8 W=0.5 L=8) as rows A-D (top down) of 3 3 3 2 fingers, sources
+# on pre_hi, drains and gates on hold, except row C's third finger, M22,
+# whose drain is pg; the clamp switch M28 (pfet_01v8_lvt W=0.42 L=0.35)
+# beside row D
 # ==============================================================================
 set x0 -30.0
 set ypr {50.7 48.7 46.7 44.7}
@@ -547,17 +548,16 @@ r metal4 [expr {$xpre-0.2}] [expr {$yca-6.6}] [expr {$xca-7.3}] [expr {$yca-6.0}
 # pg: M22's and M28's drains, to CA's plate strip brought down
 set xd3 [expr {$x0+3*8.29}]
 r metal2 [expr {$xm28+0.16}] [expr {$yD-0.16}] [expr {$xd3+0.16}] [expr {$yC+0.16}]
-r metal2 [expr {$xm28+0.16}] [expr {$yD-0.16}] [expr {$xd3-0.16}] [expr {$yC+0.16}]
 set xpg [expr {$xca+7.67}]
 track $yC [expr {$xd3-0.16}] [expr {$xpg+0.2}]
 v2 $xpg $yC
 v3 $xpg $yC
 r metal4 [expr {$xca+7.43}] [expr {$yC-0.25}] [expr {$xca+7.91}] [expr {$yca-7.0}]
 # clampb: M28's gate out to the left, down to the inverter in metal3
-set xcb_r -9.0
-r metal1 [expr {$xcb_r-0.16}] [expr {$yD+0.415}] $xm28 [expr {$yD+0.645}]
-v1 $xcb_r [expr {$yD+0.53}]
-v2 $xcb_r [expr {$yD+0.53}]
+set xclb -9.0
+r metal1 [expr {$xclb-0.16}] [expr {$yD+0.415}] $xm28 [expr {$yD+0.645}]
+v1 $xclb [expr {$yD+0.53}]
+v2 $xclb [expr {$yD+0.53}]
 
 # ==============================================================================
 # Sink M24-M27 (nfet_01v8 W=0.5 L=20, in series, gates on ik) under the well,
@@ -603,9 +603,9 @@ r metal1 [expr {$xn-0.48}] [expr {$yi+0.37}] [expr {$xp+0.48}] [expr {$yi+0.645}
 strip [expr {$xn+0.645}] [expr {$yi-0.865}] [expr {$yi-0.1}]
 strip [expr {$xp-0.645}] [expr {$yi-0.865}] [expr {$yi-0.1}]
 hstrip [expr {$yi-0.75}] [expr {$xn+0.53}] [expr {$xp-0.53}]
-v1 $xcb_r [expr {$yi-0.75}]
-v2 $xcb_r [expr {$yi-0.75}]
-vstrap $xcb_r [expr {$yi-1.0}] [expr {$yD+0.78}]
+v1 $xclb [expr {$yi-0.75}]
+v2 $xclb [expr {$yi-0.75}]
+vstrap $xclb [expr {$yi-1.0}] [expr {$yD+0.78}]
 # vss: tap left of M30, up to the sink's tap rail
 tap p [expr {$xn-1.9}] [expr {$yi-0.6}] [expr {$xn-1.3}] 33.56
 hstrip $yi [expr {$xn-1.3}] [expr {$xn-0.645}]
