@@ -58,21 +58,35 @@ def doublet(frequency, ratio, low, high):
     return zero, pole
 
 
-def scaled_doublet(frequency, ratio, low, high, rounds=3):
+
+# the largest misfit, relative to the ratio, that still reads as one doublet
+DOUBLET_MISFIT = 0.01
+
+
+def scaled_doublet(frequency, ratio, low, high):
     """(k, tau_zero, tau_pole) of ratio = k (1 + s tau_zero) / (1 + s tau_pole).
 
-    k under 1 is pg's loss to nodes other than pre_hi (leakage to vss). It is
-    read at the lowest frequency, where the doublet itself is taken out, and
-    the time constants are read from the ratio divided by k; a few rounds
-    settle both, since each corrects the other.
+    k under 1 is pg's loss to nodes other than pre_hi (leakage to vss). The
+    three are one least-squares fit of ratio (1 + s tau_pole) = k + s k tau_zero
+    over every frequency up to high, which must reach under low for k. A fit
+    that misses any point by more than 1% of the ratio is not that doublet (a
+    switch on, another path), which fails.
     """
     frequency, ratio = trace(frequency, ratio, 2, "frequency", "ratio", complex)
-    lowest = int(np.argmin(frequency))
-    if frequency[lowest] >= low:
-        raise MeasureError(f"no frequency under the band's {low:g} Hz to read the DC ratio")
-    s = 2j * np.pi * frequency[lowest]
-    scale = abs(ratio[lowest])
-    for _ in range(rounds):
-        tau_zero, tau_pole = doublet(frequency, ratio / scale, low, high)
-        scale = abs(ratio[lowest]) / abs((1 + s * tau_zero) / (1 + s * tau_pole))
-    return float(scale), tau_zero, tau_pole
+    low, high = positive(low, "low"), positive(high, "high")
+    band = frequency <= high
+    if np.count_nonzero(band) < 5 or np.min(frequency) >= low:
+        raise MeasureError(f"need five points up to {high:g} Hz, one of them under {low:g} Hz")
+    s, h = 2j * np.pi * frequency[band], ratio[band]
+    # h = a + s b - s h c, with a = k, b = k tau_zero, c = tau_pole
+    columns = np.stack([np.ones_like(h), s, -s * h], axis=1)
+    matrix = np.concatenate([columns.real, columns.imag])
+    target = np.concatenate([h.real, h.imag])
+    (a, b, c), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    if a <= 0 or c <= 0 or b <= 0 or b / a >= c:
+        raise MeasureError("the ratio is not a lagging doublet (zero above its pole)")
+    fit = (a + s * b) / (1 + s * c)
+    misfit = float(np.max(np.abs(fit - h) / np.abs(h)))
+    if misfit > DOUBLET_MISFIT:
+        raise MeasureError(f"the doublet misses the ratio by {misfit * 100:.2f}%")
+    return float(a), float(b / a), float(c)

@@ -362,7 +362,8 @@ def gate_divider(folder):
     show("div_ratio", tau_zero / tau_pole, "pg's share of a fast pre_hi step, tau_zero over tau_pole")
     show("div_tau_ms", tau_pole * 1e3, "pg's time constant to pre_hi")
     show("div_r_gohm", tau_zero / ca * 1e-9, f"resistance pg to pre_hi, tau_zero over CA ({ca * 1e12:.3f} pF)")
-    show("div_dc_loss_pct", (1 - scale) * 100, "pg's DC loss against pre_hi: leakage to nodes other than pre_hi")
+    show("div_dc_ratio", scale, "pg against pre_hi at DC: 1 where the resistor alone sets pg's level, "
+         "under 1 with leakage to other nodes")
 
 
 TUNE_BAND = 0.005

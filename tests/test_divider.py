@@ -64,5 +64,18 @@ def test_scaled_doublet_reads_the_loss():
 
 def test_scaled_doublet_needs_a_frequency_under_the_band():
     from dowsefe.divider import scaled_doublet
-    with pytest.raises(MeasureError, match="under the band"):
+    with pytest.raises(MeasureError, match="one of them under"):
         scaled_doublet(FREQ[FREQ > 2], divider(2.8e-3, 18.2e-3)[FREQ > 2], 1.0, 200.0)
+
+
+def test_scaled_doublet_refuses_a_second_path():
+    from dowsefe.divider import scaled_doublet
+    ratio = divider(2.8e-3, 18.2e-3) / (1 + 2j * np.pi * FREQ * 2e-3)
+    with pytest.raises(MeasureError):
+        scaled_doublet(FREQ, ratio, 1.0, 200.0)
+
+
+def test_scaled_doublet_refuses_a_lead():
+    from dowsefe.divider import scaled_doublet
+    with pytest.raises(MeasureError, match="lagging"):
+        scaled_doublet(FREQ, divider(18.2e-3, 2.8e-3), 1.0, 200.0)

@@ -824,7 +824,7 @@ def test_stability_reads_the_gate_divider(tmp_path, capsys):
     assert values["div_ratio"] == pytest.approx([2.8 / 18.2], rel=1e-4)
     assert values["div_tau_ms"] == pytest.approx([18.2], rel=1e-4)
     assert values["div_r_gohm"] == pytest.approx([2.8e-3 / 0.392e-12 * 1e-9], rel=1e-4)
-    assert values["div_dc_loss_pct"] == pytest.approx([1.0], abs=1e-4)
+    assert values["div_dc_ratio"] == pytest.approx([0.99], abs=1e-6)
 
 
 def test_stability_with_pole_and_zero_of_the_divider_swapped_fails(tmp_path):

@@ -189,10 +189,10 @@ carries a copy of the bench current itself.
 | Cell | Ports |
 |---|---|
 | csa_preamp | in pre pre_hi cf vdd vss nb nsink pb pbgate ncas pcas |
-| krum_fb | in pre_hi vref_pre ik lp lpg pz vdd vss |
+| krum_fb | in pre_hi vref_pre ik clamp lp lpg pz vdd vss |
 | crrc_shaper | pre pz sho sfb vref_sh vtune pb vdd vss |
 | sf_buffer | sho out en pb vdd vss |
-| bias_gen | ibias en nb nsink pb pbgate ncas pcas vref_pre vref_sh ik vdd vss |
+| bias_gen | ibias en nb nsink pb pbgate ncas pcas vref_pre vref_sh ik clamp vdd vss |
 | ref_tune | ibias en vref_sh vtune vtg bgo bgg rm rmg vdd vss |
 
 ## 6. Verification

@@ -446,3 +446,26 @@ grid of breakpoints every 20 ns over each charge's first 3 us
 (`spice/time_grid.spice`), which brings the peak within 0.02% of a run with
 20 ns steps; at ss_cold the overload bench gave the same return (509.5 us)
 with 0.1 us steps.
+
+## 42. The linear bench's held block set from an op that the channel left
+
+With the gate divider in krum_fb, the linear bench's first `op` settled the
+running channel with `pre_hi` 375 mV above the level its transient then ran
+at (0.961 V, tt, schematic), and the held block's ramp started from that op's
+level; the rest check (10 mV) failed the run. The held block's own divider
+was also left unclamped (its `clamp` input tied low), so its `pg` sat at
+0.42 V where the op's transient left it, and the pair barely moved
+(1.2 pS against 0.8 nS). Fix: the rest levels are read from the running
+channel's transient 0.1 us before the charge, and the held block's clamp is
+driven by its own bias block, as the channel's is.
+
+## 43. The start-up clamp still on at the end of the operating point's transient
+
+Every bench takes its operating point from a transient when Newton, gmin and
+source stepping fail, as they do for the whole channel. At ss_cold the 5 ms
+transient ended with bias_gen's delay ramp at 1.17 V of 1.62 V and the clamp
+still on, so `pg` was shorted to `pre_hi`: the stability bench read the
+divider as a plain wire (ratio 1.000 up to 500 Hz) and every bench at that
+corner would have run without the divider. Fix: the transient runs 10 ms
+with steps of up to 5 us (83 s against 76 s for the stability bench's
+operating point at ss_cold); the clamp has released inside it at every corner.
