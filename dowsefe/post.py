@@ -342,9 +342,9 @@ def stability(folder):
     gate_divider(folder)
 
 
-# the band in which the gate divider's doublet is read: its pole (near 9 Hz)
-# and zero (six times higher) lie inside, the bench's first frequency
-# (0.1 Hz) a decade and more under both
+# the gate divider's doublet is fitted over every frequency up to 200 Hz: its
+# pole (7 to 10 Hz) and zero (7 to 8 times higher) lie inside, and the
+# bench's first frequency (0.1 Hz, under the 1 Hz asked) gives the DC ratio
 DIVIDER_BAND = (1.0, 200.0)
 
 
