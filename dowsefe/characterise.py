@@ -23,6 +23,7 @@ from dowsefe import MeasureError, enc_electrons, read_table
 from dowsefe.fits import _lowpass, admittance_rc, agree_pct, basis_fit, crrc_fit, decay_fit, divider_fit, flat_gain
 from dowsefe.fits import gain_polynomial, lowpass_fit, mirror_fit, power_law_fit, rise_time, scaled_copy, shaper_fit
 from dowsefe.fits import tanh_fit
+from dowsefe.divider import capacitance, gate_divider
 from dowsefe.post import ELECTRON, gain_mv_fc, pulse_heights, show
 
 ROOT = os.getcwd()
@@ -67,6 +68,8 @@ WIRES = {"in": "cw_in", "cf": "cw_prehi"}
 FRONT_BAND = (1e3, 10e6)
 BACK_BAND = (10e3, 3e6)
 NOISE_FIT_ERROR = 0.25
+# the pair's current, from its own .ac, must share pre_hi as pg's ratio does, within 5%
+DIVIDER_AGREE = 0.05
 # ngspice's own warnings while stepping to an operating point are not failures
 SIM_ERRORS = re.compile(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small"
                         r"|doAnalyses: .*(failed|aborted)|no such vector", re.M)
@@ -112,8 +115,8 @@ def run(folder, name, params, header, netlist, cards="", as_name=None):
         raise MeasureError(f"{name_out}: ngspice failed ({found.group(0) if found else 'exit ' + str(result.returncode)}), see {log}")
 
 
-def subcircuit_device(netlist, cell, nodes, kind):
-    """The instance line in subcircuit cell that joins nodes and is of kind (by model name)."""
+def subcircuit_devices(netlist, cell, nodes, kind):
+    """The instance lines in subcircuit cell that join nodes and are of kind (by model name), split."""
     try:
         with open(netlist, encoding="ascii", errors="replace") as handle:
             text = handle.read().replace("\n+", " ")
@@ -122,12 +125,22 @@ def subcircuit_device(netlist, cell, nodes, kind):
     match = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I)
     if not match:
         raise MeasureError(f"no subcircuit {cell} in {netlist}")
-    found = [line.split() for line in match.group(0).splitlines()
-             if len(line.split()) > len(nodes) + 1 and line.split()[1:len(nodes) + 1] == nodes
-             and kind in line.split()[len(nodes) + 1]]
+    return [line.split() for line in match.group(0).splitlines()
+            if len(line.split()) > len(nodes) + 1 and line.split()[1:len(nodes) + 1] == nodes
+            and kind in line.split()[len(nodes) + 1]]
+
+
+def subcircuit_device(netlist, cell, nodes, kind):
+    """The one instance line in subcircuit cell that joins nodes and is of kind (by model name)."""
+    found = subcircuit_devices(netlist, cell, nodes, kind)
     if len(found) != 1:
         raise MeasureError(f"{cell}: {len(found)} devices of {kind} on {' '.join(nodes)}, expected one")
     return found[0]
+
+
+def copy_subcircuit(name, device):
+    """A two-terminal subcircuit name (a b) holding a copy of an instance line."""
+    return f".subckt {name} a b\n" + " ".join([device[0], "a", "b"] + device[3:]) + "\n.ends"
 
 
 def wire_loads(path=CHANNEL):
@@ -254,9 +267,25 @@ def shaper(folder, step):
             "compression": 1 - excursions[-1] / (STEPS[-1] * excursions[0]), "noise": terms, "noise_error": error}
 
 
-def feedback(folder):
+def divider(folder):
+    """The pair gate's divider from divider.sp: CA, CB, the gates' capacitance and M22's resistance."""
+    frequency, ac = ac_table(os.path.join(folder, "divider.txt"), ["pg", "ca", "cb"])
+    return gate_divider(frequency, ac["pg"], capacitance(frequency, ac["ca"]), capacitance(frequency, ac["cb"]))
+
+
+def feedback(folder, gate):
+    """The pair, its PZ replica and the leakage mirror; gate is divider()'s, or None where krum_fb has none."""
     frequency, ac = ac_table(os.path.join(folder, "feedback_ac.txt"), ["g"])
-    k_pg, tau_pg = divider_fit(frequency, ac["g"])
+    # the pair's own current must show the divider that pg's ratio gives
+    share, _ = divider_fit(frequency, ac["g"])
+    if gate is None:
+        if share < 1:
+            raise MeasureError(f"the pair's current shows a gate divider (share {share:.4g}) in a krum_fb with no CA")
+        k_pg, tau_pg = 1.0, None
+    else:
+        k_pg, tau_pg = gate["k_pg"], gate["tau_pg"]
+        if abs(share / k_pg - 1) > DIVIDER_AGREE:
+            raise MeasureError(f"the pair's current shares {share:.4g} of pre_hi, pg's ratio {k_pg:.4g}")
 
     lp = read_table(os.path.join(folder, "feedback_lp.txt"), ["time", "i(vin)", "v(lp)"])
     t = lp["time"]
@@ -271,7 +300,7 @@ def feedback(folder):
     gain, pz_offset = scaled_copy(x, sweep["i(vpz)"], centre, scale)
     return {"lp_rest": lp_rest, "tau_lp": tau_lp, "offset": offset, "ik": 2 * amplitude, "centre": centre,
             "veff": scale / 2, "vref": float(np.mean(sweep["v(vref_pre)"])) + centre,
-            "n_pz": gain / amplitude, "i_pz0": pz_offset, "k_pg": k_pg, "tau_pg": tau_pg}
+            "n_pz": gain / amplitude, "i_pz0": pz_offset, "k_pg": k_pg, "tau_pg": tau_pg, "k_pg_pair": share}
 
 
 def lp_rest_first(folder):
@@ -408,8 +437,10 @@ SOURCES = {
     "vref": "feedback_dc.sp: centre of the pair's tanh, above vref_pre",
     "ik": "feedback_dc.sp: twice the tanh's amplitude",
     "veff": "feedback_dc.sp: half the tanh's scale",
-    "k_pg": "feedback_dc.sp: .ac of the pair's current, its high-frequency share (1: flat, no divider)",
-    "tau_pg": "feedback_dc.sp: .ac of the pair's current, its corner",
+    "ca": "divider.sp: CA's copy (krum_fb's own line), Im(I)/w at 0 V",
+    "cb": "divider.sp: CB's copy (krum_fb's own line), Im(I)/w at vref_pre",
+    "c_gate": "divider.sp: .ac of pg over pre_hi, (1 + s R CA) / (1 + s R C): C less CA and CB",
+    "r_pg": "divider.sp: as c_gate, the zero's time constant R CA over CA (M22 at pre_hi's rest)",
     "tau_lp": "feedback_lp.sp: the in current after a 5 mV step of pre_hi",
     "n_pz": "feedback_dc.sp: the PZ current's tanh over the pair's",
     "i_pz0": "feedback_dc.sp: the PZ current's offset",
@@ -440,7 +471,7 @@ SOURCES = {
 }
 
 
-def card(fe, sh, fb, op, fo, su, ls):
+def card(fe, sh, fb, op, fo, su, ls, gate=None):
     cin = op["c_total"] - CHARGE / fe["step"]
     if cin <= 0:
         raise MeasureError(f"the input capacitance less Cf reads {cin:.4g} F")
@@ -456,8 +487,11 @@ def card(fe, sh, fb, op, fo, su, ls):
         "cf": cf, "cin": cin, "vin0": fe["in"], "gbw_pre": total / (2 * math.pi * cf * tau_r), "a_pre": op["a_pre"],
         "a_pf": fe["a_pf"], "v_pf": fe["v_pf"], "r_pf": fe["r_pf"], "k_pf1": ls["k_pf1"], "k_pf2": ls["k_pf2"], "k_pf3": ls["k_pf3"],
         "tau_rest": ls["tau_rest"],
-        "vref": fb["vref"], "ik": fb["ik"], "veff": fb["veff"], "k_pg": fb["k_pg"],
-        "tau_pg": fb["tau_pg"] or 20e-3, "tau_lp": fb["tau_lp"],
+        "vref": fb["vref"], "ik": fb["ik"], "veff": fb["veff"],
+        # no divider: CA 0, the gates on pre_hi; r_pg is then unused
+        "ca": gate["ca"] if gate else 0.0, "cb": gate["cb"] if gate else 0.0,
+        "c_gate": gate["c_gate"] if gate else 0.0, "r_pg": gate["r_pg"] if gate else 1e9,
+        "tau_lp": fb["tau_lp"],
         "n_pz": fb["n_pz"], "i_pz0": fb["i_pz0"],
         "c1": sh["c1"], "tau1": sh["tau1"], "tau2": sh["tau2"], "k_sh": sh["area"] / sh["tau2"],
         "vsh": sh["vsh"], "gbw_sh": sh["gbw"],
@@ -481,8 +515,7 @@ def main():
         raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     if not os.path.isfile(OSDI):
         raise MeasureError(f"{OSDI} is missing: make model")
-    copy = subcircuit_device(netlist, "crrc_shaper", ["pre", "pz"], "cap_mim")
-    c1_copy = ".subckt c1_copy a b\n" + " ".join([copy[0], "a", "b"] + copy[3:]) + "\n.ends"
+    c1_copy = copy_subcircuit("c1_copy", subcircuit_device(netlist, "crrc_shaper", ["pre", "pz"], "cap_mim"))
     wires = wire_loads()
 
     # block runs
@@ -496,8 +529,20 @@ def main():
     run(folder, "follower", {"sho_rest": sh["sho"]}, header, netlist)
     fo = follower(folder)
     run(folder, "feedback_lp", {"in_rest": fe["in"]}, header, netlist)
-    run(folder, "feedback_dc", {"in_rest": fe["in"], "lp_rest": lp_rest_first(folder)}, header, netlist)
-    fb = feedback(folder)
+    lp_rest = lp_rest_first(folder)
+    run(folder, "feedback_dc", {"in_rest": fe["in"], "lp_rest": lp_rest}, header, netlist)
+    # the pair gate's divider, where krum_fb has one: CA pre_hi-pg over CB pg-vss
+    ca = subcircuit_devices(netlist, "krum_fb", ["pre_hi", "pg"], "cap_mim")
+    cb = subcircuit_devices(netlist, "krum_fb", ["pg", "vss"], "cap_mim")
+    if len(ca) > 1 or len(cb) > 1 or len(ca) != len(cb):
+        raise MeasureError(f"krum_fb: {len(ca)} capacitors from pre_hi to pg and {len(cb)} from pg to vss, "
+                           "expected one each or none")
+    gate = None
+    if ca:
+        copies = copy_subcircuit("ca_copy", ca[0]) + "\n" + copy_subcircuit("cb_copy", cb[0])
+        run(folder, "divider", {"in_rest": fe["in"], "lp_rest": lp_rest}, header, netlist, copies)
+        gate = divider(folder)
+    fb = feedback(folder, gate)
     run(folder, "supply", {}, header, netlist)
     su = supply(folder)
     # two at a time, the limit for one bench
@@ -521,7 +566,7 @@ def main():
     heights, times = pulse_heights(channel["time"], channel["v(out)"], [(5e-6, 25000)])
     full, _ = pulse_heights(channel["time"], channel["v(out2)"], [(5e-6, 250000)])
 
-    params, text = card(fe, sh, fb, op, fo, su, ls)
+    params, text = card(fe, sh, fb, op, fo, su, ls, gate)
     with open(os.path.join(folder, "dowsefe_model.spice"), "w", encoding="ascii") as handle:
         handle.write(text + "\n")
     run(folder, "model", {}, header, netlist, text)
@@ -532,8 +577,9 @@ def main():
 
     # figures
     sources = dict(SOURCES)
-    if fb["tau_pg"] is None:
-        sources["tau_pg"] = "feedback_dc.sp: the .ac is flat, no divider; the default, unused"
+    if gate is None:
+        for key in ("ca", "cb", "c_gate", "r_pg"):
+            sources[key] = "krum_fb has no capacitor from pre_hi to pg: no divider" + ("; unused" if key == "r_pg" else "")
     for key, value in params.items():
         show(f"p_{key}", value, sources[key])
     show("step_prehi_mv", fe["step"] * 1e3, "front end, 25,000 e with 1 nA, top within 1 us")
@@ -542,6 +588,10 @@ def main():
     show("tau_f_pair_us", params["cf"] * 4 * fb["veff"] / (fb["ik"] * fb["k_pg"]) * 1e6,
          "Cf over the pair's slope at balance, seen from pre_hi")
     show("ilim_na", fb["ik"] / 2 * 1e9, "pair's current limit, half its tail")
+    show("k_pg", fb["k_pg"], "the pair gate's fast share of pre_hi, ca / (ca + cb + c_gate)")
+    show("k_pg_pair", fb["k_pg_pair"], "feedback_dc.sp: .ac of the pair's current, its high-frequency share, against k_pg")
+    if gate is not None:
+        show("tau_pg_ms", gate["tau_pg"] * 1e3, "pg's return to pre_hi, r_pg (ca + cb + c_gate)")
     show("tau_lp_us", fb["tau_lp"] * 1e6)
     show("rise_ns", fe["rise"] * 1e9, "pre_hi, 10 to 90%")
     show("r_follower_ac", fo["r"], "follower.sp: 1/Re(Y) at out, against r_out")

@@ -31,8 +31,10 @@ module dowsefe(in, out, ibias, en, vdd, vss);
     parameter real vref     = 0.80     from (0:inf);   // pre_hi where the pair is balanced, above vss (V)
     parameter real ik       = 2.0e-9   from (0:inf);   // pair tail at 1 uA bias; the current limit is ik/2 (A)
     parameter real veff     = 0.10     from (0:inf);   // pair's tanh scale: g = ik/(4 veff) (V)
-    parameter real k_pg     = 1        from (0:1];     // pair gate's fast share of pre_hi, CA/(CA+CB); 1 is no divider
-    parameter real tau_pg   = 20e-3    from (0:inf);   // pair gate's return to pre_hi through its resistor (s)
+    parameter real ca       = 0        from [0:inf);   // divider CA, pre_hi to the pair's gate pg; 0 is no divider (F)
+    parameter real cb       = 0        from [0:inf);   // divider CB, pg to vss (F)
+    parameter real c_gate   = 0        from [0:inf);   // pg's own besides CA and CB: the pair's and replica's gates (F)
+    parameter real r_pg     = 5e9      from (0:inf);   // pg's resistor to pre_hi, M22 at rest (Ohm)
     parameter real tau_lp   = 300e-6   from (0:inf);   // low-pass of the leakage mirror (s)
     parameter real n_pz     = 46       from [0:inf);   // PZ replica current over the pair's
     parameter real i_pz0    = 0;                       // PZ replica standing current left by its sink (A)
@@ -69,7 +71,7 @@ module dowsefe(in, out, ibias, en, vdd, vss);
     parameter real si_f     = 0        from [0:inf);   // 1/f current into the summing node, at 1 Hz (A^2/Hz)
     parameter real so_w     = 0        from [0:inf);   // white voltage at the follower (V^2/Hz)
 
-    real c_pre, gm_pre, gm_sh, c_ota, c2, r1, r2;
+    real c_pre, gm_pre, gm_sh, c_ota, c2, r1, r2, k_pg, tau_pg;
     real scale, enable, ik_now, x, u, w, i_fast, i_pair_in, i_mirror, i_pair_lp;
 
     analog begin
@@ -81,6 +83,9 @@ module dowsefe(in, out, ibias, en, vdd, vss);
         r1     = tau1 / c1;
         r2     = k_sh * tau2 / c1;
         c2     = tau2 / r2;
+        // the pair gate's divider: its fast share of pre_hi and its return
+        k_pg   = ca > 0 ? ca / (ca + cb + c_gate) : 1;
+        tau_pg = r_pg * (ca + cb + c_gate);
 
         // bias: ibias is a diode-like load, and every current follows it
         I(ibias, vss) <+ V(ibias, vss) / r_ib;
@@ -101,7 +106,8 @@ module dowsefe(in, out, ibias, en, vdd, vss);
         I(pre_src, pre) <+ V(pre_src, pre) / r_pf;
 
         // pair gate pg: pre_hi less the divider's drop, (1 - k_pg) times pre_hi's
-        // excursion from slow, its low-pass through tau_pg
+        // excursion from slow, its low-pass through tau_pg; the divider's load
+        // on pre_hi is in the fitted gbw_pre
         I(slow, vss) <+ V(slow, vss) - V(pre_hi, vss) + tau_pg * ddt(V(slow, vss));
 
         // Krummenacher pair: tanh in the pg excursion, its tail the limit
