@@ -81,13 +81,16 @@ layout-png: layout
 	done
 
 # outside CI: the records too long for CI, on the model with each corner's card
-# from a model bench run of the same invocation, into doc/records/
+# from a model bench run of the same invocation, into doc/records/;
+# RECORDS_FLAGS=--schematic runs every block as schematic while the drawn
+# cells lag it
+RECORDS_FLAGS ?=
 .PHONY: inl-record rate-record
 inl-record: setup netlist layout model
-	$(PYTHON) tools/records.py inl
+	$(PYTHON) tools/records.py inl $(RECORDS_FLAGS)
 
 rate-record: setup netlist layout model
-	$(PYTHON) tools/records.py rate
+	$(PYTHON) tools/records.py rate $(RECORDS_FLAGS)
 
 # outside CI: each block's shortest bench at the crossings, into doc/crossings.md
 crossings: setup netlist layout model

@@ -75,7 +75,22 @@ def test_commit_name(records, monkeypatch):
     assert records.commit_name().endswith("with uncommitted changes")
 
 
+def test_schematic_flag(records, monkeypatch):
+    # every signoff run of the record takes --schematic, and the record says so; none without it
+    for name in ("MODEL_COMMAND", "INL_BENCH", "BURST_BENCH", "PARTS", "MAKE_FLAGS"):
+        monkeypatch.setattr(records, name, getattr(records, name))
+    monkeypatch.setattr(records, "changes", lambda: "")
+    monkeypatch.setattr(records, "inl_record", lambda: 0)
+    assert records.main(["inl"]) == 0
+    assert "--schematic" not in records.MODEL_COMMAND + records.INL_BENCH + records.BURST_BENCH
+    assert records.main(["inl", "--schematic"]) == 0
+    for command in (records.MODEL_COMMAND, records.INL_BENCH, records.BURST_BENCH):
+        assert command.count("--schematic") == 1
+    assert records.PARTS == records.SCHEMATIC_PARTS and "--schematic" in records.MAKE_FLAGS
+
+
 def test_usage(records):
     assert records.main([]) == 2
     assert records.main(["burst-post", "--short"]) == 2
+    assert records.main(["burst-post", "--schematic"]) == 2
     assert records.main(["nothing"]) == 2

@@ -153,7 +153,9 @@ uses the .model cards of that run. `make inl-record` gives the INL from 1,000
 to 250,000 e at 60 charges. `make rate-record` gives the gain and baseline
 against a Poisson rate of 25,000 e charges from 1 to 200 kHz. Each checks one
 point against the transistor channel at tt; the rate's transistor burst is the
-bench `rate_burst` of `records/dowsefe.toml`. Each takes about ten minutes.
+bench `rate_burst` of `records/dowsefe.toml`. Each takes about ten minutes. With
+`RECORDS_FLAGS=--schematic` every block runs as schematic, in the model bench
+and the transistor checks alike, while the drawn cells lag the schematic.
 
 The project needs, besides Python 3 (numpy, scipy, pytest, matplotlib,
 installed by `make`): ngspice, xschem, Magic, netgen, KLayout, OpenVAF, the
@@ -256,7 +258,9 @@ the channel's pins (`in out ibias en vdd vss`), compiled by OpenVAF (`make
 model`, into `build/model/dowsefe.osdi`) and loaded by ngspice with
 `pre_osdi`. It holds no events. The preamplifier is a transconductor with one
 pole that integrates onto Cf. The Krummenacher pair is a tanh of the `pre_hi`
-excursion whose tail sets the current limit, its `in`-side current is mirrored
+excursion whose tail sets the current limit, its gate `pg` taking CA / (CA +
+CB + the gates) of a fast change of `pre_hi` and returning to it through M22's
+resistance, its `in`-side current is mirrored
 back through a first-order low-pass (the leakage loop), and the PZ replica is a
 scaled copy of the pair's current into `pz`. The shaper is C1 with R1 into an
 OTA with R2 // C2, the `pre` follower has its gain, level and output
@@ -269,7 +273,9 @@ The signoff bench `model` (`python3 -m dowsefe.characterise`, decks in
 `benches/model/`) finds the parameters at each corner from block runs on that
 corner's netlist, csa_preamp and krum_fb extracted: the front end (csa_preamp
 with krum_fb in its loop) on 25,000 e with 1 nA, the feedback pair swept with
-its mirror held and stepped with its low-pass free, and the shaper with the
+its mirror held and stepped with its low-pass free, its gate divider (copies
+of CA and CB, and `pg` over `pre_hi` in an .ac of the block, whose doublet
+gives M22's resistance and the gates' capacitance), and the shaper with the
 output follower on two steps. It then runs the model and the transistor
 channel on 25,000 e and prints `agree_pct` with every parameter (`p_NAME`),
 the front end's tau_f, the pair's current limit, the shaper's time constants
