@@ -306,7 +306,10 @@ def mirror_fit(t, current, t_step, t_from, share=1.0, tau_pg=None):
     if span <= 0:
         raise MeasureError("mirror fit: the current is flat")
     unit = float(s[-1])
-    _, guess, _ = decay_fit(t, current, t_from)
+    # from a third of the span, as decay_fit starts: with the gate's slow
+    # return in it the current is no single exponential, so no decay's
+    # residual is asked of the guess (at ff_rc_high it missed by 2.3%)
+    guess = unit / 3
 
     def model(x, offset, amplitude, tau):
         return _mirror(x * unit, offset, amplitude, tau * unit, share, tau_pg)

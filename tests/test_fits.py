@@ -219,6 +219,12 @@ def test_mirror_fit_known():
     assert mirror_fit(t, mirror_current(t, 1, 1, 385e-6), 50e-6, 100e-6) == pytest.approx(385e-6, rel=5e-3)
     found = mirror_fit(t, mirror_current(t, 1 / 7, 20e-3, 385e-6), 50e-6, 100e-6, 1 / 7, 20e-3)
     assert found == pytest.approx(385e-6, rel=5e-3)
+    # a slower gate (ff_rc_high's 0.14 and 20.7 ms), where one exponential misses by over 2%:
+    # the fit still finds the mirror
+    slow = mirror_current(t, 0.1415, 20.7e-3, 293e-6)
+    with pytest.raises(MeasureError):
+        decay_fit(t, slow, 100e-6)
+    assert mirror_fit(t, slow, 50e-6, 100e-6, 0.1415, 20.7e-3) == pytest.approx(293e-6, rel=5e-3)
     # read as no divider, the slow gate would pass for a mirror that is far off
     assert abs(mirror_fit(t, mirror_current(t, 1 / 7, 20e-3, 385e-6), 50e-6, 100e-6) / 385e-6 - 1) > 0.1
 

@@ -446,3 +446,25 @@ grid of breakpoints every 20 ns over each charge's first 3 us
 (`spice/time_grid.spice`), which brings the peak within 0.02% of a run with
 20 ns steps; at ss_cold the overload bench gave the same return (509.5 us)
 with 0.1 us steps.
+
+## 42. Records stopped by the drawn feedback block
+
+`make inl-record` on commit 97b48ac stopped at every corner before any deck
+ran: the records run the model bench and the transistor checks on the drawn
+core, and the drawn krum_fb has neither the gate divider nor the new port
+`clamp` ("the port clamp has no label on a drawn shape of the top cell").
+Fix, until the layout is redrawn: `make inl-record RECORDS_FLAGS=--schematic`
+(and rate-record) runs every signoff run of a record on the schematic, and
+the record says so.
+
+## 43. Model bench stopped at ff_rc_high by the mirror fit's first guess
+
+With the gate divider in the schematic, the model bench stopped at
+ff_rc_high (records' run of commit 0fa9c9a, schematic): the leakage mirror's
+fit took its first guess from a single exponential fitted to the in-side
+current after the 5 mV step, and that fit refuses a residual over 2% of the
+span. Here pg's return (20.7 ms) bends the current enough that one
+exponential misses by 2.3%. The guess is now a third of the span, as the
+exponential fit itself starts, and only the mirror fit, which holds the
+gate's return, is judged by its residual: tau_lp 293 us at ff_rc_high, and at
+tt, ss_cold, ss_hot and ff_hot the same figures as before to four digits.
