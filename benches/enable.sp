@@ -6,30 +6,53 @@ enable: a 2 us low glitch on en, then 25,000 e probes, 1 nA
 .include ../spice/nip_sensor.spice
 .include ../spice/time_grid.spice
 
+* The channel powers up in the run, as in the startup bench: en rises at
+* t_en, bias_gen's clamp holds the feedback's divider shorted (pg on pre_hi)
+* until 4.5 to 6 ms later, and the reference charge comes at t_on, where the
+* startup bench reads the running gain at every corner. An operating point
+* solved with en high is not used: Newton, gmin and source stepping fail on
+* the divider node at some decks (enable, tt), and the 5 ms transient that
+* then stands in leaves pg 10 to 385 mV off pre_hi, a gap its pA resistor
+* takes seconds to close (doc/failures.md, failure 42).
+.param t_en=10u t_on=9m
 * A 25,000 e charge gives the running gain, then en falls for t_low, then
-* 25,000 e probes; the post reads these times from enable_params.txt. The run
-* ends once the return is shown at the slowest corner. A start-up clamp that
-* en re-arms holds the channel for its own time after en rises: t_end and the
-* probes must then lie past the clamp's release.
-.param t_ref=5u t_event=30u t_low=2u t_edge=10n
-.param t_probe1=330u t_probe2=930u t_probe3=1230u t_probe4=1430u t_end=1500u
+* 25,000 e probes; the post reads these times from enable_params.txt.
+* The glitch resets bias_gen's delay: its clamp output rises with en low and
+* shorts the feedback's gate divider (pg to pre_hi) until it releases some
+* 4.5 to 6 ms after en rises again (startup bench, every corner). Probes 1 to
+* 3 fall in the return with the divider shorted; probe 4 falls after the
+* release at the fast corners and before it at the slow ones; probes 5 and 6
+* fall after it at every corner, 6 some 1.4 ms after it at ss_cold, in the
+* dip of pre_hi that the release leaves. The run ends 100 us after probe 6.
+*
+* While en is low, bias_gen turns every bias off and holds vref_pre and
+* vref_sh at the rails, so the preamp's pair and its sinks stop: `in`, fed
+* by the sensor's 1 nA and no longer by the feedback, rises; measured on this
+* deck (post: in_low_max_v, in_low_end_v against in at rest): see the rows'
+* comments in signoff/dowsefe.toml.
+.param t_ref={t_on+5u} t_event={t_on+30u} t_low=2u t_edge=10n
+.param t_probe1={t_event+300u} t_probe2={t_event+900u} t_probe3={t_event+1400u} t_probe4={t_event+4970u}
+.param t_probe5={t_event+6470u} t_probe6={t_event+7370u} t_end={t_event+7470u}
 * the largest time step, coarse on the slow return; 0.5 us let pre_hi wander
 * off rest after the en glitch at ff_hot, where 0.25 and 0.1 us agree (enable bench)
 .param t_max=0.2u
 
 .csparam t_ref={t_ref}
+.csparam t_en={t_en}
 .csparam t_event={t_event}
 .csparam t_event_end={t_event+t_edge+t_low}
 .csparam t_probe1={t_probe1}
 .csparam t_probe2={t_probe2}
 .csparam t_probe3={t_probe3}
 .csparam t_probe4={t_probe4}
+.csparam t_probe5={t_probe5}
+.csparam t_probe6={t_probe6}
 .csparam t_end={t_end}
 .csparam t_max={t_max}
 
 Vdd vdd 0 {vdd}
-* enable through a driver's resistance: low from t_event for t_low
-Ven en_src 0 pwl(0 {vdd} {t_event} {vdd} {t_event+t_edge} 0 {t_event+t_edge+t_low} 0
+* enable through a driver's resistance: rising at t_en, low from t_event for t_low
+Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+10n} {vdd} {t_event} {vdd} {t_event+t_edge} 0 {t_event+t_edge+t_low} 0
 + {t_event+2*t_edge+t_low} {vdd})
 Ren en_src en 1k
 Ib 0 ibias 1u
@@ -37,9 +60,11 @@ Rb ibias 0 100meg
 
 Xs in sens nip_sensor leak=1n q1=25000 t1={t_ref}
 + q3=25000 t3={t_probe1} q4=25000 t4={t_probe2} q5=25000 t5={t_probe3} q6=25000 t6={t_probe4}
++ q7=25000 t7={t_probe5} q8=25000 t8={t_probe6}
 Vs sens 0 0
 Xc in out ibias en vdd 0 dowsefe_channel
 Cl out 0 1p
+
 
 * time points over the reference and each probe
 Xg0 0 time_grid at={t_ref}
@@ -47,21 +72,28 @@ Xg1 0 time_grid at={t_probe1}
 Xg2 0 time_grid at={t_probe2}
 Xg3 0 time_grid at={t_probe3}
 Xg4 0 time_grid at={t_probe4}
+Xg5 0 time_grid at={t_probe5}
+Xg6 0 time_grid at={t_probe6}
 
 .save v(out) i(vs) v(in) v(en) v(vdd) v(xc.pre_hi) v(xc.sho) v(xc.xopen.vref_pre) v(xc.xopen.vref_sh)
+* the start-up clamp of the feedback's gate divider and the divider node
+.save v(xc.xopen.clamp) v(xc.xopen.xfb.pg)
 
 .control
 set wr_singlescale
 set wr_vecnames
 set num_threads=1
 echo "t_ref = $&t_ref" > enable_params.txt
+echo "t_en = $&t_en" >> enable_params.txt
 echo "t_event = $&t_event" >> enable_params.txt
 echo "t_event_end = $&t_event_end" >> enable_params.txt
 echo "t_probe1 = $&t_probe1" >> enable_params.txt
 echo "t_probe2 = $&t_probe2" >> enable_params.txt
 echo "t_probe3 = $&t_probe3" >> enable_params.txt
 echo "t_probe4 = $&t_probe4" >> enable_params.txt
+echo "t_probe5 = $&t_probe5" >> enable_params.txt
+echo "t_probe6 = $&t_probe6" >> enable_params.txt
 tran $&t_max $&t_end
-wrdata enable.txt v(out) i(vs) v(in) v(en) v(vdd) v(xc.pre_hi) v(xc.sho) v(xc.xopen.vref_pre) v(xc.xopen.vref_sh)
+wrdata enable.txt v(out) i(vs) v(in) v(en) v(vdd) v(xc.pre_hi) v(xc.sho) v(xc.xopen.vref_pre) v(xc.xopen.vref_sh) v(xc.xopen.clamp) v(xc.xopen.xfb.pg)
 .endc
 .end

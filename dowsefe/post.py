@@ -19,6 +19,7 @@ from dowsefe.table import read_params, read_point
 from dowsefe.linear import mim_capacitance, ramp_transconductance
 from dowsefe.noise import contributions, largest, noise_part, read_raw
 from dowsefe.rest import quiet_figures, rest_figures
+from dowsefe.divider import release_time
 from dowsefe.tracking import step_ratio
 
 ELECTRON = 1.602177e-19
@@ -349,11 +350,15 @@ BIAS_BAND = 2e-3
 
 
 def startup(folder):
+    params = read_params(os.path.join(folder, "startup_params.txt"), ["t_en", "t_charge"])
     names = ["time", "v(outr)", "v(oute)", "v(outs)", "i(vse)", "v(xcr.vtune)", "v(xce.vtune)", "v(xcs.vtune)"]
     names += [f"v(xc{channel}.xopen.{node})" for node in BIAS_NODES for channel in "res"]
+    names += [f"v(xc{channel}.{node})" for node in CLAMP_NODES for channel in "res"] + ["v(vdds)"]
     data = read_table(os.path.join(folder, "startup.txt"), names)
     t = data["time"]
-    charge = 9e-3
+    charge = params["t_charge"]
+    if not 0 < params["t_en"] < charge < t[-1]:
+        raise MeasureError("startup: times not in order: en rising, charge, end of the record")
     check_leakage(float(np.mean(data["i(vse)"][(t > charge - 0.1e-3) & (t < charge)])))
     reference = data["v(outr)"]
     band = 0.02 * 0.4
@@ -369,6 +374,7 @@ def startup(folder):
         heights, times = pulse_heights(t, data[f"v(out{channel})"], [(charge, 25000)])
         show("gain_mv_fc", gain_mv_fc(heights[25000], 25000), label)
         show("tpeak_us", (times[25000] - charge) * 1e6, label)
+        clamp_release(data, channel, label, params["t_en"], charge)
         for node in BIAS_NODES:
             difference = data[f"v(xc{channel}.xopen.{node})"] - data[f"v(xcr.xopen.{node})"]
             figure = f"settle_{node.split('.')[-1]}_ms"
@@ -381,6 +387,64 @@ def startup(folder):
             show(figure, node_settle * 1e3, f"{label}, within {BIAS_BAND * 1e3:g} mV of the running channel")
     if unsettled:
         raise MeasureError("bias nodes not settled before the charge: " + ", ".join(unsettled))
+
+
+# the start-up clamp of the feedback's gate divider: bias_gen's clamp output,
+# krum_fb's divider node pg and pre_hi, as named in the channel
+CLAMP_NODES = ["xopen.clamp", "xopen.xfb.pg", "pre_hi"]
+# pre_hi counts as settled at the release once within this of its value there;
+# the release itself moves pg against pre_hi by about 0.7 mV (tt)
+CLAMP_SETTLED_BAND = 0.2e-3
+# pg - pre_hi is read this long after the clamp falls through half the supply,
+# once the clamp device is off (the clamp output falls in about 1 us)
+PG_STEP_AFTER = 5e-6
+# the settled pre_hi: its mean over this span before the charge, the end of the quiet run
+SETTLED_SPAN = 50e-6
+
+
+def clamp_release(data, channel, label, t_en, charge):
+    """Print the clamp's release after en starts rising and pre_hi and pg against it.
+
+    The settled pre_hi is pre_hi at the end of the run: its mean over the
+    SETTLED_SPAN before the charge. That still holds the tail of the release's
+    own disturbance, so the running channel's pre_hi is printed beside it.
+    """
+    t = data["time"]
+    clamp = data[f"v(xc{channel}.xopen.clamp)"]
+    pre_hi = data[f"v(xc{channel}.pre_hi)"]
+    pg = data[f"v(xc{channel}.xopen.xfb.pg)"]
+    vdd = float(data["v(vdds)"][-1])
+    release = release_time(t, clamp, t_en, charge, vdd / 2)
+    at = t_en + release
+    if at + PG_STEP_AFTER + SETTLED_SPAN > charge:
+        raise MeasureError(f"{label}: the clamp releases {(charge - at) * 1e6:.0f} us before the charge")
+    show("release_ms", release * 1e3, f"{label}, clamp through {vdd / 2:.2f} V, after en starts rising")
+    end = (t >= charge - SETTLED_SPAN) & (t < charge)
+    settled = float(np.mean(pre_hi[end]))
+    running = float(np.mean(data["v(xcr.pre_hi)"][end]))
+    before = t < at
+    # the last sample before the release, not yet moved by it
+    at_release = float(pre_hi[before][-1])
+    show("prehi_release_mv", (at_release - settled) * 1e3,
+         f"{label}, pre_hi at the release less pre_hi at the end of the run ({settled:.5f} V); "
+         f"less the running channel's pre_hi: {(at_release - running) * 1e3:+.3f} mV")
+    held = settle_time(np.append(t[before], at), np.append(pre_hi[before], at_release), t_en, at_release,
+                       CLAMP_SETTLED_BAND)
+    show("prehi_margin_ms", (release - held) * 1e3,
+         f"{label}, pre_hi within {CLAMP_SETTLED_BAND * 1e3:g} mV of its value at the release for this long before it")
+    step = float(np.interp(at + PG_STEP_AFTER, t, pg - pre_hi))
+    show("pg_step_mv", step * 1e3, f"{label}, pg - pre_hi {PG_STEP_AFTER * 1e6:g} us after the release")
+    after = (t >= at) & (t < charge)
+    offset = (pg - pre_hi)[after]
+    worst = int(np.argmax(np.abs(offset)))
+    show("pg_offset_max_mv", offset[worst] * 1e3,
+         f"{label}, largest pg - pre_hi after the release, {(t[after][worst] - at) * 1e3:.2f} ms after it")
+    dip = pre_hi[after] - at_release
+    worst = int(np.argmax(np.abs(dip)))
+    show("prehi_dip_mv", dip[worst] * 1e3,
+         f"{label}, largest move of pre_hi after the release, {(t[after][worst] - at) * 1e3:.2f} ms after it")
+    moved = np.abs(data[f"v(out{channel})"][after] - data["v(outr)"][after])
+    show("out_release_mv", float(np.max(moved)) * 1e3, f"{label}, largest |out - running out| from the release to the charge")
 
 
 LINEAR_CHANNEL = [("1 nA", rest_nodes("xc1", "in1", "out1"))]
@@ -467,34 +531,65 @@ def mismatch(folder):
 
 # ---- overload, enable glitch and leakage step ----------------------------------
 EVENT_CHANNEL = [("1 nA", rest_nodes("xc", "in", "out"))]
+# bias_gen's start-up clamp output and the feedback's divider node
+CLAMP_COLUMNS = ["v(xc.xopen.clamp)", "v(xc.xopen.xfb.pg)"]
+# pg against pre_hi at rest: 6 uV at tt; the clamp's release moves it by about 1 mV
+DIVIDER_REST = 2e-3
 PROBE_ELECTRONS = 25000
 # a probe's own pulse is back within 2% FS in under 5 us; the return is not judged over it
 PROBE_WINDOW = 10e-6
 # the record must show the channel back for this long
 RETURN_SHOWN = 50e-6
+# the channel at rest over this span before the reference charge (the decks
+# power the channel up first: the record before it is its start-up)
+QUIET_SPAN = 4e-6
 
 
 def event_record(folder, stem, extra=()):
     """(params, data, probes) of an event bench: its times, its record and its probe times in order."""
     params = read_params(os.path.join(folder, stem + "_params.txt"), ["t_ref", "t_event", "t_probe1"])
     probes = sorted(value for key, value in params.items() if key.startswith("t_probe"))
-    names = ["time", "v(out)", "i(vs)"] + rest_columns(EVENT_CHANNEL) + list(extra)
+    names = ["time", "v(out)", "i(vs)"] + rest_columns(EVENT_CHANNEL) + CLAMP_COLUMNS + list(extra)
     data = read_table(os.path.join(folder, stem + ".txt"), sorted(set(names)))
     if not params["t_ref"] < params["t_event"] < probes[0]:
         raise MeasureError(f"{stem}: times not in order: reference, event, probes")
     return params, data, probes
 
 
+def clamp_off(data, start, stop, what):
+    """Fail if bias_gen's start-up clamp is above half the supply anywhere in [start, stop]."""
+    t = data["time"]
+    inside = (t >= start) & (t <= stop)
+    vdd = float(np.mean(data["v(vdd)"]))
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no record from {start:g} to {stop:g} s")
+    highest = float(np.max(data[CLAMP_COLUMNS[0]][inside]))
+    if highest > vdd / 2:
+        raise MeasureError(f"the start-up clamp reaches {highest:.3g} V {what}: the divider is shorted, "
+                           "not the running channel")
+    return highest
+
+
 def event_return(data, params, probes, what):
-    """Print the time back within 2% FS after the event and the probe gains; return the time back.
+    """Print the time back within 2% FS after the event and the probe gains; return the time back and
+    each probe's gain against the running gain (%).
 
     The running gain is the reference charge's, before the event; full scale is
     that gain times 250,000 e.
     """
     t, v = data["time"], data["v(out)"]
     reference, event = params["t_ref"], params["t_event"]
-    check_rest(data, EVENT_CHANNEL, 1e-6, reference - 0.1e-6)
-    check_leakage(float(np.mean(data["i(vs)"][(t >= reference / 4) & (t < reference)])))
+    quiet_start = reference - QUIET_SPAN
+    check_rest(data, EVENT_CHANNEL, quiet_start, reference - 0.1e-6)
+    clamp_off(data, quiet_start, event, f"before the {what}")
+    # the divider at rest: pg on pre_hi (its resistor closes a gap at pA, seconds a volt)
+    quiet = (t >= quiet_start) & (t < reference - 0.1e-6)
+    gap = float(np.max(np.abs(data[CLAMP_COLUMNS[1]][quiet] - data["v(xc.pre_hi)"][quiet])))
+    show("pg_rest_mv", gap * 1e3, "largest |pg - pre_hi| before the reference charge")
+    if gap > DIVIDER_REST:
+        raise MeasureError(f"pg is {gap * 1e3:.1f} mV from pre_hi at rest (limit {DIVIDER_REST * 1e3:g} mV): "
+                           "the divider is not at its operating point")
+    check_leakage(float(np.mean(data["i(vs)"][(t >= quiet_start) & (t < reference)])))
     height = pulse_heights(t, v, [(reference, PROBE_ELECTRONS)])[0][PROBE_ELECTRONS]
     if height <= 0:
         raise MeasureError("the reference pulse has the wrong polarity")
@@ -514,7 +609,7 @@ def event_return(data, params, probes, what):
     back = return_time(t, v, event, base, 0.02 * full_scale, windows, RETURN_SHOWN)
     show("back_us", back * 1e6, f"from the {what} until out stays within 2% FS of its baseline {base:.4f} V")
 
-    after = []
+    after, ratios = [], []
     for index, probe in enumerate(probes, start=1):
         end = min(probe + PROBE_WINDOW, t[-1])
         local = baseline(t, v, probe, BASELINE_SPAN)
@@ -523,18 +618,20 @@ def event_return(data, params, probes, what):
         state = "back" if probe >= event + back else "not yet back"
         show("probe_gain_pct", ratio, f"probe {index}, {(probe - event) * 1e6:.0f} us after the {what}, {state}, "
              f"baseline {(local - base) / full_scale * 100:+.2f}% FS")
+        ratios.append(ratio)
         if probe >= event + back:
             after.append(ratio - 100)
     if not after:
         raise MeasureError(f"no probe after the return ({back * 1e6:.1f} us): the gain once back is not shown")
     worst = max(after, key=abs)
     show("gain_back_pct", abs(worst), f"largest change of a probe's gain once back ({worst:+.3f}%)")
-    return back
+    return back, ratios
 
 
 def overload(folder):
     params, data, probes = event_record(folder, "overload")
     event_return(data, params, probes, "overload")
+    clamp_off(data, params["t_event"], data["time"][-1], "after the overload")
 
 
 def enable(folder):
@@ -553,20 +650,78 @@ def enable(folder):
     show("in_low_max_v", float(np.max(data["v(in)"][glitch])), f"in while en is low, from {rest_in:.4f} V at rest")
     show("in_low_end_v", float(np.interp(low[1], t, data["v(in)"])), "in as en rises")
     show("out_low_min_v", float(np.min(data["v(out)"][glitch])), "out while en is low")
-    event_return(data, params, probes, "glitch")
+    back, ratios = event_return(data, params, probes, "glitch")
+    glitch_release(data, params, probes, back, ratios)
+
+
+# the baseline of out on either side of the clamp's release: its mean over this span
+RELEASE_SPAN = 20e-6
+
+
+def glitch_release(data, params, probes, back, ratios):
+    """Print the clamp's release after en rises again and what it does to out's baseline and the gain.
+
+    The glitch re-arms bias_gen's delay, so the divider is shorted (pg on
+    pre_hi) until the release. The baseline before the release is out's mean
+    over RELEASE_SPAN before it; every sample after it, probe windows left
+    out, is judged against that. Probes after the return are sorted into
+    those with the divider shorted and those after the release; each group
+    must hold at least one.
+    """
+    t, v = data["time"], data["v(out)"]
+    rise = params["t_event_end"]
+    vdd = float(np.mean(data["v(vdd)"]))
+    clamp = data[CLAMP_COLUMNS[0]]
+    if float(np.max(clamp[(t >= params["t_event"]) & (t <= rise)])) < vdd / 2:
+        raise MeasureError("the clamp does not rise while en is low: the glitch did not re-arm it")
+    release = release_time(t, clamp, rise, t[-1], vdd / 2)
+    at = rise + release
+    show("release_ms", release * 1e3, f"clamp through {vdd / 2:.2f} V after en rises again")
+    for probe in probes:
+        if at - PROBE_WINDOW < probe < at + RELEASE_SPAN:
+            raise MeasureError(f"the probe at {probe * 1e6:.0f} us falls on the release at {at * 1e6:.0f} us")
+    before = (t >= at - RELEASE_SPAN) & (t < at)
+    if np.count_nonzero(before) < 3:
+        raise MeasureError("fewer than 3 samples before the release")
+    base = float(np.mean(v[before]))
+    judged = t >= at
+    for probe in probes:
+        judged &= ~((t >= probe) & (t <= probe + PROBE_WINDOW))
+    if np.count_nonzero(judged) < 3 or t[-1] < at + RETURN_SHOWN:
+        raise MeasureError(f"the record ends {(t[-1] - at) * 1e6:.0f} us after the release: its effect is not shown")
+    full_scale = pulse_heights(t, v, [(params["t_ref"], PROBE_ELECTRONS)])[0][PROBE_ELECTRONS] * 250000 / PROBE_ELECTRONS
+    moved = v[judged] - base
+    worst = int(np.argmax(np.abs(moved)))
+    show("release_out_mv", moved[worst] * 1e3,
+         f"largest move of out from its baseline before the release ({base:.4f} V), probes left out, "
+         f"{(t[judged][worst] - at) * 1e3:.2f} ms after it, {moved[worst] / full_scale * 100:+.3f}% FS")
+    after = (t >= at) & (t <= min(at + 2e-3, t[-1]))
+    offset = (data[CLAMP_COLUMNS[1]] - data["v(xc.pre_hi)"])[after]
+    worst = int(np.argmax(np.abs(offset)))
+    show("release_pg_mv", offset[worst] * 1e3, "largest pg - pre_hi in the 2 ms after the release")
+    shorted = [ratio - 100 for probe, ratio in zip(probes, ratios) if rise + back <= probe < at]
+    released = [ratio - 100 for probe, ratio in zip(probes, ratios) if probe >= at]
+    if not shorted or not released:
+        raise MeasureError(f"{len(shorted)} probes once back with the divider shorted and {len(released)} after "
+                           "the release: each must have at least one")
+    worst = max(shorted, key=abs)
+    show("gain_shorted_pct", abs(worst), f"largest change of a probe's gain once back, divider shorted ({worst:+.3f}%)")
+    worst = max(released, key=abs)
+    show("gain_released_pct", abs(worst), f"largest change of a probe's gain after the release ({worst:+.3f}%)")
 
 
 def leakstep(folder):
     params, data, probes = event_record(folder, "leakstep")
     t = data["time"]
     # the step's size from the sensor's current, before it and at the end of the record
-    before = float(np.mean(data["i(vs)"][(t >= params["t_ref"] / 4) & (t < params["t_ref"])]))
+    before = float(np.mean(data["i(vs)"][(t >= params["t_ref"] - QUIET_SPAN) & (t < params["t_ref"])]))
     late = float(np.mean(data["i(vs)"][t >= t[-1] - 10e-6]))
     step = late - before
     if abs(step - params["step"]) > 0.02 * params["step"]:
         raise MeasureError(f"the leakage steps by {step * 1e9:.4g} nA, not {params['step'] * 1e9:.4g} nA within 2%")
     show("step_na", step * 1e9, "sensor leakage step")
-    back = event_return(data, params, probes, "step")
+    back, _ = event_return(data, params, probes, "step")
+    clamp_off(data, params["t_event"], t[-1], "after the step")
     base = baseline(t, data["v(out)"], params["t_event"], BASELINE_SPAN)
     show("shift_mv", (baseline(t, data["v(out)"], t[-1], BASELINE_SPAN) - base) * 1e3,
          f"out at the end against before the step ({back * 1e6:.0f} us back)")

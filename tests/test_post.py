@@ -412,9 +412,31 @@ def startup_record(t, late_node=None, late=None, late_tune=0.0):
     for level, node in enumerate(post.BIAS_NODES):
         for channel in "res":
             columns[f"v(xc{channel}.xopen.{node})"] = np.full_like(t, 0.5 + 0.05 * level)
+    columns.update(clamp_columns(t))
     if late_node is not None:
         columns[late_node] = columns[late_node] + late
     return columns
+
+
+def clamp_columns(t, release=5e-3, approach=0.3e-3, step=0.5e-3, tail=1.7e-3, settled=0.95):
+    # en rising at 10 us; the clamp falls `release` after it. pre_hi falls from 1.8 V to `settled`
+    # with `approach`; at the release pg steps by `step` over pre_hi and pre_hi by -step, both
+    # decaying with `tail`. The running channel rests at `settled` with pg on pre_hi.
+    columns = {"v(vdds)": np.where(t < 10e-6, 0.0, 1.8), "v(xcr.xopen.clamp)": np.zeros_like(t),
+               "v(xcr.xopen.xfb.pg)": np.full_like(t, settled), "v(xcr.pre_hi)": np.full_like(t, settled)}
+    at = 10e-6 + release
+    pre_hi = settled + (1.8 - settled) * np.exp(-np.clip(t - 10e-6, 0, None) / approach)
+    decay = np.where(t >= at, np.exp(-np.clip(t - at, 0, None) / tail), 0.0)
+    for channel in "es":
+        columns[f"v(xc{channel}.xopen.clamp)"] = np.where((t >= 10e-6) & (t < at), 1.8, 0.0)
+        columns[f"v(xc{channel}.pre_hi)"] = pre_hi - step * decay
+        columns[f"v(xc{channel}.xopen.xfb.pg)"] = pre_hi
+    return columns
+
+
+def write_startup(folder, columns):
+    write(folder / "startup.txt", columns)
+    (folder / "startup_params.txt").write_text("t_en = 1E-05\nt_charge = 9E-03\n")
 
 
 def test_startup_settle_against_reference(tmp_path, capsys):
@@ -422,7 +444,7 @@ def test_startup_settle_against_reference(tmp_path, capsys):
     tail = np.where(t > 10e-6, 0.3 * np.exp(-(t - 10e-6) / 0.5e-3), 0.0)
     columns = startup_record(t, "v(xcs.xopen.vref_pre)", -tail, late_tune=-0.8)
     columns["v(oute)"] = columns["v(outr)"] + tail
-    write(tmp_path / "startup.txt", columns)
+    write_startup(tmp_path, columns)
     post.startup(str(tmp_path))
     values = figures(capsys.readouterr().out)
     # 0.3 exp(-t/0.5 ms) falls under 8 mV at 0.5 ms * ln(37.5)
@@ -440,14 +462,14 @@ def test_startup_that_never_settles_fails(tmp_path):
     t = np.arange(0, 9.03e-3, 0.5e-6)
     columns = startup_record(t)
     columns["v(oute)"] = columns["v(outr)"] + 0.3
-    write(tmp_path / "startup.txt", columns)
+    write_startup(tmp_path, columns)
     with pytest.raises(MeasureError):
         post.startup(str(tmp_path))
 
 
 def test_startup_with_a_bias_node_off_fails(tmp_path, capsys):
     t = np.arange(0, 9.03e-3, 0.5e-6)
-    write(tmp_path / "startup.txt", startup_record(t, "v(xce.xopen.nsink)", 0.05))
+    write_startup(tmp_path, startup_record(t, "v(xce.xopen.nsink)", 0.05))
     with pytest.raises(MeasureError, match="nsink"):
         post.startup(str(tmp_path))
     # every other figure is still printed
@@ -460,7 +482,7 @@ def test_startup_without_bias_nodes_fails(tmp_path):
     t = np.arange(0, 9.03e-3, 0.5e-6)
     columns = startup_record(t)
     del columns["v(xcr.xopen.pb)"]
-    write(tmp_path / "startup.txt", columns)
+    write_startup(tmp_path, columns)
     with pytest.raises(MeasureError, match="pb"):
         post.startup(str(tmp_path))
 
@@ -469,7 +491,7 @@ def test_startup_with_a_stuck_tune_loop_fails(tmp_path):
     t = np.arange(0, 9.03e-3, 0.5e-6)
     record = startup_record(t)
     record["v(xce.vtune)"] = np.zeros_like(t)
-    write(tmp_path / "startup.txt", record)
+    write_startup(tmp_path, record)
     with pytest.raises(MeasureError):
         post.startup(str(tmp_path))
 
@@ -477,8 +499,66 @@ def test_startup_with_a_stuck_tune_loop_fails(tmp_path):
 def test_startup_without_vtune_fails(tmp_path):
     record = startup_record(np.arange(0, 9.03e-3, 0.5e-6))
     del record["v(xcs.vtune)"]
-    write(tmp_path / "startup.txt", record)
+    write_startup(tmp_path, record)
     with pytest.raises(MeasureError, match="xcs.vtune"):
+        post.startup(str(tmp_path))
+
+
+@pytest.mark.parametrize("step", [0.5e-3, -0.5e-3])
+def test_startup_clamp_release_known_answer(tmp_path, capsys, step):
+    t = np.arange(0, 9.03e-3, 0.5e-6)
+    record = startup_record(t)
+    record.update(clamp_columns(t, step=step))
+    write_startup(tmp_path, record)
+    post.startup(str(tmp_path))
+    values = figures(capsys.readouterr().out)
+    assert values["release_ms"] == pytest.approx([5.0, 5.0], abs=1e-3)
+    # pg - pre_hi 5 us after the release: step exp(-5 us / 1.7 ms)
+    assert values["pg_step_mv"] == pytest.approx([step * 1e3 * np.exp(-5e-6 / 1.7e-3)] * 2, rel=1e-3)
+    assert values["pg_offset_max_mv"] == pytest.approx([step * 1e3] * 2, rel=1e-3)
+    assert values["prehi_dip_mv"] == pytest.approx([-step * 1e3] * 2, rel=1e-3)
+    # settled pre_hi at the end of the run still holds the tail: step exp(-(9 ms - 5.01 ms - 25 us) / 1.7 ms)
+    assert values["prehi_release_mv"] == pytest.approx([step * 1e3 * np.exp(-3.965e-3 / 1.7e-3)] * 2, rel=2e-2)
+    # 0.85 V approaching with 0.3 ms is within 0.2 mV after 0.3 ms * ln(4250), 2.5 ms before the release
+    assert values["prehi_margin_ms"] == pytest.approx([5.0 - 0.3 * np.log(0.85 / 0.2e-3)] * 2, abs=2e-3)
+
+
+def test_startup_release_before_pre_hi_settles_reads_a_short_margin(tmp_path, capsys):
+    # pre_hi approaching with 2 ms is 7 mV off at the 5 ms release
+    t = np.arange(0, 9.03e-3, 0.5e-6)
+    record = startup_record(t)
+    record.update(clamp_columns(t, approach=2e-3))
+    write_startup(tmp_path, record)
+    post.startup(str(tmp_path))
+    values = figures(capsys.readouterr().out)
+    assert values["prehi_margin_ms"][0] < 0.01
+    # against pre_hi at the end of the run (8.95 to 9 ms), itself 9.6 mV short of rest and 0.05 mV
+    # under it from the release's tail
+    end = 8.975e-3 - 10e-6
+    expected = 850 * (np.exp(-5 / 2) - np.exp(-end / 2e-3)) + 0.5 * np.exp(-(8.975e-3 - 5.01e-3) / 1.7e-3)
+    assert values["prehi_release_mv"][0] == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("release", [9.5e-3, -1.0])
+def test_startup_clamp_that_never_releases_or_never_rises_fails(tmp_path, release):
+    t = np.arange(0, 9.03e-3, 0.5e-6)
+    record = startup_record(t)
+    record.update(clamp_columns(t, release=release))
+    write_startup(tmp_path, record)
+    with pytest.raises(MeasureError, match="clamp"):
+        post.startup(str(tmp_path))
+
+
+def test_startup_without_clamp_columns_or_times_fails(tmp_path):
+    t = np.arange(0, 9.03e-3, 0.5e-6)
+    record = startup_record(t)
+    del record["v(xce.xopen.clamp)"]
+    write_startup(tmp_path, record)
+    with pytest.raises(MeasureError, match="clamp"):
+        post.startup(str(tmp_path))
+    write_startup(tmp_path, startup_record(t))
+    (tmp_path / "startup_params.txt").write_text("t_en = 1E-05\n")
+    with pytest.raises(MeasureError, match="t_charge"):
         post.startup(str(tmp_path))
 
 
@@ -614,7 +694,9 @@ def event_record(folder, stem="overload", gains=(0.5, 0.99, 1.005), probes=(130e
     for probe, gain in zip(probes, gains):
         v += shaped(t, probe, gain * height)
     columns = {"time": t, "v(out)": v, "i(vs)": np.full_like(t, 1e-9) if leak is None else leak(t)}
-    columns.update(extra(t) if extra else {})
+    columns.update(extra(t, v) if extra else {})
+    columns.setdefault("v(xc.xopen.clamp)", np.zeros_like(t))
+    columns.setdefault("v(xc.xopen.xfb.pg)", columns.get("v(xc.pre_hi)", np.full_like(t, RUNNING["pre_hi"])))
     write(folder / f"{stem}.txt", add_running(columns, post.EVENT_CHANNEL))
     lines = ["t_ref = 5E-06", "t_event = 3E-05"] + [f"t_probe{k} = {p:g}" for k, p in enumerate(probes, 1)]
     (folder / f"{stem}_params.txt").write_text("\n".join(lines) + "\n")
@@ -673,8 +755,8 @@ def test_event_without_a_probe_after_the_return_fails(tmp_path):
 
 
 def test_event_on_a_latched_channel_fails(tmp_path, capsys):
-    event_record(tmp_path, extra=lambda t: {"v(xc.pre_hi)": np.full_like(t, 1.8),
-                                            "v(xc.xopen.vref_pre)": np.full_like(t, 0.885)})
+    event_record(tmp_path, extra=lambda t, v: {"v(xc.pre_hi)": np.full_like(t, 1.8),
+                                               "v(xc.xopen.vref_pre)": np.full_like(t, 0.885)})
     with pytest.raises(MeasureError, match="not the running channel"):
         post.overload(str(tmp_path))
     assert "back_us" not in figures(capsys.readouterr().out)
@@ -690,10 +772,16 @@ def test_event_without_its_times_fails(tmp_path):
         post.overload(str(tmp_path))
 
 
-def enable_columns(t, low=True):
-    # en low from 30 to 32 us; `in` rises to 1.63 V meanwhile
+def enable_columns(t, v, low=True, release=400e-6, pg_step=0.5e-3, out_step=-1e-3):
+    # en low from 30 to 32 us; `in` rises to 1.63 V meanwhile; the clamp rises with en low and
+    # falls at `release`, where pg steps by pg_step over pre_hi and out by out_step (written into v)
     glitch = (t >= 30e-6) & (t <= 32e-6)
-    return {"v(en)": np.where(glitch & low, 0.0, 1.8), "v(in)": np.where(glitch, 1.63, 1.2)}
+    after = t >= release
+    v += np.where(after, out_step, 0.0)
+    clamp = np.where((t >= 30e-6) & (t < release), 1.8, 0.0)
+    pg = RUNNING["pre_hi"] + np.where(after, pg_step, 0.0)
+    return {"v(en)": np.where(glitch & low, 0.0, 1.8), "v(in)": np.where(glitch, 1.63, 1.2),
+            "v(xc.xopen.clamp)": clamp, "v(xc.xopen.xfb.pg)": pg}
 
 
 def test_enable_prints_in_while_en_is_low(tmp_path, capsys):
@@ -705,10 +793,68 @@ def test_enable_prints_in_while_en_is_low(tmp_path, capsys):
     assert values["in_low_max_v"] == pytest.approx([1.63])
     assert values["op_in_v"] == pytest.approx([1.2])
     assert values["back_us"] == pytest.approx([back * 1e6], abs=0.5)
+    # the clamp falls at 400 us, 368 us after en rises; out drops 1 mV there and pg rises 0.5 mV
+    assert values["release_ms"] == pytest.approx([0.368], abs=1e-4)
+    # the event's tail (0.5 FS with 50 us) still moves out by 0.03 mV after the release
+    assert values["release_out_mv"] == pytest.approx([-1.0], abs=0.05)
+    assert values["release_pg_mv"] == pytest.approx([0.5], abs=1e-6)
+    # probe 2 (330 us) with the divider shorted reads 99%, probe 3 (530 us) after the release 100.5%
+    assert values["gain_shorted_pct"] == pytest.approx([1.0], abs=0.1)
+    assert values["gain_released_pct"] == pytest.approx([0.5], abs=0.1)
+
+
+@pytest.mark.parametrize("gains, shorted, released", [((0.5, 0.99, 1.005), 1.0, 0.5),
+                                                      ((0.5, 1.005, 0.99), 0.5, 1.0)])
+def test_enable_sorts_probes_by_the_release_in_either_order(tmp_path, capsys, gains, shorted, released):
+    event_record(tmp_path, "enable", gains=gains, extra=enable_columns)
+    with open(tmp_path / "enable_params.txt", "a") as handle:
+        handle.write("t_event_end = 3.2E-05\n")
+    post.enable(str(tmp_path))
+    values = figures(capsys.readouterr().out)
+    assert values["gain_shorted_pct"] == pytest.approx([shorted], abs=0.1)
+    assert values["gain_released_pct"] == pytest.approx([released], abs=0.1)
+    assert values["gain_back_pct"] == pytest.approx([1.0], abs=0.1)
+
+
+@pytest.mark.parametrize("release", [250e-6, 560e-6])
+def test_enable_without_a_probe_on_each_side_of_the_release_fails(tmp_path, release):
+    # released before the 330 us probe (none shorted once back), or after the last probe at 530 us
+    event_record(tmp_path, "enable", extra=lambda t, v: enable_columns(t, v, release=release))
+    with open(tmp_path / "enable_params.txt", "a") as handle:
+        handle.write("t_event_end = 3.2E-05\n")
+    with pytest.raises(MeasureError, match="each must have at least one|shown"):
+        post.enable(str(tmp_path))
+
+
+def test_enable_whose_glitch_leaves_the_clamp_low_fails(tmp_path):
+    def columns(t, v):
+        record = enable_columns(t, v)
+        record["v(xc.xopen.clamp)"] = np.zeros_like(t)
+        return record
+    event_record(tmp_path, "enable", extra=columns)
+    with open(tmp_path / "enable_params.txt", "a") as handle:
+        handle.write("t_event_end = 3.2E-05\n")
+    with pytest.raises(MeasureError, match="re-arm"):
+        post.enable(str(tmp_path))
+
+
+def test_event_with_the_clamp_on_or_the_divider_off_rest_fails(tmp_path):
+    # the clamp high through the record, as after a transient operating point that set it
+    event_record(tmp_path, extra=lambda t, v: {"v(xc.xopen.clamp)": np.full_like(t, 1.8)})
+    with pytest.raises(MeasureError, match="clamp"):
+        post.overload(str(tmp_path))
+    # pg 385 mV under pre_hi, the 5 ms transient operating point of the first run
+    event_record(tmp_path, extra=lambda t, v: {"v(xc.xopen.xfb.pg)": np.full_like(t, RUNNING["pre_hi"] - 0.385)})
+    with pytest.raises(MeasureError, match="divider"):
+        post.overload(str(tmp_path))
+    # the clamp rising after the overload
+    event_record(tmp_path, extra=lambda t, v: {"v(xc.xopen.clamp)": np.where(t > 100e-6, 1.8, 0.0)})
+    with pytest.raises(MeasureError, match="after the overload"):
+        post.overload(str(tmp_path))
 
 
 def test_enable_with_en_never_low_fails(tmp_path):
-    event_record(tmp_path, "enable", extra=lambda t: enable_columns(t, low=False))
+    event_record(tmp_path, "enable", extra=lambda t, v: enable_columns(t, v, low=False))
     with open(tmp_path / "enable_params.txt", "a") as handle:
         handle.write("t_event_end = 3.2E-05\n")
     with pytest.raises(MeasureError, match="not low"):
