@@ -15,6 +15,7 @@ enable: a 2 us low glitch on en, then 25,000 e probes, 1 nA
 * then stands in leaves pg 10 to 385 mV off pre_hi, a gap its pA resistor
 * takes seconds to close (doc/failures.md, failure 42).
 .param t_en=10u t_on=9m
+
 * A 25,000 e charge gives the running gain, then en falls for t_low, then
 * 25,000 e probes; the post reads these times from enable_params.txt.
 * The glitch resets bias_gen's delay: its clamp output rises with en low and
@@ -22,14 +23,19 @@ enable: a 2 us low glitch on en, then 25,000 e probes, 1 nA
 * 4.5 to 6 ms after en rises again (startup bench, every corner). Probes 1 to
 * 3 fall in the return with the divider shorted; probe 4 falls after the
 * release at the fast corners and before it at the slow ones; probes 5 and 6
-* fall after it at every corner, 6 some 1.4 ms after it at ss_cold, in the
+* fall after it at every corner, 5 some 0.5 ms after it at ss_cold, in the
 * dip of pre_hi that the release leaves. The run ends 100 us after probe 6.
 *
-* While en is low, bias_gen turns every bias off and holds vref_pre and
-* vref_sh at the rails, so the preamp's pair and its sinks stop: `in`, fed
-* by the sensor's 1 nA and no longer by the feedback, rises; measured on this
-* deck (post: in_low_max_v, in_low_end_v against in at rest): see the rows'
-* comments in signoff/dowsefe.toml.
+* While en is low, bias_gen turns every bias off: the preamp's sinks stop,
+* so pre_hi goes to the supply, and `in`, tied to pre_hi through Cf and to
+* nothing that conducts, follows it by Cf's share of its capacitance: from
+* rest (1.208 V at tt) to 1.610 V by the end of the 2 us, then back within
+* 10 mV of rest 70 us after en rises and within 1 mV by 2 ms (tt; post:
+* in_low_max_v, in_low_end_v). Per
+* corner, rest to highest: tt 1.208 to 1.610 V, ss_cold 0.824 to 1.128 V,
+* ss_hot 1.027 to 1.344 V, ff_hot 1.577 to 2.051 V, ff_rc_high 1.573 to
+* 2.077 V, 70 to 100 mV over the 1.98 V supply at the fast corners (enable
+* bench, schematic). out falls to vss meanwhile.
 .param t_ref={t_on+5u} t_event={t_on+30u} t_low=2u t_edge=10n
 .param t_probe1={t_event+300u} t_probe2={t_event+900u} t_probe3={t_event+1400u} t_probe4={t_event+4970u}
 .param t_probe5={t_event+6470u} t_probe6={t_event+7370u} t_end={t_event+7470u}

@@ -695,10 +695,14 @@ def glitch_release(data, params, probes, back, ratios):
     show("release_out_mv", moved[worst] * 1e3,
          f"largest move of out from its baseline before the release ({base:.4f} V), probes left out, "
          f"{(t[judged][worst] - at) * 1e3:.2f} ms after it, {moved[worst] / full_scale * 100:+.3f}% FS")
-    after = (t >= at) & (t <= min(at + 2e-3, t[-1]))
+    # pg against pre_hi up to the next probe (a probe moves pre_hi for some 0.5 ms, pg by a seventh of it)
+    following = [probe for probe in probes if probe > at]
+    until = min(following[0] if following else t[-1], at + 2e-3)
+    after = (t >= at) & (t <= until)
     offset = (data[CLAMP_COLUMNS[1]] - data["v(xc.pre_hi)"])[after]
     worst = int(np.argmax(np.abs(offset)))
-    show("release_pg_mv", offset[worst] * 1e3, "largest pg - pre_hi in the 2 ms after the release")
+    show("release_pg_mv", offset[worst] * 1e3, f"largest pg - pre_hi from the release to {(until - at) * 1e3:.2f} ms "
+         f"after it (the next probe, or 2 ms), {(t[after][worst] - at) * 1e3:.2f} ms after it")
     shorted = [ratio - 100 for probe, ratio in zip(probes, ratios) if rise + back <= probe < at]
     released = [ratio - 100 for probe, ratio in zip(probes, ratios) if probe >= at]
     if not shorted or not released:

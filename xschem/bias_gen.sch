@@ -431,13 +431,14 @@ C {lab_pin.sym} 9220 80 0 1 {name=lg163 lab=vss}
 C {lab_pin.sym} 9220 50 0 1 {name=lg164 lab=vss}
 T {nsink to vss when off: preamp sinks off} 9260 30 0 0 0.2 0.2 {}
 
-T {start-up clamp delay} 9980 -480 0 0 0.3 0.3 {}
+T {start-up clamp delay: clamp high from en rising until about 5 ms later (4.5 to 6.1 ms over the corners, startup bench), when pre_hi has settled within 0.2 mV for 1.6 ms or more} 9980 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 10000 -400 0 0 {name=M70 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 10020 -430 0 1 {name=lx900 lab=vdd}
 C {lab_pin.sym} 9980 -400 0 0 {name=lx901 lab=kd}
 C {lab_pin.sym} 10020 -370 0 1 {name=lx902 lab=ramp1}
 C {lab_pin.sym} 10020 -400 0 1 {name=lx903 lab=vdd}
-T {charge} 10060 -420 0 0 0.2 0.2 {}
+T {charge: five ik units in series on kd, a fifth of 3 nA
+(0.74 nA at tt); from the reference pre_hi settles on} 10060 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 10000 -250 0 0 {name=M71 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 10020 -280 0 1 {name=lx904 lab=ramp1}
 C {lab_pin.sym} 9980 -250 0 0 {name=lx905 lab=kd}
@@ -463,19 +464,22 @@ C {lab_pin.sym} 10020 320 0 1 {name=lx920 lab=ramp}
 C {lab_pin.sym} 9980 350 0 0 {name=lx921 lab=enb}
 C {lab_pin.sym} 10020 380 0 1 {name=lx922 lab=vss}
 C {lab_pin.sym} 10020 350 0 1 {name=lx923 lab=vss}
-T {reset} 10060 330 0 0 0.2 0.2 {}
+T {reset: ramp to vss while en is low; empties 6 pF
+within a 2 us glitch (enable bench: same release)} 10060 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 10000 500 0 0 {name=M76 L=20 W=20 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 10020 470 0 1 {name=lx924 lab=vss}
 C {lab_pin.sym} 9980 500 0 0 {name=lx925 lab=ramp}
 C {lab_pin.sym} 10020 530 0 1 {name=lx926 lab=vss}
 C {lab_pin.sym} 10020 500 0 1 {name=lx927 lab=vss}
-T {ramp capacitor} 10060 480 0 0 0.2 0.2 {}
+T {ramp capacitor: 2 x W=20 L=20 gate, 6 pF inverted;
+0.74 nA reaches the 0.97 V trip in 5.4 ms (tt);
+a quarter of the area of 6 pF of MIM} 10060 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 10400 -400 0 0 {name=M77 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 10420 -430 0 1 {name=lx928 lab=vdd}
 C {lab_pin.sym} 10380 -400 0 0 {name=lx929 lab=kd}
 C {lab_pin.sym} 10420 -370 0 1 {name=lx930 lab=trip1}
 C {lab_pin.sym} 10420 -400 0 1 {name=lx931 lab=vdd}
-T {stage 1} 10460 -420 0 0 0.2 0.2 {}
+T {stage 1 load: one 3 nA ik unit} 10460 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 10400 -250 0 0 {name=M78 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 10420 -280 0 1 {name=lx932 lab=trip1}
 C {lab_pin.sym} 10380 -250 0 0 {name=lx933 lab=ramp}
@@ -496,7 +500,7 @@ C {lab_pin.sym} 10820 -430 0 1 {name=lx944 lab=vdd}
 C {lab_pin.sym} 10780 -400 0 0 {name=lx945 lab=trip1}
 C {lab_pin.sym} 10820 -370 0 1 {name=lx946 lab=trip2}
 C {lab_pin.sym} 10820 -400 0 1 {name=lx947 lab=vdd}
-T {stage 2} 10860 -420 0 0 0.2 0.2 {}
+T {stage 2: sources once trip1 falls} 10860 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 10800 -250 0 0 {name=M82 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 10820 -280 0 1 {name=lx948 lab=trip2}
 C {lab_pin.sym} 10780 -250 0 0 {name=lx949 lab=kn}
@@ -512,7 +516,7 @@ C {lab_pin.sym} 11220 -430 0 1 {name=lx956 lab=vdd}
 C {lab_pin.sym} 11180 -400 0 0 {name=lx957 lab=kd}
 C {lab_pin.sym} 11220 -370 0 1 {name=lx958 lab=clamp}
 C {lab_pin.sym} 11220 -400 0 1 {name=lx959 lab=vdd}
-T {stage 3} 11260 -420 0 0 0.2 0.2 {}
+T {stage 3: clamp held high by 3 nA} 11260 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 11200 -250 0 0 {name=M85 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 11220 -280 0 1 {name=lx960 lab=clamp}
 C {lab_pin.sym} 11180 -250 0 0 {name=lx961 lab=trip2}
@@ -528,4 +532,15 @@ C {lab_pin.sym} 10020 620 0 1 {name=lx968 lab=vdd}
 C {lab_pin.sym} 9980 650 0 0 {name=lx969 lab=trip1}
 C {lab_pin.sym} 10020 680 0 1 {name=lx970 lab=ramp}
 C {lab_pin.sym} 10020 650 0 1 {name=lx971 lab=vdd}
-T {latch} 10060 630 0 0 0.2 0.2 {}
+T {latch: ramp to vdd once trip1 falls: no chatter on
+the slow ramp, and the charge stack then draws nothing} 10060 610 0 0 0.2 0.2 {}
+T {trips at two V_GS of 3 nA over the
+M79 diode (0.97 V at tt), where the
+ramp has left its slow start} 10460 -280 0 0 0.2 0.2 {}
+T {diode under M78: doubles the trip} 10460 -120 0 0 0.2 0.2 {}
+T {trip1 to vdd while en is low} 10460 30 0 0 0.2 0.2 {}
+T {sink: one kn unit, 3 nA} 10860 -270 0 0 0.2 0.2 {}
+T {trip2 to vss while en is low} 10860 -120 0 0 0.2 0.2 {}
+T {pulls clamp down in a few us} 11260 -270 0 0 0.2 0.2 {}
+T {clamp to vdd while en is low:
+a glitch re-arms the whole delay} 11260 -130 0 0 0.2 0.2 {}

@@ -446,3 +446,72 @@ grid of breakpoints every 20 ns over each charge's first 3 us
 (`spice/time_grid.spice`), which brings the peak within 0.02% of a run with
 20 ns steps; at ss_cold the overload bench gave the same return (509.5 us)
 with 0.1 us steps.
+
+## 42. No operating point for the gate divider
+
+With the gate divider in krum_fb (pg fed from `pre_hi` through CA, held to it
+only by a MOS resistor at pA), Newton, gmin and source stepping failed on the
+overload bench at tt, and the 5 ms transient operating point that then stood
+in (`optran` in signoff/dowsefe.toml) left `pg` 385 mV under `pre_hi`: with
+the supply present from the start the delay in bias_gen never raised its
+clamp, and the resistor, slewing at pA, closes such a gap in seconds (a
+15 ms transient left 305 mV). A first guess of 0.95 V on `pre_hi` and `pg`
+let gmin stepping through on that deck at every corner but not on the enable
+deck at tt, where the transient stand-in left `pg` 10 mV off and `pre_hi`
+drifting by 7 mV/ms once the clamp let go. Fix: the overload, enable and
+leakage-step decks solve the point with `en` low (the channel off) and power
+the channel up in the run, `en` rising at 10 us and the reference charge at
+9 ms, where the startup bench reads the running gain at every corner; their
+posts check bias_gen's clamp low and `pg` within 2 mV of `pre_hi` over the
+4 us before the reference charge (0.05 to 0.22 mV measured). The overload
+bench read the same return at tt either way (659.5 us). Each run takes 1 to
+2 minutes a corner.
+
+## 43. The clamp device conducts when pre_hi reaches the supply
+
+On the overload bench (2,500,000 e, schematic) the probes once back read
+3.5% (ff_hot) and 5.2% (ff_rc_high) off the running gain, and the return at
+ss_hot took 788 us (rows: 1% and 700 us). Cause: the overload takes `pre_hi`
+to the supply, where krum_fb's clamp M28 (pfet_01v8_lvt W0.42 L0.35, gate on
+`clampb` = vdd while released) has no gate drive left to stay off: it carried
+180 nA from `pre_hi` into `pg` (ff_rc_high, 1 us after the charge) and charged
+`pg` to `pre_hi` within 30 us. Once `pre_hi` came back, `pg` stood up to
+340 mV above it, and the loop pulled `pre_hi` down to 0.61 V to bring the
+pair back, a slow swing that the probes see. Not fixed here (krum_fb's
+schematic is not this change's). Tried in a copy of the netlist only: M28 as
+a standard-threshold pfet_01v8 of the same size brought the return to 62 us
+at ff_rc_high and 376 us at ss_hot, but the probes still read 75.7% 100 us
+after the overload (ff_rc_high) and 98.3% 600 us after it (ss_hot), so the
+pre_hi that the attenuated loop brings back slowly is a second cause. A clamp
+that stays off with `pre_hi` at the rail is needed, not sufficient;
+overload_gain and overload_return are missed until then.
+
+## 44. Gain while the divider is shorted
+
+After an `en` glitch the clamp holds `pg` on `pre_hi` for 4.5 to 6 ms, and
+the probes in that time read the gain of the undivided feedback: +0.9% (tt),
++1.08% (ss_cold), +0.69% (ss_hot), +0.61% (ff_hot), +0.70% (ff_rc_high)
+against the running gain, while after the release every probe reads within
+0.004% (enable bench, schematic). enable_gain (1%) is missed at ss_cold by
+the shorted state, not by the return. The delay cannot end sooner than a
+cold start needs (`pre_hi` settles 2.4 to 3.5 ms after `en`, startup
+bench), so the fix belongs to the clamp: not fixed here.
+
+## 45. pre_hi moving away after the clamp's release at ss_cold
+
+Two startup-bench runs at ss_cold (schematic, the second with the time grid
+over the charge) differ in how the operating point was found: true gmin
+stepping in the first, the 5 ms transient in the second, which also sets the
+state the off channels start from. In both the clamp released about 6 ms
+after `en` with `pre_hi` settled within 0.2 mV for 3 ms or more before it,
+and the 25,000 e charge at 9 ms read the running gain. After the release,
+`pg - pre_hi` went to 0.29 mV and back to 0.06 mV in the first run, but in
+the second `pre_hi` rose steadily away from `pg` (4.2, 7.4 and 9.1 mV at 7,
+8 and 9 ms, in both the `en` and the supply-ramp channel), while M22 held
+its gate at 0.31 V and fed `pg` 2.5 pA and no device current was found that
+balances it; the reference channel of that run, started from the transient,
+sat 9 to 11.6 mV off as well. So a slow state of the feedback that the
+9 ms run does not settle decides where `pre_hi` goes once the divider is
+free. Not resolved here; the startup bench prints the release, `pre_hi` at
+it against the end of the run, the settled time before it and `pg - pre_hi`
+after it, so the case shows.
