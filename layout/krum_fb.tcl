@@ -498,7 +498,7 @@ v1 $xvs $yvs
 # DC path of pg, under CA, in one well on pre_hi: M23 (10 units) and M22
 # (pfet_01v8 W=0.5 L=8) as rows A-D (top down) of 3 3 3 2 fingers, sources
 # on pre_hi, drains and gates on hold, except row C's third finger, M22,
-# whose drain is pg; the clamp switch M28 (pfet_01v8_lvt W=0.42 L=0.35)
+# whose drain is pg; the clamp switch M28 (pfet_01v8 W=0.42 L=0.35)
 # beside row D
 # ==============================================================================
 set x0 -30.0
@@ -525,7 +525,7 @@ foreach n {xM23a xM23b xM22c xM23d} y $ypr nf {3 3 3 2} {
     v1 [expr {$x0+0.6}] [expr {$y+0.57}]
 }
 set xm28 -5.5
-dev xM28 pfet_01v8_lvt $xm28 $yD {w 0.42 l 0.35 nf 1 topc 1 botc 0}
+dev xM28 pfet_01v8 $xm28 $yD {w 0.42 l 0.35 nf 1 topc 1 botc 0}
 strip [expr {$xm28-0.32}] [expr {$yD-0.865}] [expr {$yD-0.1}]
 v1 [expr {$xm28+0.32}] $yD
 # the well tapped at both ends (pdiff within 15 um of a tap)

@@ -203,10 +203,13 @@ Each bench is a plain ngspice deck in `benches/`; its post script
 (`python3 -m dowsefe.post BENCH`) turns what the deck wrote into figures. The
 pulses, inl, noise and leakage benches run two channels, with 0 and 1 nA of
 leakage, and print every figure for both, so both are judged. Every bench with
-leakage checks that the sensor diode gives 1 nA within 1%. Where Newton, gmin
-and source stepping fail to find an operating point, ngspice takes it from a
-5 ms transient (`[spice] init`), and signoff notes each bench where that
-happened.
+leakage checks that the sensor diode gives 1 nA within 1%. Every operating
+point is the channel 10 ms after a clean power-up with `en` high: ngspice
+takes it from a transient that starts with every node at zero (`[spice] init`
+in `signoff/dowsefe.toml`), since Newton, gmin and source stepping fail on the
+whole channel at most corners and, when they fail, leave the transient a start
+that depends on how they failed. The overload, enable and leakage-step
+benches instead power the channel up inside their own run.
 
 Such an operating point can leave the channel latched or metastable, so every
 channel bench first checks that it holds the running channel, before its first
