@@ -6,15 +6,11 @@ enable: a 2 us low glitch on en, then 25,000 e probes, 1 nA
 .include ../spice/nip_sensor.spice
 .include ../spice/time_grid.spice
 
-* The channel powers up in the run, as in the startup bench: en rises at
-* t_en, bias_gen's clamp holds the feedback's divider shorted (pg on pre_hi)
-* until 4.5 to 6 ms later, and the reference charge comes at t_on, where the
-* startup bench reads the running gain at every corner. An operating point
-* solved with en high is not used: Newton, gmin and source stepping fail on
-* the divider node at some decks (enable, tt), and the 5 ms transient that
-* then stands in leaves pg 10 to 385 mV off pre_hi, a gap its pA resistor
-* takes seconds to close (doc/failures.md, failure 46).
-.param t_en=10u t_on=9m
+* The operating point is the channel 10 ms after a clean power-up with en
+* high ([spice] init of signoff/dowsefe.toml), where the startup bench reads
+* the running gain at every corner; the post fails unless bias_gen's clamp has
+* released and pg sits within 2 mV of pre_hi before the reference charge.
+.param t_on=0
 
 * A 25,000 e charge gives the running gain, then en falls for t_low, then
 * 25,000 e probes; the post reads these times from enable_params.txt.
@@ -44,7 +40,6 @@ enable: a 2 us low glitch on en, then 25,000 e probes, 1 nA
 .param t_max=0.2u
 
 .csparam t_ref={t_ref}
-.csparam t_en={t_en}
 .csparam t_event={t_event}
 .csparam t_event_end={t_event+t_edge+t_low}
 .csparam t_probe1={t_probe1}
@@ -57,8 +52,8 @@ enable: a 2 us low glitch on en, then 25,000 e probes, 1 nA
 .csparam t_max={t_max}
 
 Vdd vdd 0 {vdd}
-* enable through a driver's resistance: rising at t_en, low from t_event for t_low
-Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+10n} {vdd} {t_event} {vdd} {t_event+t_edge} 0 {t_event+t_edge+t_low} 0
+* enable through a driver's resistance: low from t_event for t_low
+Ven en_src 0 pwl(0 {vdd} {t_event} {vdd} {t_event+t_edge} 0 {t_event+t_edge+t_low} 0
 + {t_event+2*t_edge+t_low} {vdd})
 Ren en_src en 1k
 Ib 0 ibias 1u
@@ -90,7 +85,6 @@ set wr_singlescale
 set wr_vecnames
 set num_threads=1
 echo "t_ref = $&t_ref" > enable_params.txt
-echo "t_en = $&t_en" >> enable_params.txt
 echo "t_event = $&t_event" >> enable_params.txt
 echo "t_event_end = $&t_event_end" >> enable_params.txt
 echo "t_probe1 = $&t_probe1" >> enable_params.txt

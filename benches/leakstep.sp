@@ -6,15 +6,11 @@ leakstep: the sensor's leakage steps from 1 to 1.1 nA, then 25,000 e probes
 .include ../spice/nip_sensor.spice
 .include ../spice/time_grid.spice
 
-* The channel powers up in the run, as in the startup bench: en rises at
-* t_en, bias_gen's clamp holds the feedback's divider shorted (pg on pre_hi)
-* until 4.5 to 6 ms later, and the reference charge comes at t_on, where the
-* startup bench reads the running gain at every corner. An operating point
-* solved with en high is not used: Newton, gmin and source stepping fail on
-* the divider node at some decks (enable, tt), and the 5 ms transient that
-* then stands in leaves pg 10 to 385 mV off pre_hi, a gap its pA resistor
-* takes seconds to close (doc/failures.md, failure 46).
-.param t_en=10u t_on=9m
+* The operating point is the channel 10 ms after a clean power-up with en
+* high ([spice] init of signoff/dowsefe.toml), where the startup bench reads
+* the running gain at every corner; the post fails unless bias_gen's clamp has
+* released and pg sits within 2 mV of pre_hi before the reference charge.
+.param t_on=0
 * A 25,000 e charge gives the running gain, then a second current source in
 * the sensor adds 0.1 nA with edges of t_edge, then 25,000 e probes; the post
 * reads these times from leakstep_params.txt.
@@ -25,7 +21,6 @@ leakstep: the sensor's leakage steps from 1 to 1.1 nA, then 25,000 e probes
 .param t_max=0.2u
 
 .csparam t_ref={t_ref}
-.csparam t_en={t_en}
 .csparam t_event={t_event}
 .csparam step={step}
 .csparam t_probe1={t_probe1}
@@ -35,7 +30,7 @@ leakstep: the sensor's leakage steps from 1 to 1.1 nA, then 25,000 e probes
 .csparam t_max={t_max}
 
 Vdd vdd 0 {vdd}
-Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+10n} {vdd})
+Ven en_src 0 {vdd}
 Ren en_src en 1k
 Ib 0 ibias 1u
 Rb ibias 0 100meg
@@ -63,7 +58,6 @@ set wr_singlescale
 set wr_vecnames
 set num_threads=1
 echo "t_ref = $&t_ref" > leakstep_params.txt
-echo "t_en = $&t_en" >> leakstep_params.txt
 echo "t_event = $&t_event" >> leakstep_params.txt
 echo "step = $&step" >> leakstep_params.txt
 echo "t_probe1 = $&t_probe1" >> leakstep_params.txt

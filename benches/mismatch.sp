@@ -4,6 +4,7 @@ mismatch: gain, baseline and PZ residual of one mismatch sample, 1 nA of leakage
 * ------------------------------------------------------------------------------
 .include ../spice/dowsefe_channel.spice
 .include ../spice/nip_sensor.spice
+.include ../spice/time_grid.spice
 
 Vdd vdd 0 {vdd}
 Ven en_src 0 {vdd}
@@ -16,13 +17,19 @@ Vs sens 0 0
 Xc in out ibias en vdd 0 dowsefe_channel
 Cl out 0 1p
 
+* Time points every 20 ns over each charge's first 3 us (spice/time_grid.spice)
+* and steps of up to 0.2 us elsewhere: the peak agrees with a run of 20 ns
+* steps to 0.02% (overload bench), at a tenth of the steps of 10 ns throughout.
+Xg1 0 time_grid at=5u
+Xg2 0 time_grid at=25u
+
 .save v(out) i(vs) v(xc.sho) v(xc.pre_hi) v(xc.xopen.vref_sh) v(xc.xopen.vref_pre) v(in) v(vdd)
 
 .control
 set wr_singlescale
 set wr_vecnames
 set num_threads=1
-tran 10n 80u
+tran 0.2u 80u
 wrdata mismatch.txt v(out) i(vs) v(xc.sho) v(xc.pre_hi) v(xc.xopen.vref_sh) v(xc.xopen.vref_pre) v(in) v(vdd)
 .endc
 .end

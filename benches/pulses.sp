@@ -4,6 +4,7 @@ pulses: 1,000, 25,000 and 250,000 e at 5, 45 and 85 us, with 0 and 1 nA of leaka
 * ------------------------------------------------------------------------------
 .include ../spice/dowsefe_channel.spice
 .include ../spice/nip_sensor.spice
+.include ../spice/time_grid.spice
 
 Vdd vdd 0 {vdd}
 
@@ -25,6 +26,13 @@ Vs1 sens1 0 0
 Xc1 in1 out1 ibias1 en vdd 0 dowsefe_channel
 Cl1 out1 0 1p
 
+* Time points every 20 ns over each charge's first 3 us (spice/time_grid.spice)
+* and steps of up to 0.2 us elsewhere: the peak agrees with a run of 20 ns
+* steps to 0.02% (overload bench), at a tenth of the steps of 10 ns throughout.
+Xg1 0 time_grid at=5u
+Xg2 0 time_grid at=45u
+Xg3 0 time_grid at=85u
+
 * device terminals of the 1 nA channel for the headroom figures
 .save v(out0) v(out1) v(xc0.pre_hi) v(xc1.pre_hi) v(in0) v(in1) i(vs1) v(xc1.xopen.pre)
 .save v(xc1.xopen.xfb.s2) v(xc1.xopen.xfb.n4) v(xc1.xopen.xfb.tail) v(xc1.lp)
@@ -41,7 +49,7 @@ Cl1 out1 0 1p
 set wr_singlescale
 set wr_vecnames
 set num_threads=1
-tran 10n 150u
+tran 0.2u 150u
 let vdsat_tune = @m.xc1.xopen.xtune.xmu5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 wrdata pulses.txt v(out0) v(out1) v(xc0.pre_hi) v(xc1.pre_hi) i(vs1) v(xc1.xopen.pre)
 + v(in0) v(in1) v(xc0.xopen.vref_pre) v(xc1.xopen.vref_pre) v(xc0.sho) v(xc1.sho)

@@ -5,7 +5,8 @@ dowsefe design review record
 The plan was reviewed before any circuit existed, by reading and hand
 calculation, and reviewed again from the specification and the plan alone.
 The first transistor cut was then reviewed from its netlists, benches and
-corner runs. Each case below states the failing case, its severity, the fix or
+corner runs, and the built channel (model, records and release) from its
+runs; the column of channels was reviewed as a plan. Each case below states the failing case, its severity, the fix or
 the reason for none, and the bench, row or test that covers it, with its
 status in the clean-clone CI run of commit ed3e7bf (``signoff run
 signoff/dowsefe.toml``: csa_preamp and krum_fb extracted, the other blocks
@@ -245,3 +246,152 @@ benches and corner runs.
        OTA's tail doubled and the output given a low-pass.
      - noise bench: ``enc`` 194 (ss_cold) to 225 (ff_rc_high) e rms over the corners, met; every
        device's part printed, with their rss checked against the total.
+
+4. Review of the built channel
+==============================
+
+These cases were found in the built channel's release: its model, its
+records and its sign-off. The status figures come from the sign-off run
+named in section 6 of the README unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - W1
+     - The model's INL record was its own compression fit, not the
+       channel's (0.69% FS at tt against the transistors' 0.33 to 0.38%),
+       and its transistor check had no bound.
+     - record
+     - The compression of the front end and of the shaper from block runs
+       at four charges each; the records' transistor checks bounded (INL
+       within 0.1% FS at the checked charges, the burst's baseline shift
+       within 20%), a record that misses them fails and the datasheet leaves
+       it out.
+     - model bench, ``tools/records.py`` and its tests; both records rerun
+       on the drawn core (``doc/records/``, status there).
+   * - W2
+     - ``linear_range`` stood at 22.9% (ss_cold) with the pair driven by the
+       whole step of ``pre_hi``.
+     - binding row
+     - The pair device and its 46 replica units driven from ``pg``, a MIM
+       divider (CA 0.4 pF over CB 2.2 pF) off ``pre_hi``; ``pg``'s DC path a
+       pfet at V_DS = 0 whose gate a diode-connected replica holds at about
+       2.5 pA; a start-up clamp from ``pg`` to ``pre_hi`` that bias_gen holds
+       for 4.5 to 6 ms after ``en`` rises. krum_fb redrawn with all three.
+     - linear bench: ``linear_range`` 91.0 (ss_cold) to 93.8% (ff_rc_high),
+       met; stability bench: the divider's share 0.130 to 0.137 of a fast
+       step, time constant 10.7 to 20.9 ms, resistance 3.1 to 6.3 GOhm, DC
+       ratio 1.0003 to 1.0006; startup bench: release 4.5 to 6.0 ms after
+       ``en``, ``pre_hi`` within 0.2 mV of its end value at the release.
+   * - W3
+     - The linear bench passed a latched operating point (``pre_hi`` at
+       1.80 V, 0.003 mV of excursion, 100% printed) and started its ramp off
+       rest.
+     - bench
+     - The ramp starts at the running channel's rest, read from its
+       transient before the charge; the bench fails unless the step is
+       within 30% of Q/Cf and the ramp within 10 mV of rest. Every channel
+       bench checks its operating point against the running channel's
+       levels (``dowsefe/rest.py``).
+     - ``tests/test_post.py`` (the latched case fails, steps at 0.6 and
+       1.4 Q/Cf fail), ``tests/test_rest.py``; the linear bench reads 97.7 to
+       98.3% of Q/Cf, ramp start under 4 uV from rest.
+   * - W4
+     - Model parameters typed in or taken from the channel the model is
+       compared with.
+     - model
+     - Each from a block run at the corner: ``a_pre`` and ``cin`` from the
+       front end, ``c_out`` from the follower, ``idd`` from the supply split,
+       ``scale`` to the pin current, and the divider's ``ca``, ``cb``,
+       ``c_gate`` and ``r_pg`` from krum_fb's own run.
+     - model bench: every parameter printed with its block run;
+       ``model_agree``, status in the README.
+   * - W5
+     - No row for an overload, an ``en`` glitch or a leakage step.
+     - project rows
+     - Benches for each at every corner (``overload``, ``enable``,
+       ``leakstep``) with project rows set from their figures with a margin;
+       the divider's clamp, an lvt device, conducted with ``pre_hi`` at the
+       supply after an overload and was made a standard-threshold device
+       (failure 47).
+     - overload_return, overload_gain, enable_return, enable_gain,
+       leakstep_departure, leakstep_gain; status in the README.
+   * - W6
+     - The nets joining the two drawn cells carried no wire.
+     - binding rows
+     - The estimated loads kept on ``in`` (30 fF) and ``pre_hi`` (20 fF);
+       ``pg`` stays inside krum_fb and is extracted.
+     - ``spice/dowsefe_channel.spice``.
+   * - W7
+     - The crossings record predated the gain change; the tune loop's
+       output device had 0.21 V left at ss_cold.
+     - record
+     - ``make crossings`` rerun; the pulses bench prints the tune output
+       device's V_SD over its V_dsat.
+     - ``doc/crossings.md``; ``tune_out_margin_v`` 0.10 (ss_hot) to 0.59 V
+       (pulses).
+   * - W8
+     - ``pz_gain``'s window could not catch the one lost replica cell its
+       comment named; records and datasheet named runs with uncommitted
+       changes.
+     - record
+     - The comment says what the window catches (two lost cells, or a
+       ratio error over 3% at tt) and that LVS catches one; the records
+       refuse a tree with uncommitted changes, and the datasheet names its
+       run and says when it had any.
+     - ``signoff/krum_fb.toml``; ``tools/records.py`` and its tests.
+
+5. Review of the column plan
+============================
+
+The column of eight channels is not built yet (``column`` in
+``signoff/pending``); the cases below were found in its plan, and each fix is
+part of that plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - C1
+     - A 10 us line period asks a mean current of 4 nA at full scale from a
+       feedback that returns at most 2 nA.
+     - plan
+     - Line period 200 us or more; the column bench adds each charged
+       channel's Q/T to its leakage.
+     - column bench, rate record; open (not built).
+   * - C2
+     - The multiplexer's transmission gate nearly off at ss_cold.
+     - plan
+     - lvt devices in both switches; on-resistance printed from 0.85 to
+       1.4 V.
+     - column bench; open (not built).
+   * - C3
+     - The settling budget missed sf_buffer's output filter.
+     - plan
+     - The band-limit moves ahead of C_H; at most 5 kOhm between a follower
+       and the column line.
+     - column bench; open (not built).
+   * - C4
+     - A ``trig`` just after ``busy`` fell was accepted while the channel was
+       not back.
+     - plan
+     - ``busy`` lasts the minimum line period; a ``trig`` inside it sets
+       ``overrun``.
+     - sequencer bench; open (not built).
+   * - C5
+     - ``conv`` and ``sel`` fell on the same edge.
+     - plan
+     - ``conv`` falls a cycle before ``sel``; the ADC's switch on the same
+       kind of bridge.
+     - column and sequencer benches; open (not built).

@@ -94,7 +94,14 @@ def pulses(folder):
     names += rest_columns(TWO_CHANNELS) + ["v(xc1.vtune)", "vdsat_tune"]
     data = read_table(os.path.join(folder, "pulses.txt"), sorted(set(names)))
     t = data["time"]
-    check_rest(data, TWO_CHANNELS, 1e-6, 4.9e-6)
+    try:
+        check_rest(data, TWO_CHANNELS, 1e-6, 4.9e-6)
+    except MeasureError as error:
+        # a channel that is not running counts no events: the function rows
+        # fail on that figure, and every other row of this bench has none
+        print(f"error: pulses: {error}", file=sys.stderr)
+        show("events_ok", 0, f"not the running channel: {error}")
+        return
     check_leakage(idle_leakage(data, 4e-6))
     tune_margin(data, 1e-6, 4.9e-6)
     events = [(5e-6, 1000), (45e-6, 25000), (85e-6, 250000)]
@@ -654,10 +661,41 @@ def event_return(data, params, probes, what):
     return back, ratios
 
 
+# a probe's gain counts as back within this share of the running gain
+GAIN_BAND = 1.0
+
+
 def overload(folder):
+    """The overload's return: out's baseline, then the gain.
+
+    Out returns to its baseline while the preamp still sits at the supply
+    and the pair at its current limit, so a probe just after out's return can
+    read a fraction of the gain. The gain's own return is the first probe
+    from which every later one reads within GAIN_BAND % of the running gain
+    (undecided, and not printed, if the last does not); the gain row judges
+    the probes from t_gain on, which must hold one.
+    """
     params, data, probes = event_record(folder, "overload")
-    event_return(data, params, probes, "overload")
+    if "t_gain" not in params:
+        raise MeasureError("overload: no t_gain in overload_params.txt")
+    back, ratios = event_return(data, params, probes, "overload")
     clamp_off(data, params["t_event"], data["time"][-1], "after the overload")
+    event = params["t_event"]
+    within = [abs(ratio - 100) <= GAIN_BAND for ratio in ratios]
+    if within[-1]:
+        first = len(within) - 1
+        while first > 0 and within[first - 1]:
+            first -= 1
+        show("gain_back_us", (probes[first] - event) * 1e6,
+             f"first probe from which every later one reads within {GAIN_BAND:g}% of the running gain")
+    else:
+        print(f"* gain_back_us undecided: the last probe reads {ratios[-1]:.2f}% of the running gain")
+    late = [ratio - 100 for probe, ratio in zip(probes, ratios) if probe >= params["t_gain"]]
+    if not late:
+        raise MeasureError("no probe from t_gain on: the late gain is not shown")
+    worst = max(late, key=abs)
+    show("gain_late_pct", abs(worst), f"largest change of a probe's gain from {(params['t_gain'] - event) * 1e6:.0f} us "
+         f"after the overload ({worst:+.3f}%)")
 
 
 def enable(folder):

@@ -705,7 +705,7 @@ def test_linear_without_the_sweep_fails(tmp_path):
 
 
 def event_record(folder, stem="overload", gains=(0.5, 0.99, 1.005), probes=(130e-6, 330e-6, 530e-6), tail=0.5,
-                 tau=50e-6, end=600e-6, extra=None, leak=None):
+                 tau=50e-6, end=600e-6, extra=None, leak=None, t_gain=330e-6):
     # a 25,000 e reference at 5 us, an event at 30 us leaving a tail of `tail` FS that decays with
     # tau, and 25,000 e probes at `probes` with gains `gains` of the running 10 mV/fC
     t = np.arange(0, end, 50e-9)
@@ -721,6 +721,7 @@ def event_record(folder, stem="overload", gains=(0.5, 0.99, 1.005), probes=(130e
     columns.setdefault("v(xc.xopen.xfb.pg)", columns.get("v(xc.pre_hi)", np.full_like(t, RUNNING["pre_hi"])))
     write(folder / f"{stem}.txt", add_running(columns, post.EVENT_CHANNEL))
     lines = ["t_ref = 5E-06", "t_event = 3E-05"] + [f"t_probe{k} = {p:g}" for k, p in enumerate(probes, 1)]
+    lines += [f"t_gain = {t_gain:g}"] if t_gain is not None else []
     (folder / f"{stem}_params.txt").write_text("\n".join(lines) + "\n")
     return tau * np.log(tail / 0.02)
 
@@ -915,10 +916,12 @@ def test_pulses_on_a_latched_channel_fails(tmp_path, capsys):
     columns["v(xc1.pre_hi)"] = np.full_like(columns["time"], 1.8)
     columns["v(xc1.xopen.vref_pre)"] = np.full_like(columns["time"], 0.885)
     write(tmp_path / "pulses.txt", columns)
-    with pytest.raises(MeasureError, match="1 nA: pre_hi"):
-        post.pulses(str(tmp_path))
-    values = figures(capsys.readouterr().out)
-    assert "gain_mv_fc" not in values and len(values["op_pair_mv"]) == 2
+    post.pulses(str(tmp_path))
+    captured = capsys.readouterr()
+    values = figures(captured.out)
+    # no events counted, so the function rows fail; no other figure is printed
+    assert values["events_ok"] == [0] and "1 nA: pre_hi" in captured.err
+    assert "gain_mv_fc" not in values and "tpeak_us" not in values and len(values["op_pair_mv"]) == 2
 
 
 def test_pulses_tune_output_margin(tmp_path, capsys):
@@ -989,3 +992,34 @@ def test_stability_without_the_divider_record_fails(tmp_path):
     (tmp_path / "stability_div.txt").unlink()
     with pytest.raises(MeasureError):
         post.stability(str(tmp_path))
+
+
+@pytest.mark.parametrize("gains, back, late", [((0.1, 0.6, 0.995, 1.002, 0.999), 300, 0.2),
+                                               ((0.1, 0.6, 1.002, 0.995, 0.999), 300, 0.5),
+                                               ((0.1, 0.6, 0.97, 1.002, 1.008), 400, 0.8),
+                                               ((0.1, 0.6, 0.97, 1.008, 1.002), 400, 0.8)])
+def test_overload_gain_return_and_late_gain(tmp_path, capsys, gains, back, late):
+    # probes 100 us apart from 130 us; the gain is back at the first probe from which all are within 1%
+    probes = (130e-6, 230e-6, 330e-6, 430e-6, 530e-6)
+    event_record(tmp_path, gains=gains, probes=probes, t_gain=430e-6)
+    post.overload(str(tmp_path))
+    values = figures(capsys.readouterr().out)
+    assert values["gain_back_us"] == pytest.approx([back], abs=0.01)
+    assert values["gain_late_pct"] == pytest.approx([late], abs=0.1)
+
+
+def test_overload_gain_not_back_at_the_last_probe_is_undecided(tmp_path, capsys):
+    event_record(tmp_path, gains=(0.1, 0.995, 0.95), probes=(130e-6, 330e-6, 530e-6))
+    post.overload(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "gain_back_us undecided" in out and "gain_back_us" not in figures(out)
+    assert figures(out)["gain_late_pct"] == pytest.approx([5.0], abs=0.1)
+
+
+def test_overload_without_its_gain_time_fails(tmp_path):
+    event_record(tmp_path, t_gain=None)
+    with pytest.raises(MeasureError, match="t_gain"):
+        post.overload(str(tmp_path))
+    event_record(tmp_path, t_gain=560e-6)
+    with pytest.raises(MeasureError, match="no probe from t_gain"):
+        post.overload(str(tmp_path))

@@ -135,11 +135,56 @@ pfet_01v8_lvt measures 0.3 TOhm at tt and 1.1 GOhm at ff_hot (op). The attempt
 would need a reset of `pg` to `pre_hi` while the bias starts, which needs an
 enable and a power-on condition in `krum_fb`. Not adopted.
 
-## 5. Result
+## 5. The adopted route: attempt 3 with a defined DC path
 
-The best figure is that of attempt 3: 94.3% at tt and 96.2% at ss_cold
-(linear), not adopted because the startup rows and the preamp margin are lost.
-The product stays at 25.1% at tt, 21.5% at ss_cold, 37.2% at ss_hot and 27.4%
-at ff_hot. Within the ENC this work allows, attempts 1 and 2 cannot meet the
-row, and attempt 3 meets it only with a start-up path that this cell does not
-have.
+Attempt 3's divider is kept (CA W14 L14, 0.40 pF, over CB W33 L33, 2.2 pF,
+with the gates' 0.29 pF on `pg`), and the off pfet is replaced by a defined
+DC path and a start-up clamp, all inside krum_fb:
+
+- a pfet_01v8 W0.5 L8 (M22) from `pre_hi` to `pg` at V_DS = 0, its gate
+  `hold` set by ten copies of itself (M23) diode-connected from `pre_hi`
+  and sunk by four W0.5 L20 nfets in series on `ik` (about 25 pA, 2.5 pA a
+  copy), so its resistance is about n Vt over 2.5 pA; its drain, with the
+  clamp's, is `pg`'s only junction and sits in the `pre_hi` well;
+- a clamp, a pfet_01v8 W0.42 L0.35 (M28) from `pg` to `pre_hi` with its local
+  inverter, which shorts the divider while bias_gen's new output `clamp` is
+  high: an `ik`-unit current charges a 6 pF ramp capacitor from `en`'s rise,
+  and three stages trip at about 1 V, 4.5 to 6 ms later; `en` low resets it.
+
+The figures below come from the clean-clone CI run named in the README
+(drawn core extracted, every corner).
+
+| Figure (bench) | tt | ss_cold | ss_hot | ff_hot | ff_rc_high |
+|---|---|---|---|---|---|
+| gm_ratio_pct (linear) | 91.2 | 91.0 | 92.9 | 92.4 | 93.8 |
+| pg's share of a fast step (stability) | 0.133 | 0.131 | 0.136 | 0.130 | 0.137 |
+| pg's time constant, ms (stability) | 15.4 | 10.7 | 20.9 | 16.8 | 20.7 |
+| resistance pg to pre_hi, GOhm (stability) | 5.10 | 3.12 | 6.29 | 6.22 | 6.26 |
+| pg against pre_hi at DC (stability) | 1.0005 | 1.0006 | 1.0003 | 1.0003 | 1.0003 |
+| clamp's release after en, ms (startup) | 5.36 | 5.95 | 5.19 | 4.48 | 4.48 |
+| pre_hi at the release less its end value, mV (startup) | 0.09 | 0.04 | 0.16 | 0.09 | 0.13 |
+| pm_preamp, deg (stability) | 83.9 | 82.9 | 83.6 | 84.5 | 84.8 |
+| pm_leak, deg (stability) | 130.8 | 128.0 | 131.7 | 132.3 | 134.8 |
+| ENC, e rms (noise) | 197.5 | 194.6 | 215.2 | 203.3 | 225.6 |
+| INL, % FS (inl) | 0.54 | 0.31 | 0.09 | 0.86 | 0.02 |
+| PZ residual, % FS (pulses) | 0.08 | 0.10 | 0.06 | 0.08 | 0.08 |
+
+The DC ratio above 1 by 0.03 to 0.06% says that nothing but the resistor
+sets `pg`'s level: leakage to any other node would pull it under 1. The
+leakage loop keeps 128 degrees or more now that the feedback's decay
+(about 390 us) nears the low-pass's. The INL rises from the product's 0.37%
+to 0.54% at tt and 0.86% at ff_hot: the inl bench's nine charges come 40 us
+apart, and with the slower decay `pre_hi` piles up over them (within the 2%
+limit and the 1% stretch row). After a tenfold overload the gain stays low
+until `pre_hi` is back: the pair discharges Cf at its 2 nA limit and then
+returns with the slower decay; the overload bench prints the gain's return
+at every corner (README). The divider and the DC path add
+21,925 less 16,898, about 5,000 um2, to krum_fb.
+
+## 6. Result
+
+The adopted route meets the row at every corner on the extracted core. Its
+first cut, with the clamp as an lvt device, let `pg` follow `pre_hi` to the
+supply after an overload (failure 47); the clamp is now a
+standard-threshold device. The three attempts above stay recorded as
+patches against the product before this route.
