@@ -575,7 +575,7 @@ def section_startup(ds, main):
     axes[1].legend(ncol=2)
     name = ds.picture(figure, "datasheet_startup.png")
     limit = {spec["name"]: spec for spec in main.specs}.get("startup", {}).get("max")
-    out = ["## 6. Start-up and enable", "",
+    out = ["## 6. Start-up, overload and enable", "",
            "The start-up bench runs three channels with 1 nA of leakage. One starts from its operating point "
            f"with en high and serves as the reference. In the second {CASES[0][2]}, and in the third "
            f"{CASES[1][2]}. A channel has started when its output stays within 2% of full scale (8 mV) of "
@@ -592,6 +592,48 @@ def section_startup(ds, main):
             f"*Figure 4. Start-up bench at each corner, {ds.run_name}.*", "",
             "With en low every bias is off and `out` is held at vss. No bench measures the channel's current "
             "with en low."]
+    return out + [""] + section_events(ds, main)
+
+
+# each column of the events table: bench, figure, note prefix (or None), heading, format
+EVENT_COLUMNS = [
+    ("startup", "release_ms", "en rising", "Clamp release after en (ms)", "{:.2f}"),
+    ("overload", "back_us", None, "Overload: out back (us)", "{:.0f}"),
+    ("overload", "gain_back_us", None, "Overload: gain back (us)", "{:.0f}"),
+    ("overload", "gain_late_pct", None, "Overload: gain from 0.9 ms (%)", "{:.2f}"),
+    ("enable", "in_low_max_v", None, "en low: highest in (V)", "{:.3f}"),
+    ("enable", "back_us", None, "en glitch: out back (us)", "{:.0f}"),
+    ("enable", "gain_shorted_pct", None, "en glitch: gain, clamp on (%)", "{:.2f}"),
+    ("enable", "gain_released_pct", None, "en glitch: gain, released (%)", "{:.3f}"),
+    ("leakstep", "departure_pct", None, "Leakage step: departure (% FS)", "{:.2f}"),
+    ("leakstep", "gain_back_pct", None, "Leakage step: gain (%)", "{:.3f}"),
+]
+
+
+def section_events(ds, main):
+    """The overload, en glitch and leakage step at each corner, from their benches."""
+    benches = sorted({bench for bench, *_ in EVENT_COLUMNS})
+    folders = {bench: corner_folders(ds, main.run, bench, main.corners) for bench in benches}
+    rows = []
+    for corner in main.corners:
+        row = [corner]
+        for bench, name, note, _, form in EVENT_COLUMNS:
+            path = ds.need(os.path.join(folders[bench][corner], "post.log"))
+            row.append(form.format(sheet.figure(sheet.read_figures(path), name, path, note)))
+        rows.append(row)
+    out = ["The feedback's start-up clamp shorts its gate divider from `en` rising until bias_gen's delay "
+           "releases it; `en` low resets the delay, so a glitch on `en` re-arms the clamp. Three more benches "
+           "each run one event on the 1 nA channel, followed by 25,000 e probes against the gain of a "
+           "reference charge before it: a 2,500,000 e charge (ten times full scale), a 2 us low glitch on "
+           "`en`, and a step of the leakage from 1 to 1.1 nA. 'Back' is the time until `out` stays within 2% "
+           "of full scale of its baseline. After an overload `out` is back while the preamplifier still sits "
+           "at the supply and the feedback pair at its current limit, so the gain returns later: 'gain back' "
+           "is the first probe (150 us apart) from which every later one reads within 1% of the running gain. "
+           "While `en` is low every bias is off, and `in`, held only through Cf, follows `pre_hi` to the "
+           "supply by Cf's share of its capacitance. The gains are the largest change of a probe's gain "
+           "against the running gain; with the clamp on after a glitch the pair sees the whole step of "
+           "`pre_hi` and the gain reads higher. The rows on these figures are in section 2.", ""]
+    out += table(["Corner"] + [heading for *_, heading, _ in EVENT_COLUMNS], rows)
     return out
 
 
