@@ -32,6 +32,15 @@ def show(name, value, note=""):
     print(f"{name} = {value:.6g}" + (f"    * {note}" if note else ""))
 
 
+def run_netlist(folder):
+    """The cells' netlist of a run (cells.spice, which signoff writes into each run's folder)."""
+    try:
+        with open(os.path.join(folder, "cells.spice"), encoding="ascii", errors="replace") as handle:
+            return handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read the run's netlist: {error}") from error
+
+
 def check_leakage(current, expected=1e-9):
     # the bench diode must give 1 nA at every corner (instance temperature fixed)
     if not np.isfinite(current) or abs(current - expected) > 0.01 * expected:
@@ -360,11 +369,7 @@ def gate_divider(folder):
     """krum_fb's gate divider from the stability bench's first channel: pg against pre_hi."""
     params = read_params(os.path.join(folder, "stability_params.txt"), ["mim_area", "mim_edge"])
     data = read_table(os.path.join(folder, "stability_div.txt"), ["frequency", "div_pg"])
-    try:
-        with open(os.path.join(folder, "cells.spice"), encoding="ascii", errors="replace") as handle:
-            netlist = handle.read()
-    except OSError as error:
-        raise MeasureError(f"cannot read the run's netlist: {error}") from error
+    netlist = run_netlist(folder)
     ca = mim_capacitance(netlist, "krum_fb", ("pre_hi", "pg"), params["mim_area"], params["mim_edge"])
     scale, tau_zero, tau_pole = scaled_doublet(data["frequency"], data["div_pg"], *DIVIDER_BAND)
     show("div_ratio", tau_zero / tau_pole, "pg's share of a fast pre_hi step, tau_zero over tau_pole")
@@ -505,11 +510,7 @@ def linear(folder):
     if np.count_nonzero(after) < 3:
         raise MeasureError("the step record ends at the charge")
     excursion = float(np.max(v[after])) - rest
-    try:
-        with open(os.path.join(folder, "cells.spice"), encoding="ascii", errors="replace") as handle:
-            netlist = handle.read()
-    except OSError as error:
-        raise MeasureError(f"cannot read the run's netlist: {error}") from error
+    netlist = run_netlist(folder)
     cf = mim_capacitance(netlist, "csa_preamp", ("in", "cf"), params["mim_area"], params["mim_edge"])
     expected = FULL_SCALE_E * ELECTRON / cf
     show("cf_pf", cf * 1e12, "csa_preamp's MIM between in and cf, at this corner")
