@@ -108,7 +108,6 @@ def pulses(folder):
     except MeasureError as error:
         # a channel that is not running counts no events: the function rows
         # fail on that figure, and every other row of this bench has none
-        print(f"error: pulses: {error}", file=sys.stderr)
         show("events_ok", 0, f"not the running channel: {error}")
         return
     check_leakage(idle_leakage(data, 4e-6))

@@ -920,7 +920,7 @@ def test_pulses_on_a_latched_channel_fails(tmp_path, capsys):
     captured = capsys.readouterr()
     values = figures(captured.out)
     # no events counted, so the function rows fail; no other figure is printed
-    assert values["events_ok"] == [0] and "1 nA: pre_hi" in captured.err
+    assert values["events_ok"] == [0] and "1 nA: pre_hi" in captured.out
     assert "gain_mv_fc" not in values and "tpeak_us" not in values and len(values["op_pair_mv"]) == 2
 
 

@@ -310,15 +310,16 @@ a patched copy of commit 90f27b7, run outside CI).
 
 The records run on the model, each with a transistor check at tt; both are in
 `doc/records/`, made by `make inl-record` and `make rate-record` on commit
-4f73e1a. Over 60 charges from 1,000 to 250,000 e the model's INL is 0.05 to
-2.0% FS over the corners (worst at ff_hot), against the transistors' 0.07 to
-0.66% on the INL bench's nine charges; at tt over those nine charges the model
-reads 0.69% against 0.33 to 0.37%. The model takes the shaper's compression at
-full scale from the shaper bench (4.1% at tt) but not what partly offsets it in
-the channel, whose 250,000 e gain is 2.9% below its 25,000 e gain at tt
-(pulses bench), so its INL record is pessimistic by about a factor of two. The
-count-rate record gives a gain that moves by less than 0.3% up to 200 kHz and
-a baseline that moves against the pulses in proportion to the rate, since the
-leakage loop takes up the mean signal current as it does leakage: it reaches
-1% of the 25,000 e height at 6.9 to 9.5 kHz and 2% at 14 to 20 kHz. In a
-burst at 50 kHz the transistors shifted by 3.27% and the model by 2.71%.
+5d6bc76 (a clean tree, the core drawn with the gate divider). Each fails when
+its transistor check misses its bound, and the datasheet leaves a failed
+record out. Over 60 charges from 1,000 to 250,000 e, 40 us apart, the model's
+INL is 0.02 to 1.45% FS over the corners (worst at ff_hot, 0 nA); over the
+INL bench's nine charges at tt it reads 0.556 and 0.537% FS against the
+transistors' 0.540 and 0.533% (0 and 1 nA; bound 0.1% FS). With the divider
+the feedback decays over about 0.4 ms, so charges 40 us apart pile up on
+`pre_hi`, and both INL figures include that. The count-rate record gives a
+gain that moves by less than 0.2% up to 200 kHz and a baseline that moves
+against the pulses in proportion to the rate, since the leakage loop takes up
+the mean signal current as it does leakage: it reaches 1% of the 25,000 e
+height at 7.4 to 10.3 kHz and 2% at 15 to 21 kHz. In a burst at 50 kHz the
+transistors shifted by 1.53% and the model by 1.27% (bound: within 20%).
