@@ -61,41 +61,58 @@ at `sho` and `out` falls.
 ## 2. Results
 
 The table below gives the figures of `signoff run signoff/dowsefe.toml` in the
-clean-clone CI run of commit 90f27b7 (`.ci/run`, 26.9 min, with `--release`). csa_preamp and krum_fb are
+clean-clone CI run of commit b0e058f (`.ci/run`, without `--release`, since
+`signoff/pending` lists the column not built yet). csa_preamp and krum_fb are
 simulated from their extracted layouts (capacitance only), the other blocks
 from their schematics; signoff reports such a run as "on the schematic"
 because not every block is drawn. Where a bench runs a 0 nA and a 1 nA channel
 the worse is given. ff_rc_high (ff, 1.98 V, 85 C, resistors and capacitors
-high) is a crossing kept as a corner.
+high) is a crossing kept as a corner. Every operating point is the channel
+10 ms after a clean power-up (section 6).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_rc_high | Status |
 |---|---|---|---|---|---|---|---|
 | Events, 1k/25k/250k e | at least 3 | 3 | 3 | 3 | 3 | 3 | met |
-| Charge gain (mV/fC) | 8.5 to 11.5 | 9.94 to 9.99 | 8.83 to 8.91 | 8.83 to 8.90 | 11.09 to 11.12 | 8.82 to 8.90 | met |
-| ENC, 1 nA, 0.2 pF (e rms) | at most 250 | 197 | 194 | 215 | 203 | 225 | met |
-| INL, 1k to 250k e (% FS) | at most 2 | 0.37 | 0.17 | 0.15 | 0.66 | 0.19 | met |
-| Peaking time (us) | 0.8 to 1.2 | 0.977 to 0.983 | 1.107 to 1.115 | 1.122 to 1.131 | 0.852 to 0.855 | 1.113 to 1.121 | met |
+| Charge gain (mV/fC) | 8.5 to 11.5 | 9.88 to 9.91 | 8.79 | 8.81 to 8.82 | 11.03 to 11.07 | 8.80 to 8.82 | met |
+| ENC, 1 nA, 0.2 pF (e rms) | at most 250 | 197 | 195 | 215 | 203 | 226 | met |
+| INL, 1k to 250k e (% FS) | at most 2 | 0.54 | 0.31 | 0.09 | 0.86 | 0.02 | met |
+| Peaking time (us) | 0.8 to 1.2 | 0.966 to 0.968 | 1.096 to 1.097 | 1.113 | 0.841 to 0.843 | 1.104 to 1.105 | met |
 | Leakage baseline shift, 85 C (mV) | at most 25 | 11.1 | 11.3 | 11.3 | 10.9 | 11.1 | met |
-| Leakage gain change, 85 C (%) | at most 3 | 0.65 | 0.83 | 0.83 | 0.27 | 0.82 | met |
-| Recovery after 250k e (us) | at most 10 | 5.7 | 6.5 | 6.4 | 4.9 | 6.2 | met |
+| Leakage gain change, 85 C (%) | at most 3 | 0.02 | 0.16 | 0.16 | 0.39 | 0.18 | met |
+| Recovery after 250k e (us) | at most 10 | 5.5 | 6.3 | 6.3 | 4.8 | 6.2 | met |
 | Power (uW) | at most 220 | 179 |  |  |  |  | met (tt only) |
-| Phase margin, preamp loop (deg) | at least 45 | 85 | 84 | 84 | 86 | 85 | met |
+| Phase margin, preamp loop (deg) | at least 45 | 84 | 83 | 84 | 85 | 85 | met |
 | Phase margin, shaper loop (deg) | at least 45 | 67 | 72 | 68 | 59 | 73 | met |
-| Phase margin, leakage loop (deg) | at least 45 | 162 | 163 | 160 | 161 | 161 | met |
+| Phase margin, leakage loop (deg) | at least 45 | 131 | 128 | 132 | 132 | 135 | met |
 | Phase margin, tune loops (deg) | at least 45 | 68 | 61 | 67 | 68 | 68 | met |
-| Start-up (ms) | at most 10 | 2.1 | 2.5 | 2.8 | 2.1 | 2.2 | met |
-| Gain after start-up (mV/fC) | 8.5 to 11.5 | 10.16 | 9.00 | 9.06 | 11.32 | 9.05 | met |
-| Peaking after start-up (us) | 0.8 to 1.2 | 1.000 | 1.120 | 1.148 | 0.871 | 1.143 | met |
-| Model against transistors, 25k e (%) | at most 3 | 0.39 | 0.35 | 1.07 | 0.06 | 0.98 | met (model) |
-| Feedback linear range (%) | at least 84 | 27 | 23 | 39 | 29 | 41 | open (out of reach, three attempts recorded) |
-| ENC, no leakage (stretch, e rms) | at most 150 | 184 |  |  |  |  | missed (stretch) |
-| INL (stretch, % FS) | at most 1 | 0.37 | 0.17 | 0.15 | 0.66 | 0.19 | met (stretch) |
+| Start-up (ms) | at most 10 | 2.3 | 2.0 | 2.4 | 2.1 | 2.3 | met |
+| Gain after start-up (mV/fC) | 8.5 to 11.5 | 9.89 | 8.80 | 8.82 | 11.04 | 8.82 | met |
+| Peaking after start-up (us) | 0.8 to 1.2 | 0.966 | 1.096 | 1.113 | 0.841 | 1.105 | met |
+| Model against transistors, 25k e (%) | at most 3 | 0.86 | 0.79 | 0.94 | 1.14 | 0.94 | met (model) |
+| Feedback linear range (%) | at least 84 | 91.2 | 91.0 | 92.9 | 92.4 | 93.8 | met |
+| Overload: out back (us) | at most 700 | 225 | 510 | 375 | 145 | 51 | met (project row) |
+| Overload: gain back (us) | at most 900 | 450 | 450 | 750 | 450 | 300 | met (project row) |
+| Overload: gain from 0.9 ms (%) | at most 1 | 0.12 | 0.06 | 0.09 | 0.12 | 0.07 | met (project row) |
+| en glitch: out back (us) | at most 1100 | 738 | 657 | 918 | 714 | 820 | met (project row) |
+| en glitch: gain once back (%) | at most 1.7 | 1.01 | 0.59 | 0.50 | 1.38 | 0.48 | met (project row) |
+| Leakage step: departure (% FS) | at most 0.8 | 0.56 | 0.64 | 0.64 | 0.49 | 0.63 | met (project row) |
+| Leakage step: gain (%) | at most 1 | 0.056 | 0.017 | 0.023 | 0.077 | 0.048 | met (project row) |
+| ENC, no leakage (stretch, e rms) | at most 150 | 185 |  |  |  |  | missed (stretch) |
+| INL (stretch, % FS) | at most 1 | 0.54 | 0.31 | 0.09 | 0.86 | 0.02 | met (stretch) |
 
 Over 16 fixed-seed mismatch samples at tt (same run) the gain is
-9.87 to 10.06 mV/fC (limit 8.5 to 11.5), the baseline spreads by
-4.68 mV sigma (limit 10) and the PZ residual is at most 0.64% FS
+9.81 to 9.99 mV/fC (limit 8.5 to 11.5), the baseline spreads by
+5.1 mV sigma (limit 10) and the PZ residual is at most 0.15% FS
 (limit 2), all met. The Verilog-A model agrees with the transistors on the
-25,000 e peak within 0.06 to 1.08% over the corners (limit 3%, section 7).
+25,000 e peak within 0.79 to 1.14% over the corners (limit 3%, section 7).
+krum_fb's gate divider gives `pg` 0.130 to 0.137 of a fast step of `pre_hi`
+and returns to it with 10.7 to 20.9 ms through 3.1 to 6.3 GOhm; at DC `pg`
+follows `pre_hi` at 1.0003 to 1.0006, so no leakage path to another node
+competes with the resistor at any corner (stability bench). The clamp
+releases 4.5 to 6.0 ms after `en` rises, with `pre_hi` within 0.16 mV of its
+end value (startup bench). While `en` is low, `in` rises with `pre_hi`, to
+1.13 V (ss_cold) and up to 2.08 V (ff_rc_high, 0.1 V over the supply) by the
+end of a 2 us glitch (enable bench).
 
 Power at tt splits by block as follows (power bench, same run): csa_preamp 77.5 uW, crrc_shaper 61.2, sf_buffer 19.1, bias_gen 11.2, ref_tune 7.4 and krum_fb 0.3, with the 1 uA bias current 1.8 uW more: 178.5 uW.
 
@@ -290,19 +307,20 @@ output follower on two steps. It then runs the model and the transistor
 channel on 25,000 e and prints `agree_pct` with every parameter (`p_NAME`),
 the front end's tau_f, the pair's current limit, the shaper's time constants
 and compression, and the model's ENC. Nothing is kept between runs. In the
-clean-clone CI run of commit 90f27b7 the figures were as follows.
+clean-clone CI run of commit b0e058f the figures were as follows.
 
 | Corner | Gain, transistors / model (mV/fC) | Peaking, transistors / model (us) | ENC 1 nA, transistors / model (e) | agree_pct (%) |
 |---|---|---|---|---|
-| tt | 9.940 / 9.901 | 0.977 / 0.959 | 197 / 192 | 0.39 |
-| ss_cold | 8.833 / 8.803 | 1.107 / 1.088 | 194 / 191 | 0.35 |
-| ss_hot | 8.827 / 8.732 | 1.122 / 1.102 | 215 / 210 | 1.08 |
-| ff_hot | 11.09 / 11.08 | 0.852 / 0.836 | 203 / 197 | 0.06 |
-| ff_rc_high | 8.823 / 8.736 | 1.113 / 1.093 | 225 / 222 | 0.98 |
+| tt | 9.904 / 9.989 | 0.968 / 0.961 | 197 / 194 | 0.86 |
+| ss_cold | 8.790 / 8.859 | 1.097 / 1.089 | 195 / 193 | 0.79 |
+| ss_hot | 8.802 / 8.885 | 1.113 / 1.103 | 215 / 213 | 0.94 |
+| ff_hot | 11.07 / 11.20 | 0.844 / 0.833 | 203 / 201 | 1.14 |
+| ff_rc_high | 8.801 / 8.884 | 1.105 / 1.095 | 226 / 224 | 0.94 |
 
-The model is characterised at 1 nA; with no leakage its ENC reads about 10%
-below the transistors' (165 against 184 e at tt, model bench), because the
-pair's noise falls with leakage in the transistors and not in the model. With
+The model is characterised at 1 nA; with no leakage its ENC read about 10%
+below the transistors' (165 against 184 e at tt, in a model bench run before
+the gate divider, not repeated since), because the pair's noise falls with
+leakage in the transistors and not in the model. With
 Cf drawn twice as long (the planted fault `cf_double_length`), the model bench
 at tt read Cf 0.616 pF against 0.308 pF and a model gain of 5.00 mV/fC against
 9.90, with the faulty transistors at 5.04 mV/fC (agree_pct 0.90; model bench on
