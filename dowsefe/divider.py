@@ -29,36 +29,6 @@ def release_time(t, clamp, start, end, level):
     return float(t[last] + weight * (t[last + 1] - t[last]) - start)
 
 
-def doublet(frequency, ratio, low, high):
-    """Time constants (tau_zero, tau_pole) of ratio = (1 + s tau_zero) / (1 + s tau_pole).
-
-    ratio is v(pg)/v(pre_hi): tau_zero = R CA, tau_pole = R (CA + CB + gates).
-    Each frequency in [low, high] gives both from its complex value; the
-    medians are returned, and a spread over 5% means the ratio is not that
-    doublet (a switch on, another path), which fails.
-    """
-    frequency, ratio = trace(frequency, ratio, 2, "frequency", "ratio", complex)
-    low, high = positive(low, "low"), positive(high, "high")
-    band = (frequency >= low) & (frequency <= high)
-    if np.count_nonzero(band) < 3:
-        raise MeasureError(f"fewer than three points from {low:g} to {high:g} Hz")
-    omega = 2 * np.pi * frequency[band]
-    h = ratio[band]
-    if np.any(np.abs(h.imag) < 1e-9):
-        raise MeasureError("the ratio has no phase in the band: no doublet to read")
-    # h (1 + j w tp) = 1 + j w tz, real and imaginary parts
-    tau_pole = (h.real - 1) / (omega * h.imag)
-    tau_zero = h.imag / omega + tau_pole * h.real
-    if np.any(tau_pole <= 0) or np.any(tau_zero <= 0) or np.any(tau_zero >= tau_pole):
-        raise MeasureError("the ratio is not a lagging doublet (zero above its pole)")
-    zero, pole = float(np.median(tau_zero)), float(np.median(tau_pole))
-    spread = max(np.ptp(tau_zero) / zero, np.ptp(tau_pole) / pole)
-    if spread > 0.05:
-        raise MeasureError(f"the time constants spread by {spread * 100:.1f}% over the band")
-    return zero, pole
-
-
-
 # the largest misfit, relative to the ratio, that still reads as one doublet
 DOUBLET_MISFIT = 0.01
 

@@ -6,7 +6,7 @@ import pytest
 
 from dowsefe import MeasureError
 from dowsefe.characterise import copy_subcircuit, subcircuit_devices
-from dowsefe.divider import capacitance, doublet, gate_divider, transition
+from dowsefe.divider import capacitance, gate_divider, transition
 
 F = np.geomspace(1e-3, 1e4, 71)
 W = 2 * np.pi * F
@@ -69,12 +69,6 @@ def test_transition_misses_fail():
     # pg not held to pre_hi at DC (a clamp or leak pulling it): does not start at 1
     with pytest.raises(MeasureError):
         transition(F, 0.8 * ratio(5e9, 0.4e-12, 2.9e-12))
-
-
-def test_doublet_rising_fails():
-    # zero below its pole: pg would lead pre_hi
-    with pytest.raises(MeasureError):
-        doublet(F, (1 + 1j * W * 0.1) / (1 + 1j * W * 0.01), 0.1, 100)
 
 
 NETLIST = """.subckt krum_fb in pre_hi vref_pre ik clamp lp lpg pz vdd vss
