@@ -13,9 +13,10 @@ overload: a 2,500,000 e charge, ten times full scale, then 25,000 e probes, 1 nA
 .param t_on=0
 * A 25,000 e charge gives the running gain, then the overload, then 25,000 e
 * probes every 150 us; the post reads these times from overload_params.txt.
-* out returns to its baseline while the preamp still sits at the supply and
-* the pair at its 2 nA limit (400 fC take 200 us), so the probes also give
-* the gain's own return, 0.3 to 0.9 ms after the overload over the corners.
+* out returns to its baseline while pre_hi still sits at the supply (within
+* 2 mV at tt, ss_hot, ff_hot and ff_rc_high), so the probes also give the
+* gain's own return, which came with pre_hi 213 to 617 mV above rest, 300 to
+* 750 us after the overload (this bench in the CI run of commit b0e058f).
 .param t_ref={t_on+5u} t_event={t_on+30u} q_event=2.5meg
 .param t_probe1={t_event+150u} t_probe2={t_event+300u} t_probe3={t_event+450u} t_probe4={t_event+600u}
 .param t_probe5={t_event+750u} t_probe6={t_event+900u} t_probe7={t_event+1000u}

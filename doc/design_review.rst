@@ -252,7 +252,8 @@ benches and corner runs.
 
 These cases were found in the built channel's release: its model, its
 records and its sign-off. The status figures come from the sign-off run
-named in section 6 of the README unless another run is named.
+named in section 2 of the README (the clean-clone CI run of commit b0e058f,
+core extracted) unless another run is named.
 
 .. list-table::
    :header-rows: 1

@@ -668,8 +668,8 @@ GAIN_BAND = 1.0
 def overload(folder):
     """The overload's return: out's baseline, then the gain.
 
-    Out returns to its baseline while the preamp still sits at the supply
-    and the pair at its current limit, so a probe just after out's return can
+    Out can return to its baseline while pre_hi still sits at the supply
+    (the overload bench at four of its five corners), so a probe just after out's return can
     read a fraction of the gain. The gain's own return is the first probe
     from which every later one reads within GAIN_BAND % of the running gain
     (undecided, and not printed, if the last does not); the gain row judges

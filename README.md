@@ -108,11 +108,11 @@ Over 16 fixed-seed mismatch samples at tt (same run) the gain is
 krum_fb's gate divider gives `pg` 0.130 to 0.137 of a fast step of `pre_hi`
 and returns to it with 10.7 to 20.9 ms through 3.1 to 6.3 GOhm; at DC `pg`
 follows `pre_hi` at 1.0003 to 1.0006, so no leakage path to another node
-competes with the resistor at any corner (stability bench). The clamp
+competes with the resistor at any corner (stability bench, same run). The clamp
 releases 4.5 to 6.0 ms after `en` rises, with `pre_hi` within 0.16 mV of its
-end value (startup bench). While `en` is low, `in` rises with `pre_hi`, to
+end value (startup bench, same run). While `en` is low, `in` rises with `pre_hi`, to
 1.13 V (ss_cold) and up to 2.08 V (ff_rc_high, 0.1 V over the supply) by the
-end of a 2 us glitch (enable bench).
+end of a 2 us glitch (enable bench, same run).
 
 Power at tt splits by block as follows (power bench, same run): csa_preamp 77.5 uW, crrc_shaper 61.2, sf_buffer 19.1, bias_gen 11.2, ref_tune 7.4 and krum_fb 0.3, with the 1 uA bias current 1.8 uW more: 178.5 uW.
 
@@ -129,7 +129,8 @@ devices by coordinates and wires them with explicit rectangles
 they share in `layout/common/procs.tcl`). `make layout` writes the .mag files
 into `build/layout/`. Each drawn cell has its own configuration of kind analog,
 which runs KLayout's and Magic's DRC, Magic and netgen's LVS, and one row on
-that block alone, biased by bias_gen's schematic as a bench fixture.
+that block alone, biased by bias_gen's schematic as a bench fixture. The
+figures below are from the clean-clone CI run of commit b0e058f.
 
 | Cell | Area | Wiring capacitance | Own row (extracted, tt / ss_cold / ff_hot) | Sign-off |
 |---|---|---|---|---|
@@ -242,9 +243,10 @@ charge (`dowsefe/rest.py`). It prints, for each channel, `pre_hi` less
 `sho` less `vref_sh` (within 50 mV), and the largest movement of these levels
 over the quiet time before the first charge (at most 0.1 mV), and fails when
 one is missed. The stability bench checks the operating point that its ac
-runs solve. In the running channel these read 56 to 86 mV, 0.40 to 0.80 V
-under vdd for `in`, 0.9 to 1.35 V for `out`, -18 to -3 mV and under 7 uV of
-movement (pulses, overload and linear benches, every corner).
+runs solve. In the running channels these read -10 to 86 mV (0 and 1 nA),
+0.40 to 0.80 V under vdd for `in`, 0.90 to 1.36 V for `out`, -18 to +0.4 mV
+and under 0.4 uV of movement (pulses, overload and linear benches, every
+corner, clean-clone CI run of commit b0e058f, core extracted).
 
 | Bench | Rows | What it runs |
 |---|---|---|
@@ -271,7 +273,8 @@ operating-point check counts no events), one replica unit's gate drawn on `vref_
 (`tests/faults/replica_gate_on_vref.patch`, caught by LVS), and Cf drawn
 twice as long, W=12 L=25, in the schematic and the layout alike
 (`tests/faults/cf_double_length.patch`, caught by the preamp_step row at
-49.3 / 49.4 / 48.7 %).
+49.3 / 49.4 / 48.7 % at tt / ss_cold / ff_hot, extracted, CI run of commit
+b0e058f).
 
 The design review record is `doc/design_review.rst`; the design failures met
 so far, with cause and fix, are in `doc/failures.md`; the crossings record is
@@ -334,8 +337,9 @@ record out. Over 60 charges from 1,000 to 250,000 e, 40 us apart, the model's
 INL is 0.02 to 1.45% FS over the corners (worst at ff_hot, 0 nA); over the
 INL bench's nine charges at tt it reads 0.556 and 0.537% FS against the
 transistors' 0.540 and 0.533% (0 and 1 nA; bound 0.1% FS). With the divider
-the feedback decays over about 0.4 ms, so charges 40 us apart pile up on
-`pre_hi`, and both INL figures include that. The count-rate record gives a
+the feedback decays over about 0.4 ms (pulses bench), so charges 40 us apart
+probably pile up on `pre_hi`, which both INL figures would include; the inl
+bench does not save `pre_hi`, so this is not read. The count-rate record gives a
 gain that moves by less than 0.2% up to 200 kHz and a baseline that moves
 against the pulses in proportion to the rate, since the leakage loop takes up
 the mean signal current as it does leakage: it reaches 1% of the 25,000 e

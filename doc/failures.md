@@ -531,8 +531,11 @@ netlist: M28 as a standard-threshold pfet_01v8 of the same size brought the
 return to 62 us at ff_rc_high and 376 us at ss_hot, but the probes still
 read 75.7% 100 us after the overload (ff_rc_high) and 98.3% 600 us after it
 (ss_hot). That second cause is not the clamp: `out` is back while the preamp
-still sits at the supply and the pair discharges Cf at its 2 nA limit, and
-the gain returns only once `pre_hi` has come down. Fix: M28 is a
+still sits at the supply (within 2 mV at tt, ss_hot, ff_hot and ff_rc_high;
+overload bench, CI run of commit b0e058f, drawn core), and the gain returns
+only once `pre_hi` has come 0.27 to 0.66 V down from it. That the pair works at
+its current limit meanwhile is our reading of the circuit, not read from its
+currents. Fix: M28 is a
 standard-threshold pfet_01v8 in the schematic and the layout; the overload
 bench probes every 150 us and prints the gain's own return (300 to 750 us
 over the corners) and the gain from 0.9 ms on (within 0.12%), each with its

@@ -151,8 +151,8 @@ DC path and a start-up clamp, all inside krum_fb:
   high: an `ik`-unit current charges a 6 pF ramp capacitor from `en`'s rise,
   and three stages trip at about 1 V, 4.5 to 6 ms later; `en` low resets it.
 
-The figures below come from the clean-clone CI run named in the README
-(drawn core extracted, every corner).
+The figures below come from the clean-clone CI run of commit b0e058f (drawn
+core extracted, the other blocks from their schematics, every corner).
 
 | Figure (bench) | tt | ss_cold | ss_hot | ff_hot | ff_rc_high |
 |---|---|---|---|---|---|
@@ -174,10 +174,11 @@ sets `pg`'s level: leakage to any other node would pull it under 1. The
 leakage loop keeps 128 degrees or more now that the feedback's decay
 (about 390 us) nears the low-pass's. The INL rises from the product's 0.37%
 to 0.54% at tt and 0.86% at ff_hot: the inl bench's nine charges come 40 us
-apart, and with the slower decay `pre_hi` piles up over them (within the 2%
+apart, and with the slower decay `pre_hi` probably piles up over them (a guess:
+the inl bench does not save `pre_hi`; within the 2%
 limit and the 1% stretch row). After a tenfold overload the gain stays low
-until `pre_hi` is back: the pair discharges Cf at its 2 nA limit and then
-returns with the slower decay; the overload bench prints the gain's return
+until `pre_hi` has come down from the supply (0.27 to 0.66 V at the gain's
+return, overload bench); the overload bench prints the gain's return
 at every corner (README). The divider and the DC path add
 21,925 less 16,898, about 5,000 um2, to krum_fb.
 
