@@ -18,7 +18,7 @@ from dowsefe.pulse import return_time
 from dowsefe.table import read_params, read_point
 from dowsefe.linear import mim_capacitance, ramp_transconductance
 from dowsefe.noise import contributions, largest, noise_part, read_raw
-from dowsefe.rest import quiet_figures, rest_figures
+from dowsefe.rest import departure, quiet_figures, rest_figures
 from dowsefe.divider import release_time
 from dowsefe.tracking import step_ratio
 from dowsefe.divider import scaled_doublet
@@ -152,7 +152,21 @@ def tune_margin(data, start, stop):
     show("tune_out_margin_v", vsd - vdsat, "ref_tune MU5, V_SD over V_dsat")
 
 
-INL_CHARGES = [1000, 2500, 5000, 10000, 25000, 50000, 100000, 175000, 250000]
+# 1,000 e, then 25,000 to 250,000 e in steps of 25,000, one every 4 ms (benches/inl.sp)
+INL_CHARGES = [1000] + [25000 * step for step in range(1, 11)]
+INL_STARTS = [5e-6 + 4e-3 * index for index in range(len(INL_CHARGES))]
+# Each charge must meet the channel back at rest: pre_hi before it within
+# this of its level before the first. pre_hi returns from a charge over about
+# 0.4 ms, but the gate divider keeps a little of each large one for its 10 to
+# 21 ms, so pre_hi sits up to 1.4 mV lower by the last charge (ss_hot, 1 nA);
+# there the train's heights bow as those of single charges on channels at rest
+# do, within 0.003% FS (scratch decks of one charge a channel). 5 mV is 4% of
+# the 250,000 e step.
+INL_REST = 5e-3
+
+
+def inl_events():
+    return list(zip(INL_STARTS, INL_CHARGES))
 
 
 def inl(folder):
@@ -161,9 +175,13 @@ def inl(folder):
     t = data["time"]
     check_rest(data, TWO_CHANNELS, 1e-6, 4.9e-6)
     check_leakage(idle_leakage(data, 4e-6))
-    events = [(5e-6 + 40e-6 * index, electrons) for index, electrons in enumerate(INL_CHARGES)]
-    for label, column in (("0 nA", "v(out0)"), ("1 nA", "v(out1)")):
-        heights, _ = pulse_heights(t, data[column], events)
+    for (label, nodes), column in zip(TWO_CHANNELS, ("v(out0)", "v(out1)")):
+        moved = departure(t, data[nodes["pre_hi"]], INL_STARTS, BASELINE_SPAN)
+        show("rest_prehi_mv", moved * 1e3, f"{label}, pre_hi before each charge from its level before the first")
+        if moved > INL_REST:
+            raise MeasureError(f"{label}: pre_hi is {moved * 1e3:.3f} mV from rest before a charge "
+                               f"(limit {INL_REST * 1e3:g})")
+        heights, _ = pulse_heights(t, data[column], inl_events())
         show("inl_pct", inl_pct(INL_CHARGES, [heights[q] for q in INL_CHARGES]), label)
 
 

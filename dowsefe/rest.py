@@ -95,3 +95,14 @@ def quiet_figures(t, traces, vdd, start, stop):
         failures.append(f"{worst} moves by {movement[worst] * 1e3:.3f} mV over the quiet window "
                         f"(limit {DRIFT * 1e3:g})")
     return figures, failures
+
+
+def departure(t, v, starts, span):
+    """Largest |level before a start - level before the first start|, each the mean over `span` before it."""
+    from dowsefe.pulse import baseline
+
+    starts = [number(start, "start") for start in starts]
+    if len(starts) < 2:
+        raise MeasureError("need at least two starts")
+    levels = [baseline(t, v, start, span) for start in starts]
+    return float(max(abs(level - levels[0]) for level in levels[1:]))

@@ -9,6 +9,7 @@
 .subckt nip_sensor in bias leak=1n
 + q1=0 t1=5u q2=0 t2=45u q3=0 t3=85u q4=0 t4=125u q5=0 t5=165u
 + q6=0 t6=205u q7=0 t7=245u q8=0 t8=285u q9=0 t9=325u
++ q10=0 t10=365u q11=0 t11=405u
 .param qe=1.602177e-19
 Cd  in bias 0.2p
 Dl  bias in dnip temp=27
@@ -22,4 +23,6 @@ I6  in bias pulse(0 {q6*qe/20n} {t6} 2n 2n 18n 1)
 I7  in bias pulse(0 {q7*qe/20n} {t7} 2n 2n 18n 1)
 I8  in bias pulse(0 {q8*qe/20n} {t8} 2n 2n 18n 1)
 I9  in bias pulse(0 {q9*qe/20n} {t9} 2n 2n 18n 1)
+I10 in bias pulse(0 {q10*qe/20n} {t10} 2n 2n 18n 1)
+I11 in bias pulse(0 {q11*qe/20n} {t11} 2n 2n 18n 1)
 .ends

@@ -113,28 +113,55 @@ def test_pulses_missing_record_fails(tmp_path):
         post.pulses(str(tmp_path))
 
 
-def test_inl_of_a_known_bow(tmp_path, capsys):
-    t = np.arange(0, 340e-6, 10e-9)
+def inl_record(extra_at=None, extra=0.0, pre_hi_shift=0.0):
+    # 10 ns points from 3 us before each charge to 12 us after it, 10 us steps between
+    dense = [np.arange(start - 3e-6, start + 12e-6, 10e-9) for start in post.INL_STARTS]
+    t = np.unique(np.concatenate(dense + [np.arange(0, post.INL_STARTS[-1] + 12e-6, 10e-6)]))
     straight, bowed = np.full_like(t, 1.2), np.full_like(t, 1.2)
-    for index, electrons in enumerate(post.INL_CHARGES):
+    for start, electrons in post.inl_events():
         height = 1e13 * electrons * ELECTRON
-        straight += shaped(t, 5e-6 + 40e-6 * index, height)
-        # 1% of full scale added to the 25,000 e height only
-        extra = 0.01 * 1e13 * 250000 * ELECTRON if electrons == 25000 else 0.0
-        bowed += shaped(t, 5e-6 + 40e-6 * index, height + extra)
-    write(tmp_path / "inl.txt", add_running({"time": t, "v(out0)": straight, "v(out1)": bowed,
-                                             "i(vs1)": np.full_like(t, 1e-9)}, post.TWO_CHANNELS))
+        straight += shaped(t, start, height)
+        bowed += shaped(t, start, height + (extra if electrons == extra_at else 0.0))
+    # pre_hi of the 1 nA channel steps by pre_hi_shift after the first charge
+    pre_hi = 1.0 + pre_hi_shift * (t > post.INL_STARTS[0] + 1e-3)
+    return add_running({"time": t, "v(out0)": straight, "v(out1)": bowed, "v(xc1.pre_hi)": pre_hi,
+                        "i(vs1)": np.full_like(t, 1e-9)}, post.TWO_CHANNELS)
+
+
+def test_inl_of_a_known_bow(tmp_path, capsys):
+    # 1% of full scale added to the 100,000 e height only
+    write(tmp_path / "inl.txt", inl_record(100000, 0.01 * 1e13 * 250000 * ELECTRON))
     post.inl(str(tmp_path))
     values = figures(capsys.readouterr().out)
     assert values["inl_pct"][0] < 0.05
-    # least-squares line through nine points with one raised by 1% FS
+    assert values["rest_prehi_mv"] == [0.0, 0.0]
+    # least-squares line through eleven points with one raised by 1% FS
     charges = np.array(post.INL_CHARGES, float)
     heights = charges.copy()
     heights[4] += 0.01 * 250000
     fit = np.polyfit(charges, heights, 1)
     expected = np.max(np.abs(heights - np.polyval(fit, charges))) / np.polyval(fit, 250000) * 100
     assert values["inl_pct"][1] == pytest.approx(expected, rel=0.02)
-    assert 0.7 < values["inl_pct"][1] < 1.0
+    assert 0.8 < values["inl_pct"][1] < 1.0
+
+
+def test_inl_charges_spread_evenly_four_ms_apart():
+    assert post.INL_CHARGES[0] == 1000 and post.INL_CHARGES[-1] == 250000
+    assert np.allclose(np.diff(post.INL_CHARGES[1:]), 25000)
+    assert np.allclose(np.diff(post.INL_STARTS), 4e-3)
+
+
+@pytest.mark.parametrize("shift", [6e-3, -6e-3])
+def test_inl_fails_on_a_channel_not_back_at_rest(tmp_path, capsys, shift):
+    write(tmp_path / "inl.txt", inl_record(pre_hi_shift=shift))
+    with pytest.raises(MeasureError, match="from rest"):
+        post.inl(str(tmp_path))
+    assert figures(capsys.readouterr().out)["rest_prehi_mv"][1] == pytest.approx(6.0)
+
+
+def test_inl_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.inl(str(tmp_path))
 
 
 def test_leakage_shift_and_gain_change(tmp_path, capsys):

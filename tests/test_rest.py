@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from dowsefe import MeasureError
-from dowsefe.rest import drift, quiet_figures, rest_figures
+from dowsefe.rest import departure, drift, quiet_figures, rest_figures
 
 RUNNING = {"pre_hi": 0.953, "vref_pre": 0.885, "in": 1.208, "out": 1.120, "sho": 0.688, "vref_sh": 0.702}
 T = np.arange(0, 5e-6, 10e-9)
@@ -93,3 +93,22 @@ def test_quiet_window_outside_the_record_fails():
         quiet_figures(T, traces(), 1.8, 4e-6, 1e-6)
     with pytest.raises(MeasureError):
         drift(T[:2], {"out": np.ones(2)}, 0.0, 1e-8)
+
+
+@pytest.mark.parametrize("step, largest", [(3e-3, 4e-3), (-3e-3, 3e-3)])
+def test_departure_of_a_late_step_either_sign(step, largest):
+    t = np.arange(0, 40e-6, 10e-9)
+    v = 1.0 + step * (t > 25e-6) + 1e-3 * (t > 35e-6)
+    # levels before 10, 20, 30 and 38 us: 0, 0, step, step + 1 mV
+    assert departure(t, v, [10e-6, 20e-6, 30e-6, 38e-6], 2e-6) == pytest.approx(largest)
+
+
+def test_departure_needs_two_starts_and_a_covered_window():
+    t = np.arange(0, 10e-6, 10e-9)
+    v = np.ones_like(t)
+    with pytest.raises(MeasureError):
+        departure(t, v, [5e-6], 2e-6)
+    with pytest.raises(MeasureError):
+        departure(t, v, [5e-6, 20e-6], 2e-6)
+    with pytest.raises(MeasureError):
+        departure(t, v[:-5], [5e-6, 8e-6], 2e-6)

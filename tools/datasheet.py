@@ -26,7 +26,7 @@ import numpy as np  # noqa: E402
 from dowsefe import MeasureError, read_table  # noqa: E402
 from dowsefe import sheet  # noqa: E402
 from dowsefe.inl import inl_residuals_pct  # noqa: E402
-from dowsefe.post import INL_CHARGES, baseline, pulse_heights  # noqa: E402
+from dowsefe.post import INL_CHARGES, baseline, inl_events, pulse_heights  # noqa: E402
 
 MAIN = "dowsefe"
 RECORDS = "doc/records"
@@ -345,7 +345,7 @@ def figure_inl(ds, main):
     shades = colours(main.corners)
     printed = main.figures("inl")
     figure, axis = ds.figure(figsize=(5.5, 2.6))
-    events = [(5e-6 + 40e-6 * index, electrons) for index, electrons in enumerate(INL_CHARGES)]
+    events = inl_events()
     for corner, folder in corner_folders(ds, main.run, "inl", main.corners).items():
         path = ds.need(os.path.join(folder, "inl.txt"))
         data = read_table(path, ["time", "v(out0)", "v(out1)"])
@@ -356,14 +356,14 @@ def figure_inl(ds, main):
                   [item["value"] for item in printed if item["corner"] == corner], path)
             axis.plot(INL_CHARGES, residuals, style, marker="o", ms=2.5, lw=0.8, color=shades[corner],
                       label=corner if column == "v(out1)" else None)
-    axis.set_xscale("log")
     axis.set_xlabel("charge (e)")
     axis.set_ylabel("residual from the best-fit line (% FS)")
     axis.legend(ncol=3)
     axis.grid(alpha=0.3)
     name = ds.picture(figure, "datasheet_inl.png")
     return ["### 3.2 Linearity", "",
-            "Figure 2 shows each pulse height's residual from the best-fit line through the nine charges, in "
+            "Figure 2 shows each pulse height's residual from the best-fit line through the eleven charges (1,000 e, "
+            "then 25,000 to 250,000 e in steps of 25,000, each 4 ms after the last, on a channel back at rest), in "
             "percent of full scale, at each corner. The INL row takes the largest residual.", "",
             f"![INL at each corner]({name})", "",
             f"*Figure 2. INL bench at each corner, 1 nA solid and 0 nA dashed, {ds.run_name}.*"]

@@ -41,12 +41,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 from dowsefe import MeasureError, inl_pct, read_table  # noqa: E402
 from dowsefe.characterise import SIM_ERRORS  # noqa: E402
 from dowsefe.inl import inl_residuals_pct  # noqa: E402
-from dowsefe.post import ELECTRON, INL_CHARGES, gain_mv_fc, idle_leakage, pulse_heights  # noqa: E402
+from dowsefe.post import ELECTRON, INL_CHARGES, INL_STARTS, gain_mv_fc, idle_leakage, pulse_heights  # noqa: E402
 from dowsefe.rate import arrivals, charge_current, isolated, rate_figures, reached_rate  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_rc_high"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_rc_high", "ff_cold_hv", "ff_cold_lv"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:cyan", "ss_hot": "tab:orange", "ff_hot": "tab:red",
-           "ff_rc_high": "tab:purple"}
+           "ff_rc_high": "tab:purple", "ff_cold_hv": "tab:green", "ff_cold_lv": "tab:olive"}
 OUT = os.path.join(ROOT, "build", "records")
 DOCS = os.path.join(ROOT, "doc", "records")
 OSDI = os.path.join(ROOT, "build", "model", "dowsefe.osdi")
@@ -69,13 +69,16 @@ MODEL_OPTIONS = "reltol=1e-6"
 # short of the charge's edge (seen to take up to 0.05% off a pulse)
 AHEAD = 3e-9
 
-# INL: log-spaced charges, one every 40 us as the inl bench spaces its nine
+# INL: log-spaced charges, one every 4 ms as the inl bench spaces its eleven,
+# so that each meets a channel back at rest; time points every MARK_PITCH from
+# 3 us before each charge to 3 us after it, and steps of up to INL_MAX_STEP between
 INL_COUNT = 60
-INL_FIRST = 5e-6
-INL_PITCH = 40e-6
+INL_FIRST = INL_STARTS[0]
+INL_PITCH = INL_STARTS[1] - INL_STARTS[0]
+INL_MAX_STEP = "20u"
 INL_FULL_SCALE = 250000
-# the same deck at tt with a time step five times shorter, to show the simulation's part
-INL_FINE_STEP = "2n"
+# the same deck at tt with time points five times closer, to show the simulation's part
+INL_FINE_PITCH = 5e-9
 INL_BENCH = ["signoff", "sim", "signoff/dowsefe.toml", "inl", "--corner", "tt", "--out", "build/records/inl_tt"]
 
 # rate: seeded Poisson arrivals of 25,000 e after a lone reference charge
@@ -94,7 +97,7 @@ MARK_PITCH = 25e-9
 RATE_MAX_STEP = "10u"
 TAIL = 10e-6
 
-# the transistor checks' bounds: the model's INL over the INL bench's nine
+# the transistor checks' bounds: the model's INL over the INL bench's eleven
 # charges within this of the transistors' (% FS), and its burst's baseline
 # shift within this share of theirs
 INL_CHECK = 0.1
@@ -280,14 +283,15 @@ def inl_charges():
     return [int(value) for value in np.round(np.geomspace(1000, INL_FULL_SCALE, INL_COUNT))]
 
 
-def inl_worker(name, corner, card, charges, max_step=None):
-    """Peak heights of charges, 40 us apart, on the model with 0 and 1 nA: label -> list."""
+def inl_worker(name, corner, card, charges, pitch=MARK_PITCH):
+    """Peak heights of charges, 4 ms apart, on the model with 0 and 1 nA: label -> list."""
     starts = [INL_FIRST + INL_PITCH * index for index in range(len(charges))]
     folder = os.path.join(OUT, "inl", corner if name == "inl" else f"{corner}_{name}")
     columns = ["v(out0)", "v(out1)", "i(vs1)"]
+    marks = np.concatenate([start + np.arange(-3e-6, 3e-6, pitch) for start in starts])
     text = train_deck(f"{name}: {len(charges)} charges on the model at {corner}, 0 and 1 nA", card,
                       [(leak, "model") for leak, _ in LEAKAGES], starts, charges,
-                      starts[-1] + INL_PITCH, columns, f"{name}.txt", max_step)
+                      starts[-1] + 12e-6, columns, f"{name}.txt", INL_MAX_STEP, marks)
     run_ngspice(folder, name, text)
     data = read_table(os.path.join(folder, f"{name}.txt"), ["time"] + columns)
     check_leak(data, INL_FIRST)
@@ -317,8 +321,8 @@ def inl_record():
         jobs = {pool.submit(inl_worker, "inl", corner, cards[corner], charges): corner
                 for corner in CORNERS if corner in cards}
         if "tt" in cards:
-            jobs[pool.submit(inl_worker, "inl9", "tt", cards["tt"], INL_CHARGES)] = "tt nine"
-            jobs[pool.submit(inl_worker, "inl_fine", "tt", cards["tt"], charges, INL_FINE_STEP)] = "tt fine"
+            jobs[pool.submit(inl_worker, "inl_bench", "tt", cards["tt"], INL_CHARGES)] = "tt bench"
+            jobs[pool.submit(inl_worker, "inl_fine", "tt", cards["tt"], charges, INL_FINE_PITCH)] = "tt fine"
         for job in concurrent.futures.as_completed(jobs):
             try:
                 results[jobs[job]] = job.result()
@@ -340,8 +344,8 @@ def inl_record():
                for corner in CORNERS if corner in results for label in results[corner]}
     fine = ({label: inl_figures(charges, results["tt fine"][label]) for label in results["tt fine"]}
             if "tt fine" in results else {})
-    nine = ({label: inl_pct(INL_CHARGES, results["tt nine"][label]) for label in results["tt nine"]}
-            if "tt nine" in results else {})
+    nine = ({label: inl_pct(INL_CHARGES, results["tt bench"][label]) for label in results["tt bench"]}
+            if "tt bench" in results else {})
     failures.update(inl_check(transistor, nine))
     minutes = (time.time() - began) / 60
     write_inl(charges, figures, fine, cards, failures, model_code, transistor, nine, bench_text, minutes)
@@ -413,8 +417,8 @@ def write_inl(charges, figures, fine, cards, failures, model_code, transistor, n
     lines += run_lines("INL", "make inl-record", cards, model_code)
     lines += ["", "## INL from 1,000 to 250,000 e", "",
               f"{len(charges)} charges, log-spaced from {charges[0]:,} to {charges[-1]:,} e, in rising order "
-              f"one every {INL_PITCH * 1e6:.0f} us from {INL_FIRST * 1e6:.0f} us (the channel recovers from "
-              "250,000 e in under 10 us), on two channels, with 0 and 1 nA of sensor leakage. Each height is "
+              f"one every {INL_PITCH * 1e3:.0f} ms from {INL_FIRST * 1e6:.0f} us (`pre_hi` holds a charge for about "
+              "0.4 ms, so each charge meets a channel back at rest), on two channels, with 0 and 1 nA of sensor leakage. Each height is "
               "the peak within 10 us of the charge from the mean output over the 2 us before it, as the inl "
               "bench measures (`dowsefe.post.pulse_heights`). INL is the largest deviation from the "
               "least-squares line over the whole range, in % of that line at 250,000 e "
@@ -435,20 +439,21 @@ def write_inl(charges, figures, fine, cards, failures, model_code, transistor, n
     if worst:
         lines += ["", f"Worst over the corners: {worst[1]['inl']:.3f} % FS at {worst[0][0]}, {worst[0][1]}, "
                   f"at {worst[1]['worst']:,} e (the specification's limit is 2 % FS, its stretch 1 % FS)."]
-    lines += ["", f"The model decks run with `.options {MODEL_OPTIONS}` and a 10 ns time step, with a time "
-              f"point {AHEAD * 1e9:.0f} ns before each charge (the benches use reltol=1e-4, which lets the output "
+    lines += ["", f"The model decks run with `.options {MODEL_OPTIONS}`, time points every "
+              f"{MARK_PITCH * 1e9:.0f} ns from 3 us before each charge to 3 us after it, steps of up to "
+              f"{INL_MAX_STEP[:-1]} us between, and a time point {AHEAD * 1e9:.0f} ns before each charge (the benches use reltol=1e-4, which lets the output "
               "settle within about 0.1 mV, 0.03% of full scale). Single charges whose height falls below the "
               "curve of their neighbours by up to a few hundredths of a % FS are the simulator's: where a "
               "time step ends just short of a charge's edge, the pulse comes out up to 0.05% low."]
     if ("tt", "0 nA") in figures and fine:
         moved = max(abs(fine[label]["inl"] - figures[("tt", label)]["inl"]) for label in fine)
-        lines += [f"The same deck at tt with a {INL_FINE_STEP[:-1]} ns step gives "
+        lines += [f"The same deck at tt with time points every {INL_FINE_PITCH * 1e9:.0f} ns gives "
                   + ", ".join(f"{fine[label]['inl']:.4f} % FS with {label}" for label in fine)
-                  + " (10 ns: " + ", ".join(f"{figures[('tt', label)]['inl']:.4f}" for label in fine)
+                  + f" ({MARK_PITCH * 1e9:.0f} ns: " + ", ".join(f"{figures[('tt', label)]['inl']:.4f}" for label in fine)
                   + f"): differences of this size, up to {moved:.4f} % FS, are the simulation's, not the model's."]
     lines += ["", "![INL residuals](inl.png)", "", "## Check against the transistor channel at tt", "",
-              f"The transistor INL bench, `{' '.join(INL_BENCH)}` ({PARTS}), gives inl_pct over its nine charges ({', '.join(f'{q:,}' for q in INL_CHARGES)} e). "
-              "The model ran the same nine charges at the same times at tt, with its tt card; its INL over "
+              f"The transistor INL bench, `{' '.join(INL_BENCH)}` ({PARTS}), gives inl_pct over its eleven charges ({', '.join(f'{q:,}' for q in INL_CHARGES)} e, 4 ms apart). "
+              "The model ran the same eleven charges at the same times at tt, with its tt card; its INL over "
               f"them is taken the same way, and must be within {INL_CHECK} % FS of the transistors' with "
               "each leakage.", "",
               "| Leakage | Transistors (% FS) | Model (% FS) | Model less transistors (% FS) |", "|---|---|---|---|"]

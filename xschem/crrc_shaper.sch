@@ -23,14 +23,19 @@ C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R1 W=0.69 L=83.8 model=res_high
 C {lab_pin.sym} 200 -30 0 1 {name=l3 lab=pz}
 C {lab_pin.sym} 200 30 0 1 {name=l4 lab=x1}
 C {lab_pin.sym} 180 0 0 0 {name=l5 lab=vss}
-T {40.0k poly: 0.78 of R2/9 less the 3k source;
-(R1 + trim + 3k) C1 = R2 C2 when tuned} 220 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 150 0 0 {name=MT1 L=3.80 W=2.5 nf=1 mult=9 model=nfet_01v8_lvt spiceprefix=X}
+T {40.0k poly: R2's series poly / 9 less the 3k source;
+(R1 + R1X // trim + 3k) C1 = R2 C2 when tuned} 220 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R1X W=0.69 L=52.6 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 -30 0 1 {name=l75 lab=x1}
+C {lab_pin.sym} 300 30 0 1 {name=l76 lab=sum}
+C {lab_pin.sym} 280 0 0 0 {name=l77 lab=vss}
+T {25.4k, R2X / 9: the poly the R1 trim shunts} 320 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 150 0 0 {name=MT1 L=3.80 W=1.25 nf=1 mult=9 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 120 0 1 {name=l67 lab=x1}
 C {lab_pin.sym} 180 150 0 0 {name=l68 lab=vtune}
 C {lab_pin.sym} 220 180 0 1 {name=l69 lab=sum}
-C {lab_pin.sym} 220 150 0 1 {name=l70 lab=vss}
-T {R1 trim: 9 units (R2 trim / 9), triode on vtune;
+C {lab_pin.sym} 220 150 0 1 {name=l70 lab=sum}
+T {R1 trim: 9 units (R2 trim / 9) across R1X, triode on vtune;
 on the sum side, where pz's step moves it least} 240 200 0 0 0.2 0.2 {}
 T {RC: R2 // C2 (sfb to sum)} 400 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C2 model=cap_mim_m3_1 W=28.7 L=28.05 MF=1 spiceprefix=X}
@@ -62,17 +67,38 @@ C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=R2F W=0.69 L=135.2 model=res_h
 C {lab_pin.sym} 1100 -30 0 1 {name=l23 lab=r2e}
 C {lab_pin.sym} 1100 30 0 1 {name=l24 lab=x2}
 C {lab_pin.sym} 1080 0 0 0 {name=l25 lab=vss}
-T {6 x 65.2k poly = 391k, 0.78 of the tuned R2 (502k at tt), set with R3 in
-ref_tune so that peaking sits midway in its window over the corners and crossings:
-the trim takes the rest, from 9% (ss_hot) to 30% (ff_hot);
-segments spread the body capacitance} 600 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MT2 L=3.80 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {6 x 65.2k poly = 391k in series, and R2X (228k) shunted by the trim: the tune
+loop sets the shunt, so R2 is 391k plus up to 228k of poly; segments spread the
+body capacitance} 600 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 200 0 0 {name=R2X0 W=0.69 L=118.3 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 170 0 1 {name=l78 lab=x2}
+C {lab_pin.sym} 1300 230 0 1 {name=l79 lab=r2x0}
+C {lab_pin.sym} 1280 200 0 0 {name=l80 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1400 200 0 0 {name=R2X1 W=0.69 L=118.3 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 170 0 1 {name=l81 lab=r2x0}
+C {lab_pin.sym} 1400 230 0 1 {name=l82 lab=r2x1}
+C {lab_pin.sym} 1380 200 0 0 {name=l83 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1500 200 0 0 {name=R2X2 W=0.69 L=118.3 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 170 0 1 {name=l84 lab=r2x1}
+C {lab_pin.sym} 1500 230 0 1 {name=l85 lab=r2x2}
+C {lab_pin.sym} 1480 200 0 0 {name=l86 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 200 0 0 {name=R2X3 W=0.69 L=118.3 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 170 0 1 {name=l87 lab=r2x2}
+C {lab_pin.sym} 1600 230 0 1 {name=l88 lab=sum}
+C {lab_pin.sym} 1580 200 0 0 {name=l89 lab=vss}
+T {R2X: 4 x 57.0k = 228k, so that with the trim off R2 is 1.06 times
+its tuned value at ff, -40 C, low poly; the trim then carries
+little current there, where it sits under threshold} 1300 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MT2 L=3.80 W=1.25 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l71 lab=x2}
 C {lab_pin.sym} 1180 0 0 0 {name=l72 lab=vtune}
 C {lab_pin.sym} 1220 30 0 1 {name=l73 lab=sum}
-C {lab_pin.sym} 1220 0 0 1 {name=l74 lab=vss}
-T {R2 trim: one unit W=2.5 L=3.8, triode on vtune; at the sum end, so its
-potential moves by half its own drop (0.06 V at 250,000 e), not with sho} 1240 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 0 0 1 {name=l74 lab=sum}
+T {R2 trim: one unit W=1.25 L=3.8 across R2X, triode on vtune. A shunt, not a
+series trim: it is strong where the poly runs high and nearly off where it runs
+low and cold, so no corner has it carry R2's current under threshold. Body on
+sum (isolated p-well), so vtune keeps 0.1 V or more of V_SD on ref_tune's MU5
+at ss_hot with the unit half as strong; at the sum end, away from sho} 1240 40 0 0 0.2 0.2 {}
 T {OTA: two-stage Miller, PMOS input} 0 290 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M7 L=2 W=4 nf=1 mult=24 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l26 lab=vdd}

@@ -315,30 +315,34 @@ C {lab_pin.sym} 1780 0 0 0 {name=l203 lab=enb}
 C {lab_pin.sym} 1820 30 0 1 {name=l204 lab=vss}
 C {lab_pin.sym} 1820 0 0 1 {name=l205 lab=vss}
 T {su to vss when off} 1840 -20 0 0 0.2 0.2 {}
-T {replica: R2/4 (poly + 4 trim units); trim split around m, which the regulator holds at vref_sh} 2200 -900 0 0 0.3 0.3 {}
+T {replica: R2/4 (series poly, then R2X/4 shunted by 4 trim units); shunt split around m, which the regulator holds at vref_sh} 2200 -900 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 -800 0 0 {name=RP W=0.69 L=203.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 -830 0 1 {name=l206 lab=a}
 C {lab_pin.sym} 2200 -770 0 1 {name=l207 lab=xr}
 C {lab_pin.sym} 2180 -800 0 0 {name=l208 lab=vss}
-T {poly of R2/4: 0.78 of the tuned value at tt} 2240 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -600 0 0 {name=TA L=3.80 W=2.5 nf=1 mult=8 model=nfet_01v8_lvt spiceprefix=X}
+T {series poly of R2/4} 2240 -820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -600 0 0 {name=TA L=3.80 W=1.25 nf=1 mult=8 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -630 0 1 {name=l209 lab=xr}
 C {lab_pin.sym} 2180 -600 0 0 {name=l210 lab=vtg}
 C {lab_pin.sym} 2220 -570 0 1 {name=l211 lab=rm}
-C {lab_pin.sym} 2220 -600 0 1 {name=l212 lab=vss}
-T {trim, 8 units of the shaper trim in parallel, drain on the poly side} 2240 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -400 0 0 {name=TB L=3.80 W=2.5 nf=1 mult=8 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2220 -600 0 1 {name=l212 lab=rm}
+T {trim, 8 units of the shaper trim in parallel across RXA, drain on the poly side; body on m as the shaper's on sum} 2240 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -400 0 0 {name=TB L=3.80 W=1.25 nf=1 mult=8 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -430 0 1 {name=l213 lab=rm}
 C {lab_pin.sym} 2180 -400 0 0 {name=l214 lab=vtg}
 C {lab_pin.sym} 2220 -370 0 1 {name=l215 lab=b}
-C {lab_pin.sym} 2220 -400 0 1 {name=l216 lab=vss}
-T {trim, 8 units; TA and TB in series = 4 units} 2240 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -200 0 0 {name=MBL L=1 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2220 -170 0 1 {name=l217 lab=b}
-C {lab_pin.sym} 2180 -200 0 0 {name=l218 lab=vtg}
-C {lab_pin.sym} 2220 -230 0 1 {name=l219 lab=rm}
-C {lab_pin.sym} 2220 -200 0 1 {name=l220 lab=rm}
-T {bleed: joins m to b while vtg is low, so m never floats} 2240 -220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2220 -400 0 1 {name=l216 lab=rm}
+T {trim, 8 units across RXB; TA and TB in series = 4 units} 2240 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 -600 0 0 {name=RXA W=0.69 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 -630 0 1 {name=l290 lab=xr}
+C {lab_pin.sym} 2400 -570 0 1 {name=l291 lab=rm}
+C {lab_pin.sym} 2380 -600 0 0 {name=l292 lab=vss}
+T {R2X/8, shunted by TA} 2420 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 -400 0 0 {name=RXB W=0.69 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 -430 0 1 {name=l293 lab=rm}
+C {lab_pin.sym} 2400 -370 0 1 {name=l294 lab=b}
+C {lab_pin.sym} 2380 -400 0 0 {name=l295 lab=vss}
+T {R2X/8, shunted by TB; RXA and RXB keep m on a DC path with the trims off} 2420 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 0 0 0 {name=R3 W=0.35 L=263.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 -30 0 1 {name=l221 lab=c}
 C {lab_pin.sym} 2200 30 0 1 {name=l222 lab=b}
