@@ -42,8 +42,9 @@ before design.
    * - R2
      - R1 C1 moves +31% and -23% over corners, beyond the 20% peaking window.
      - binding row
-     - R1 and R2 are kit poly in series with triode trims that ``ref_tune``
-       sets so that a replica obeys R x I_bias = V_REF (PNP bandgap).
+     - R1 and R2 are kit poly, one segment of each shunted by a triode trim
+       that ``ref_tune`` sets so that a replica obeys R x I_bias = V_REF
+       (PNP bandgap).
      - ``peaking`` row: 0.852 (ff_hot) to 1.131 (ss_hot) us over the corners, met; 0.83 to 1.12
        us over the crossings (doc/crossings.md).
    * - R3
@@ -347,6 +348,12 @@ core extracted) unless another run is named.
        refuse a tree with uncommitted changes, and the datasheet names its
        run and says when it had any.
      - ``signoff/krum_fb.toml``; ``tools/records.py`` and its tests.
+   * - W9
+     - INL 2.1% FS at ff, -40 C, low passives: the series trims ran under
+       threshold there.
+     - binding row
+     - Each trim shunts a poly segment; fast-cold corners added.
+     - ``inl`` row at ff_cold_hv and ff_cold_lv; status in the README.
 
 5. Review of the column plan
 ============================

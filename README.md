@@ -251,7 +251,7 @@ corner, clean-clone CI run of commit b0e058f, core extracted).
 | Bench | Rows | What it runs |
 |---|---|---|
 | pulses | function_tt, function, gain, peaking, recovery | 1k, 25k and 250k e at 5, 45 and 85 us; V_DS minima of the preamp's load, cascode and follower and of the pair, mirror and tail; V_REF and vtune; the tune loop's output device (ref_tune MU5), its V_SD over its V_dsat |
-| inl | inl, inl_stretch | nine charges, 1k to 250k e, 40 us apart |
+| inl | inl, inl_stretch | eleven charges (1k e, then 25k to 250k e in steps of 25k) 4 ms apart, so that each meets a channel back at rest: `pre_hi` before each within 5 mV of its level before the first |
 | noise | enc, enc_stretch | .noise at `out`, 10 Hz to 100 MHz, over the 25k e height of the same run; each device's part of the ENC |
 | leakage | leak_shift, leak_gain | 25k e with 0 and 1 nA, at 85 C |
 | power | power | idle supply current from a transient, and its split by block from a copy of the leaves on their own supplies |
@@ -268,8 +268,9 @@ corner, clean-clone CI run of commit b0e058f, core extracted).
 
 Three planted faults are checked by `signoff run`: the tuning replica's
 regulator referred to vss instead of `vref_sh` (`tests/faults/tune_trim_on_vss.patch`,
-caught by the function row: `out` sits at the supply, so the pulses bench's
-operating-point check counts no events), one replica unit's gate drawn on `vref_pre`
+caught by the peaking row: the tune loop turns the trims off, so R1 and R2 are
+their whole poly and the peaking reads 1.51 us at ss_hot, pulses bench on a
+patched copy), one replica unit's gate drawn on `vref_pre`
 (`tests/faults/replica_gate_on_vref.patch`, caught by LVS), and Cf drawn
 twice as long, W=12 L=25, in the schematic and the layout alike
 (`tests/faults/cf_double_length.patch`, caught by the preamp_step row at
