@@ -25,11 +25,11 @@ C {lab_pin.sym} 200 30 0 1 {name=l4 lab=x1}
 C {lab_pin.sym} 180 0 0 0 {name=l5 lab=vss}
 T {40.0k poly: R2's series poly / 9 less the 3k source;
 (R1 + R1X // trim + 3k) C1 = R2 C2 when tuned} 220 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R1X W=0.69 L=52.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R1X W=0.69 L=60.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -30 0 1 {name=l75 lab=x1}
 C {lab_pin.sym} 300 30 0 1 {name=l76 lab=sum}
 C {lab_pin.sym} 280 0 0 0 {name=l77 lab=vss}
-T {25.4k, R2X / 9: the poly the R1 trim shunts} 320 50 0 0 0.2 0.2 {}
+T {29.0k, R2X / 9: the poly the R1 trim shunts} 320 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 150 0 0 {name=MT1 L=3.80 W=1.25 nf=1 mult=9 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 120 0 1 {name=l67 lab=x1}
 C {lab_pin.sym} 180 150 0 0 {name=l68 lab=vtune}
@@ -67,28 +67,29 @@ C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=R2F W=0.69 L=135.2 model=res_h
 C {lab_pin.sym} 1100 -30 0 1 {name=l23 lab=r2e}
 C {lab_pin.sym} 1100 30 0 1 {name=l24 lab=x2}
 C {lab_pin.sym} 1080 0 0 0 {name=l25 lab=vss}
-T {6 x 65.2k poly = 391k in series, and R2X (228k) shunted by the trim: the tune
-loop sets the shunt, so R2 is 391k plus up to 228k of poly; segments spread the
+T {6 x 65.2k poly = 391k in series, and R2X (261k) shunted by the trim: the tune
+loop sets the shunt, so R2 is 391k plus up to 261k of poly; segments spread the
 body capacitance} 600 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 200 0 0 {name=R2X0 W=0.69 L=118.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 200 0 0 {name=R2X0 W=0.69 L=135.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 170 0 1 {name=l78 lab=x2}
 C {lab_pin.sym} 1300 230 0 1 {name=l79 lab=r2x0}
 C {lab_pin.sym} 1280 200 0 0 {name=l80 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1400 200 0 0 {name=R2X1 W=0.69 L=118.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 200 0 0 {name=R2X1 W=0.69 L=135.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 170 0 1 {name=l81 lab=r2x0}
 C {lab_pin.sym} 1400 230 0 1 {name=l82 lab=r2x1}
 C {lab_pin.sym} 1380 200 0 0 {name=l83 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1500 200 0 0 {name=R2X2 W=0.69 L=118.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 200 0 0 {name=R2X2 W=0.69 L=135.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 170 0 1 {name=l84 lab=r2x1}
 C {lab_pin.sym} 1500 230 0 1 {name=l85 lab=r2x2}
 C {lab_pin.sym} 1480 200 0 0 {name=l86 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1600 200 0 0 {name=R2X3 W=0.69 L=118.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 200 0 0 {name=R2X3 W=0.69 L=135.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 170 0 1 {name=l87 lab=r2x2}
 C {lab_pin.sym} 1600 230 0 1 {name=l88 lab=sum}
 C {lab_pin.sym} 1580 200 0 0 {name=l89 lab=vss}
-T {R2X: 4 x 57.0k = 228k, so that with the trim off R2 is 1.06 times
-its tuned value at ff, -40 C, low poly; the trim then carries
-little current there, where it sits under threshold} 1300 260 0 0 0.2 0.2 {}
+T {R2X: 4 x 65.2k = 261k: with the trim off, R2 still reaches its tuned
+value at -40 C with low poly and slow transistors (3.5 segments left the tune
+loop no poly to spare there); more would leave the trim carrying more current
+under threshold at ff, -40 C} 1300 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MT2 L=3.80 W=1.25 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l71 lab=x2}
 C {lab_pin.sym} 1180 0 0 0 {name=l72 lab=vtune}

@@ -333,12 +333,12 @@ C {lab_pin.sym} 2180 -400 0 0 {name=l214 lab=vtg}
 C {lab_pin.sym} 2220 -370 0 1 {name=l215 lab=b}
 C {lab_pin.sym} 2220 -400 0 1 {name=l216 lab=rm}
 T {trim, 8 units across RXB; TA and TB in series = 4 units} 2240 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 -600 0 0 {name=RXA W=0.69 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 -600 0 0 {name=RXA W=0.69 L=67.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 -630 0 1 {name=l290 lab=xr}
 C {lab_pin.sym} 2400 -570 0 1 {name=l291 lab=rm}
 C {lab_pin.sym} 2380 -600 0 0 {name=l292 lab=vss}
 T {R2X/8, shunted by TA} 2420 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 -400 0 0 {name=RXB W=0.69 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 -400 0 0 {name=RXB W=0.69 L=67.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 -430 0 1 {name=l293 lab=rm}
 C {lab_pin.sym} 2400 -370 0 1 {name=l294 lab=b}
 C {lab_pin.sym} 2380 -400 0 0 {name=l295 lab=vss}

@@ -269,8 +269,7 @@ corner, clean-clone CI run of commit b0e058f, core extracted).
 Three planted faults are checked by `signoff run`: the tuning replica's
 regulator referred to vss instead of `vref_sh` (`tests/faults/tune_trim_on_vss.patch`,
 caught by the peaking row: the tune loop turns the trims off, so R1 and R2 are
-their whole poly and the peaking reads 1.51 us at ss_hot, pulses bench on a
-patched copy), one replica unit's gate drawn on `vref_pre`
+their whole poly and the peaking leaves its window where the poly runs high), one replica unit's gate drawn on `vref_pre`
 (`tests/faults/replica_gate_on_vref.patch`, caught by LVS), and Cf drawn
 twice as long, W=12 L=25, in the schematic and the layout alike
 (`tests/faults/cf_double_length.patch`, caught by the preamp_step row at

@@ -575,3 +575,36 @@ failed stepping had left the circuit. Fix: every operating point is a
 transient from all nodes at zero (failure 43's fix, now without stepping
 first); at ss_cold `pre_hi` at the release then lies 0.04 mV from its end
 value and `pg - pre_hi` peaks at 0.60 mV (startup bench, drawn core).
+
+## 50. INL over the limit with fast transistors in the cold
+
+At ff, -40 C, with resistors and capacitors low, the INL was 2.10 and 2.06%
+FS (0 and 1 nA, 1.62 V; eleven charges from 1,000 to 250,000 e, each on its
+own channel at rest), over the 2% limit, and 2.23% over 26 charges. The
+compression was in the shaper. R1 and R2 were poly in series with triode
+trims, and the tune loop sets the trims to make up whatever the poly lacks:
+at this corner the poly runs at its low corner and cold, so the trims
+carried about a third of each resistor, while the fast cold device is strong, so vtune sat at its
+threshold (MT2's V_GS 0.61 V against a threshold of 0.61 V, scratch deck).
+MT2's source is its node toward R2's poly, which falls with the pulse, so
+its current rose steeply and R2 fell by about 16% at the 250,000 e peak. The
+project's corners held ff only at 85 C, and its INL bench, nine charges 40 us
+apart on one channel, read 1.91% there, the charges riding on `pre_hi`.
+
+Fix: each trim shunts a poly segment at the sum end (R1X, R2X, and RXA and
+RXB in the replica) instead of adding to the poly. The shunt is strongest
+where the poly runs high, which is where a trim has the most gate drive, and
+nearly off where the poly runs low and cold, so no corner has a trim under
+threshold carrying much of R2's current. The trims are half as wide, with
+their bodies on sum, so vtune still reaches ss_hot with 0.1 V of V_SD on
+ref_tune's MU5. R2X is four R2 segments long: with three and a half the loop
+had no poly to spare with slow transistors at -40 C and low passives
+(ss_rc_low, crossings run), where vtune fell through the whole start-up run and
+the tune loop's margin could not be read; with three it had none at ff,
+-40 C either. Longer shunts, or full-width trims, bow more (scratch decks,
+commit message). The replica's bleed device MBL was
+removed: with the trims off it shorted half the replica's shunt, which can
+hold the tune loop at vtune = 0. The INL bench now runs eleven charges 4 ms
+apart, each on a channel back at rest, and both fast cold corners are
+corners of `signoff/dowsefe.toml`, where the INL is now under 2% FS
+(README, section 2).
