@@ -9,10 +9,12 @@ clock: a Krummenacher feedback pair discharges the feedback capacitor with a
 constant current and sinks the sensor's leakage, and a scaled copy of that pair
 cancels the pole-zero of the slow discharge in the shaper. The shaper's
 resistors are tuned against a bandgap reference, so its time constants follow
-the MIM capacitors only.
+the MIM capacitors only: each is kit poly with one segment shunted by a triode
+trim, which is strong where the poly runs high and nearly off where it runs
+low and cold.
 
 The whole channel is built in transistors and meets every binding row of the
-specification at its four corners, at one crossing kept as a fifth corner, and
+specification at its four corners, at three crossings kept as corners, and
 over 16 mismatch samples, the feedback's linear range included. Its core (the
 preamplifier with Cf, and the feedback pair with its replica, tail mirror and
 gate divider) is drawn in Magic, DRC and LVS clean, and every row runs on its
@@ -67,7 +69,10 @@ simulated from their extracted layouts (capacitance only), the other blocks
 from their schematics; signoff reports such a run as "on the schematic"
 because not every block is drawn. Where a bench runs a 0 nA and a 1 nA channel
 the worse is given. ff_rc_high (ff, 1.98 V, 85 C, resistors and capacitors
-high) is a crossing kept as a corner. Every operating point is the channel
+high), ff_cold_hv and ff_cold_lv (ff, -40 C, resistors and capacitors low, at
+1.98 and 1.62 V) are crossings kept as corners. The rows are for charges on a
+channel at rest; the INL row's eleven charges each meet a channel back at rest
+(section 6). Every operating point is the channel
 10 ms after a clean power-up (section 6).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_rc_high | Status |
@@ -331,7 +336,11 @@ a patched copy of commit 90f27b7, run outside CI).
 
 The records run on the model, each with a transistor check at tt; both are in
 `doc/records/`, made by `make inl-record` and `make rate-record` on commit
-5d6bc76 (a clean tree, the core drawn with the gate divider). Each fails when
+5d6bc76 (a clean tree, the core drawn with the gate divider). That commit's
+shaper had series trims, and its INL bench ran nine charges 40 us apart; the
+records have not been rerun on the shunt trims or the 4 ms train that `make
+inl-record` now runs, so the figures below describe that earlier channel
+(listed in `signoff/pending`). Each fails when
 its transistor check misses its bound, and the datasheet leaves a failed
 record out. Over 60 charges from 1,000 to 250,000 e, 40 us apart, the model's
 INL is 0.02 to 1.45% FS over the corners (worst at ff_hot, 0 nA); over the
