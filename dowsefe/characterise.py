@@ -50,7 +50,8 @@ CHARGES = [1, 4, 7, 10]
 CHARGE_AT = 8e-6
 # the span after each charge over which the shaper's input is taken
 PULSE_SPAN = 6e-6
-# two charges 40 us apart, as the INL bench's last two, in units of 25,000 e
+# two charges 40 us apart (175,000 then 250,000 e), the second riding on the
+# first, in units of 25,000 e
 SEQUENCE = [7, 10]
 SECOND_AT = 48e-6
 # pre_hi's rest for the large-signal terms is its low-pass through the one of

@@ -63,7 +63,7 @@ at `sho` and `out` falls.
 ## 2. Results
 
 The table below gives the figures of `signoff run signoff/dowsefe.toml` in the
-clean-clone CI run of commit b0e058f (`.ci/run`, without `--release`, since
+clean-clone CI run of commit 1566b46 (`.ci/run`, without `--release`, since
 `signoff/pending` lists the column not built yet). csa_preamp and krum_fb are
 simulated from their extracted layouts (capacitance only), the other blocks
 from their schematics; signoff reports such a run as "on the schematic"
@@ -75,44 +75,48 @@ channel at rest; the INL row's eleven charges each meet a channel back at rest
 (section 6). Every operating point is the channel
 10 ms after a clean power-up (section 6).
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_rc_high | Status |
-|---|---|---|---|---|---|---|---|
-| Events, 1k/25k/250k e | at least 3 | 3 | 3 | 3 | 3 | 3 | met |
-| Charge gain (mV/fC) | 8.5 to 11.5 | 9.88 to 9.91 | 8.79 | 8.81 to 8.82 | 11.03 to 11.07 | 8.80 to 8.82 | met |
-| ENC, 1 nA, 0.2 pF (e rms) | at most 250 | 197 | 195 | 215 | 203 | 226 | met |
-| INL, 1k to 250k e (% FS) | at most 2 | 0.54 | 0.31 | 0.09 | 0.86 | 0.02 | met |
-| Peaking time (us) | 0.8 to 1.2 | 0.966 to 0.968 | 1.096 to 1.097 | 1.113 | 0.841 to 0.843 | 1.104 to 1.105 | met |
-| Leakage baseline shift, 85 C (mV) | at most 25 | 11.1 | 11.3 | 11.3 | 10.9 | 11.1 | met |
-| Leakage gain change, 85 C (%) | at most 3 | 0.02 | 0.16 | 0.16 | 0.39 | 0.18 | met |
-| Recovery after 250k e (us) | at most 10 | 5.5 | 6.3 | 6.3 | 4.8 | 6.2 | met |
-| Power (uW) | at most 220 | 179 |  |  |  |  | met (tt only) |
-| Phase margin, preamp loop (deg) | at least 45 | 84 | 83 | 84 | 85 | 85 | met |
-| Phase margin, shaper loop (deg) | at least 45 | 67 | 72 | 68 | 59 | 73 | met |
-| Phase margin, leakage loop (deg) | at least 45 | 131 | 128 | 132 | 132 | 135 | met |
-| Phase margin, tune loops (deg) | at least 45 | 68 | 61 | 67 | 68 | 68 | met |
-| Start-up (ms) | at most 10 | 2.3 | 2.0 | 2.4 | 2.1 | 2.3 | met |
-| Gain after start-up (mV/fC) | 8.5 to 11.5 | 9.89 | 8.80 | 8.82 | 11.04 | 8.82 | met |
-| Peaking after start-up (us) | 0.8 to 1.2 | 0.966 | 1.096 | 1.113 | 0.841 | 1.105 | met |
-| Model against transistors, 25k e (%) | at most 3 | 0.86 | 0.79 | 0.94 | 1.14 | 0.94 | met (model) |
-| Feedback linear range (%) | at least 84 | 91.2 | 91.0 | 92.9 | 92.4 | 93.8 | met |
-| Overload: out back (us) | at most 700 | 225 | 510 | 375 | 145 | 51 | met (project row) |
-| Overload: gain back (us) | at most 900 | 450 | 450 | 750 | 450 | 300 | met (project row) |
-| Overload: gain from 0.9 ms (%) | at most 1 | 0.12 | 0.06 | 0.09 | 0.12 | 0.07 | met (project row) |
-| en glitch: out back (us) | at most 1100 | 738 | 657 | 918 | 714 | 820 | met (project row) |
-| en glitch: gain once back (%) | at most 1.7 | 1.01 | 0.59 | 0.50 | 1.38 | 0.48 | met (project row) |
-| Leakage step: departure (% FS) | at most 0.8 | 0.56 | 0.64 | 0.64 | 0.49 | 0.63 | met (project row) |
-| Leakage step: gain (%) | at most 1 | 0.056 | 0.017 | 0.023 | 0.077 | 0.048 | met (project row) |
-| ENC, no leakage (stretch, e rms) | at most 150 | 185 |  |  |  |  | missed (stretch) |
-| INL (stretch, % FS) | at most 1 | 0.54 | 0.31 | 0.09 | 0.86 | 0.02 | met (stretch) |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_rc_high | ff_cold_hv | ff_cold_lv | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Events, 1k/25k/250k e | at least 3 | 3 | 3 | 3 | 3 | 3 | 3 | 3 | met |
+| Charge gain (mV/fC) | 8.5 to 11.5 | 9.93 to 9.94 | 8.81 to 8.82 | 8.81 to 8.82 | 11.13 to 11.14 | 8.80 to 8.82 | 11.24 to 11.28 | 11.21 to 11.24 | met |
+| ENC, 1 nA, 0.2 pF (e rms) | at most 250 | 196 | 193 | 214 | 201 | 224 | 177 | 176 | met |
+| INL, 1k to 250k e (% FS) | at most 2 | 0.41 to 0.42 | 0.20 | 0.02 | 0.66 to 0.67 | 0.01 | 1.15 to 1.16 | 1.15 to 1.16 | met |
+| Peaking time (us) | 0.8 to 1.2 | 0.970 to 0.971 | 1.098 to 1.099 | 1.112 to 1.113 | 0.849 to 0.850 | 1.104 | 0.836 to 0.838 | 0.846 to 0.848 | met |
+| Leakage baseline shift, 85 C (mV) | at most 25 | 11.1 | 11.3 | 11.3 | 11.0 | 11.1 | 11.0 | 11.0 | met |
+| Leakage gain change, 85 C (%) | at most 3 | 0.07 | 0.18 | 0.18 | 0.12 | 0.18 | 0.12 | 0.13 | met |
+| Recovery after 250k e (us) | at most 10 | 5.6 | 6.3 | 6.3 | 4.9 | 6.2 | 4.9 | 5.0 | met |
+| Power (uW) | at most 220 | 179 |  |  |  |  |  |  | met (tt only) |
+| Phase margin, preamp loop (deg) | at least 45 | 84 | 83 | 84 | 85 | 85 | 84 | 84 | met |
+| Phase margin, shaper loop (deg) | at least 45 | 67 | 72 | 68 | 59 | 73 | 64 | 63 | met |
+| Phase margin, leakage loop (deg) | at least 45 | 131 | 128 | 132 | 132 | 134 | 129 | 128 | met |
+| Phase margin, tune loops (deg) | at least 45 | 68 to 84 | 61 to 85 | 67 to 90 | 72 to 84 | 68 to 91 | 67 to 82 | 66 to 83 | met |
+| Start-up (ms) | at most 10 | 1.2 to 2.3 | 1.5 to 2.0 | 1.2 to 2.4 | 0.9 to 2.1 | 1.0 to 2.2 | 1.2 to 2.1 | 1.3 to 1.9 | met |
+| Gain after start-up (mV/fC) | 8.5 to 11.5 | 9.93 | 8.82 | 8.83 | 11.13 | 8.82 | 11.25 | 11.21 | met |
+| Peaking after start-up (us) | 0.8 to 1.2 | 0.970 | 1.099 | 1.113 | 0.849 | 1.104 | 0.836 | 0.846 | met |
+| Model against transistors, 25k e (%) | at most 3 | 0.94 | 0.86 | 0.98 | 1.02 | 0.98 | 0.95 | 0.96 | met (model) |
+| Feedback linear range (%) | at least 84 | 91.2 | 91.0 | 92.9 | 92.4 | 93.8 | 88.9 | 89.0 | met |
+| Overload: out back (us) | at most 700 | 225 | 512 | 375 | 145 | 51 | 145 | 300 | met (project row) |
+| Overload: gain back (us) | at most 900 | 450 | 450 | 750 | 450 | 300 | 300 | 450 | met (project row) |
+| Overload: gain from 0.9 ms (%) | at most 1 | 0.09 | 0.04 | 0.08 | 0.08 | 0.07 | 0.01 | 0.03 | met (project row) |
+| en glitch: out back (us) | at most 1100 | 736 | 656 | 918 | 710 | 821 | 550 | 587 | met (project row) |
+| en glitch: gain once back (%) | at most 1.7 | 0.98 | 0.58 | 0.50 | 1.32 | 0.47 | 0.94 | 0.89 | met (project row) |
+| Leakage step: departure (% FS) | at most 0.8 | 0.56 | 0.64 | 0.64 | 0.49 | 0.63 | 0.50 | 0.50 | met (project row) |
+| Leakage step: gain (%) | at most 1 | 0.032 | 0.018 | 0.026 | 0.040 | 0.049 | 0.070 | 0.067 | met (project row) |
+| ENC, no leakage (stretch, e rms) | at most 150 | 183 |  |  |  |  |  |  | missed (stretch) |
+| INL (stretch, % FS) | at most 1 | 0.41 to 0.42 | 0.20 | 0.02 | 0.66 to 0.67 | 0.01 | 1.15 to 1.16 | 1.15 to 1.16 | missed (stretch) |
+
+The INL's stretch goal of 1% FS is missed at ff_cold_hv and ff_cold_lv
+(1.16% FS, 0 nA): there the shunt trims still carry part of R1 and R2 and
+bow the large pulses (`doc/failures.md`, 50).
 
 Over 16 fixed-seed mismatch samples at tt (same run) the gain is
-9.81 to 9.99 mV/fC (limit 8.5 to 11.5), the baseline spreads by
-5.1 mV sigma (limit 10) and the PZ residual is at most 0.15% FS
+9.88 to 10.00 mV/fC (limit 8.5 to 11.5), the baseline spreads by
+4.5 mV sigma (limit 10) and the PZ residual is at most 0.15% FS
 (limit 2), all met. The Verilog-A model agrees with the transistors on the
-25,000 e peak within 0.79 to 1.14% over the corners (limit 3%, section 7).
-krum_fb's gate divider gives `pg` 0.130 to 0.137 of a fast step of `pre_hi`
-and returns to it with 10.7 to 20.9 ms through 3.1 to 6.3 GOhm; at DC `pg`
-follows `pre_hi` at 1.0003 to 1.0006, so no leakage path to another node
+25,000 e peak within 0.86 to 1.02% over the corners (limit 3%, section 7).
+krum_fb's gate divider gives `pg` 0.128 to 0.136 of a fast step of `pre_hi`
+and returns to it with 9.1 to 20.9 ms through 3.1 to 6.3 GOhm; at DC `pg`
+follows `pre_hi` at 1.0003 to 1.0007, so no leakage path to another node
 competes with the resistor at any corner (stability bench, same run). The clamp
 releases 4.5 to 6.0 ms after `en` rises, with `pre_hi` within 0.16 mV of its
 end value (startup bench, same run). While `en` is low, `in` rises with `pre_hi`, to
@@ -182,7 +186,7 @@ uses the .model cards of that run. `make inl-record` gives the INL from 1,000
 to 250,000 e at 60 charges. `make rate-record` gives the gain and baseline
 against a Poisson rate of 25,000 e charges from 1 to 200 kHz. Each checks one
 point against the transistor channel at tt; the rate's transistor burst is the
-bench `rate_burst` of `records/dowsefe.toml`. Each takes about ten minutes. With
+bench `rate_burst` of `records/dowsefe.toml`. Each takes 15 to 20 minutes. With
 `RECORDS_FLAGS=--schematic` every block runs as schematic, in the model bench
 and the transistor checks alike, while the drawn cells lag the schematic.
 
@@ -250,8 +254,8 @@ over the quiet time before the first charge (at most 0.1 mV), and fails when
 one is missed. The stability bench checks the operating point that its ac
 runs solve. In the running channels these read -10 to 86 mV (0 and 1 nA),
 0.40 to 0.80 V under vdd for `in`, 0.90 to 1.36 V for `out`, -18 to +0.4 mV
-and under 0.4 uV of movement (pulses, overload and linear benches, every
-corner, clean-clone CI run of commit b0e058f, core extracted).
+and under 0.6 uV of movement (pulses, overload and linear benches, every
+corner, clean-clone CI run of commit 1566b46, core extracted).
 
 | Bench | Rows | What it runs |
 |---|---|---|
@@ -315,19 +319,20 @@ output follower on two steps. It then runs the model and the transistor
 channel on 25,000 e and prints `agree_pct` with every parameter (`p_NAME`),
 the front end's tau_f, the pair's current limit, the shaper's time constants
 and compression, and the model's ENC. Nothing is kept between runs. In the
-clean-clone CI run of commit b0e058f the figures were as follows.
+clean-clone CI run of commit 1566b46 the figures were as follows.
 
 | Corner | Gain, transistors / model (mV/fC) | Peaking, transistors / model (us) | ENC 1 nA, transistors / model (e) | agree_pct (%) |
 |---|---|---|---|---|
-| tt | 9.904 / 9.989 | 0.968 / 0.961 | 197 / 194 | 0.86 |
-| ss_cold | 8.790 / 8.859 | 1.097 / 1.089 | 195 / 193 | 0.79 |
-| ss_hot | 8.802 / 8.885 | 1.113 / 1.103 | 215 / 213 | 0.94 |
-| ff_hot | 11.07 / 11.20 | 0.844 / 0.833 | 203 / 201 | 1.14 |
-| ff_rc_high | 8.801 / 8.884 | 1.105 / 1.095 | 226 / 224 | 0.94 |
+| tt | 9.932 / 10.03 | 0.971 / 0.963 | 196 / 193 | 0.94 |
+| ss_cold | 8.803 / 8.879 | 1.099 / 1.090 | 193 / 192 | 0.86 |
+| ss_hot | 8.804 / 8.890 | 1.112 / 1.102 | 214 / 211 | 0.98 |
+| ff_hot | 11.14 / 11.25 | 0.850 / 0.844 | 201 / 198 | 1.02 |
+| ff_rc_high | 8.798 / 8.885 | 1.104 / 1.093 | 224 / 222 | 0.98 |
+| ff_cold_hv | 11.28 / 11.38 | 0.838 / 0.833 | 177 / 174 | 0.95 |
+| ff_cold_lv | 11.24 / 11.34 | 0.848 / 0.843 | 176 / 173 | 0.96 |
 
 The model is characterised at 1 nA; with no leakage its ENC read about 10%
-below the transistors' (165 against 184 e at tt, in a model bench run before
-the gate divider, not repeated since), because the pair's noise falls with
+below the transistors' (166 against 183 e at tt, same run), because the pair's noise falls with
 leakage in the transistors and not in the model. With
 Cf drawn twice as long (the planted fault `cf_double_length`), the model bench
 at tt read Cf 0.616 pF against 0.308 pF and a model gain of 5.00 mV/fC against
@@ -336,21 +341,18 @@ a patched copy of commit 90f27b7, run outside CI).
 
 The records run on the model, each with a transistor check at tt; both are in
 `doc/records/`, made by `make inl-record` and `make rate-record` on commit
-5d6bc76 (a clean tree, the core drawn with the gate divider). That commit's
-shaper had series trims, and its INL bench ran nine charges 40 us apart; the
-records have not been rerun on the shunt trims or the 4 ms train that `make
-inl-record` now runs, so the figures below describe that earlier channel
-(listed in `signoff/pending`). Each fails when
-its transistor check misses its bound, and the datasheet leaves a failed
-record out. Over 60 charges from 1,000 to 250,000 e, 40 us apart, the model's
-INL is 0.02 to 1.45% FS over the corners (worst at ff_hot, 0 nA); over the
-INL bench's nine charges at tt it reads 0.556 and 0.537% FS against the
-transistors' 0.540 and 0.533% (0 and 1 nA; bound 0.1% FS). With the divider
-the feedback decays over about 0.4 ms (pulses bench), so charges 40 us apart
-probably pile up on `pre_hi`, which both INL figures would include; the inl
-bench does not save `pre_hi`, so this is not read. The count-rate record gives a
-gain that moves by less than 0.2% up to 200 kHz and a baseline that moves
-against the pulses in proportion to the rate, since the leakage loop takes up
-the mean signal current as it does leakage: it reaches 1% of the 25,000 e
-height at 7.4 to 10.3 kHz and 2% at 15 to 21 kHz. In a burst at 50 kHz the
-transistors shifted by 1.53% and the model by 1.27% (bound: within 20%).
+1566b46 (a clean tree). Each fails when its transistor check misses its bound,
+and the datasheet leaves a failed record out. Over 60 log-spaced charges from
+1,000 to 250,000 e, each 4 ms after the last on a channel back at rest, the
+model's INL is 0.03 to 1.85% FS over the corners (worst at ff_cold_lv, 0 nA,
+the 250,000 e charge low), under the 2% limit. Log-spaced charges crowd the
+small end, so the line fits that end, and the figure is larger than over the
+inl bench's eleven evenly spread charges (1.16% FS at ff_cold_lv on the
+transistors). Over those eleven at tt the model reads 0.419 and 0.409% FS
+against the transistors' 0.421 and 0.414% (0 and 1 nA; bound 0.1% FS). The
+count-rate record gives a gain that moves by less than 0.3% up to 200 kHz and
+a baseline that moves against the pulses in proportion to the rate, since the
+leakage loop takes up the mean signal current as it does leakage: it reaches
+1% of the 25,000 e height at 7.4 to 10.3 kHz and 2% at 15 to 21 kHz. In a
+burst at 50 kHz the transistors shifted by 1.54% and the model by 1.27%
+(bound: within 20%).

@@ -606,5 +606,6 @@ commit message). The replica's bleed device MBL was
 removed: with the trims off it shorted half the replica's shunt, which can
 hold the tune loop at vtune = 0. The INL bench now runs eleven charges 4 ms
 apart, each on a channel back at rest, and both fast cold corners are
-corners of `signoff/dowsefe.toml`, where the INL is now under 2% FS
-(README, section 2).
+corners of `signoff/dowsefe.toml`. There the INL is now 1.16% FS (0 nA, at
+1.98 and at 1.62 V; 0.42 at tt and 0.67 at ff_hot), under the 2% limit but
+over the 1% stretch goal (clean-clone CI run of commit 1566b46).
