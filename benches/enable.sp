@@ -22,7 +22,8 @@ enable: a 2 us low glitch on en, then 25,000 e probes, 1 nA
 * fall after it at every corner, 5 some 0.5 ms after it at ss_cold, in the
 * dip of pre_hi that the release leaves. The run ends 100 us after probe 6.
 *
-* While en is low, bias_gen turns every bias off: the preamp's sinks stop,
+* While en is low, bias_gen turns every bias it makes off (ref_tune's tuning
+* output stays on): the preamp's sinks stop,
 * so pre_hi goes to the supply, and `in`, tied to pre_hi through Cf and to
 * nothing that conducts, follows it by Cf's share of its capacitance: from
 * rest (1.208 V at tt) to 1.610 V by the end of the 2 us, then back within

@@ -355,6 +355,12 @@ core extracted) unless another run is named.
      - binding row
      - Each trim shunts a poly segment; fast-cold corners added.
      - ``inl`` row at ff_cold_hv and ff_cold_lv; status in the README.
+   * - W10
+     - The documents said en low turns every bias off (ref_tune's MU5 stays
+       on) and did not say the rows are for charges at rest.
+     - record
+     - Both statements corrected.
+     - README and datasheet, sections 2 and 6.
 
 5. Review of the column plan
 ============================

@@ -40,7 +40,7 @@ PINS = [
     ("in", "input", "sensor node; the sensor sinks its signal charge and its leakage from it"),
     ("out", "output", "shaped pulse into the ADC sampling load, falling 10 mV/fC from its rest level"),
     ("ibias", "input", "bias current of 1 uA, sunk to vss"),
-    ("en", "input", "enable, 1.8 V CMOS; low turns every bias off and parks out at vss"),
+    ("en", "input", "enable, 1.8 V CMOS; low turns off every bias but ref_tune's tuning output, and parks out at vss"),
     ("vdd", "supply", "positive supply"),
     ("vss", "supply", "ground"),
 ]
@@ -263,6 +263,9 @@ def section_electrical(ds, main, cells):
     extracted = " and ".join(main.drawn)
     words = ", ".join(PARASITICS.get(kind, kind) for kind in sorted(parasitics))
     out = ["## 2. Electrical characteristics", "",
+           "The rows are for charges on a channel at rest. `pre_hi` holds each charge for about 0.4 ms, so a "
+           "large charge that follows another sooner rides on it and reads low, and the count-rate record "
+           "covers 25,000 e charges only.", "",
            f"The figures of this section come from `signoff run signoff/{main.name}.toml` in the {ds.run_name}, "
            f"which ended SIGNOFF {main.report['verdict']}. Min and max are the least and greatest figure over "
            "the corners, and over both channels where a bench runs one with 0 nA and one with 1 nA of "
@@ -590,8 +593,9 @@ def section_startup(ds, main):
     out += ["", "Figure 4 shows the output against the reference's at each corner. The grey band is 8 mV either "
             "side.", "", f"![start-up at each corner]({name})", "",
             f"*Figure 4. Start-up bench at each corner, {ds.run_name}.*", "",
-            "With en low every bias is off and `out` is held at vss. No bench measures the channel's current "
-            "with en low."]
+            "With en low `out` is held at vss, and every bias is off but ref_tune's tuning output, where MU5 "
+            "keeps driving `vtune` against MTOFF, so the channel still draws current. No bench measures that "
+            "current."]
     return out + [""] + section_events(ds, main)
 
 
@@ -629,7 +633,8 @@ def section_events(ds, main):
            "of full scale of its baseline. After an overload `out` can be back while `pre_hi` still sits "
            "at the supply, so the gain returns later: 'gain back' "
            "is the first probe (150 us apart) from which every later one reads within 1% of the running gain. "
-           "While `en` is low every bias is off, and `in`, held only through Cf, follows `pre_hi` to the "
+           "While `en` is low the biases are off (all but ref_tune's tuning output), and `in`, held only "
+           "through Cf, follows `pre_hi` to the "
            "supply by Cf's share of its capacitance. The gains are the largest change of a probe's gain "
            "against the running gain; with the clamp on after a glitch the pair sees the whole step of "
            "`pre_hi` and the gain reads higher. The rows on these figures are in section 2.", ""]

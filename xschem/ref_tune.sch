@@ -388,7 +388,7 @@ C {lab_pin.sym} 2220 1370 0 1 {name=l246 lab=vtune}
 C {lab_pin.sym} 2180 1400 0 0 {name=l247 lab=enb}
 C {lab_pin.sym} 2220 1430 0 1 {name=l248 lab=vss}
 C {lab_pin.sym} 2220 1400 0 1 {name=l249 lab=vss}
-T {vtune to vss when off (trims open)} 2240 1380 0 0 0.2 0.2 {}
+T {vtune toward vss when off (trims open); MU5 stays on with en low and holds vtune near 60 mV against it} 2240 1380 0 0 0.2 0.2 {}
 T {regulator: holds m at vref_sh by the sink at b} 2800 -900 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -800 0 0 {name=MR1 L=8 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 -770 0 1 {name=l250 lab=dr}

@@ -62,6 +62,10 @@ at `sho` and `out` falls.
 
 ## 2. Results
 
+The rows are for charges on a channel at rest. `pre_hi` holds each charge for
+about 0.4 ms, so a large charge that follows another sooner rides on it and
+reads low, and the count-rate record covers 25,000 e charges only.
+
 The table below gives the figures of `signoff run signoff/dowsefe.toml` in the
 clean-clone CI run of commit 1566b46 (`.ci/run`, without `--release`, since
 `signoff/pending` lists the column not built yet). csa_preamp and krum_fb are
@@ -70,10 +74,8 @@ from their schematics; signoff reports such a run as "on the schematic"
 because not every block is drawn. Where a bench runs a 0 nA and a 1 nA channel
 the worse is given. ff_rc_high (ff, 1.98 V, 85 C, resistors and capacitors
 high), ff_cold_hv and ff_cold_lv (ff, -40 C, resistors and capacitors low, at
-1.98 and 1.62 V) are crossings kept as corners. The rows are for charges on a
-channel at rest; the INL row's eleven charges each meet a channel back at rest
-(section 6). Every operating point is the channel
-10 ms after a clean power-up (section 6).
+1.98 and 1.62 V) are crossings kept as corners. Every operating point is the
+channel 10 ms after a clean power-up (section 6).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_rc_high | ff_cold_hv | ff_cold_lv | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -212,7 +214,7 @@ The channel's pins are given in the table below.
 | in | input | sensor node; the sensor sinks its charge and leakage from it |
 | out | output | shaped pulse into the ADC sampling load (1 pF) through a 20 kOhm, 2 pF low-pass; 0.91 to 1.36 V at rest over the corners (pulses bench), falling 10 mV/fC |
 | ibias | input | 1 uA bias current, sunk to vss |
-| en | input | 1.8 V CMOS enable; low turns every bias off and parks `out` at vss |
+| en | input | 1.8 V CMOS enable; low turns off every bias but ref_tune's tuning output, and parks `out` at vss |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 The leaf ports are given in the table below. In `dowsefe_open` every loop is

@@ -79,7 +79,7 @@ The pins are given in the table below.
 | `in` | input | sensor node; the sensor sinks its signal charge and its leakage from it |
 | `out` | output | shaped pulse into the ADC sampling load, falling 10 mV/fC from its rest level; at rest 0.90 to 1.36 V over the corners |
 | `ibias` | input | bias current of 1 uA, sunk to vss |
-| `en` | input | enable, 1.8 V CMOS; low turns every bias off and parks out at vss |
+| `en` | input | enable, 1.8 V CMOS; low turns off every bias but ref_tune's tuning output, and parks out at vss |
 | `vdd` | supply | positive supply |
 | `vss` | supply | ground |
 
@@ -106,6 +106,8 @@ Each figure of this datasheet is judged at the corners in the table below.
 | ff_cold_lv | ff | 1.62 | -40 | low |
 
 ## 2. Electrical characteristics
+
+The rows are for charges on a channel at rest. `pre_hi` holds each charge for about 0.4 ms, so a large charge that follows another sooner rides on it and reads low, and the count-rate record covers 25,000 e charges only.
 
 The figures of this section come from `signoff run signoff/dowsefe.toml` in the clean-clone .ci/run of commit 1566b46, which ended SIGNOFF PASS. Min and max are the least and greatest figure over the corners, and over both channels where a bench runs one with 0 nA and one with 1 nA of leakage. Typ is the figure at tt. Where a bench gives more than one figure at tt, typ is the one nearest the limit. A row judged at one corner only gives that corner's figure as min, typ and max.
 
@@ -283,9 +285,9 @@ Figure 4 shows the output against the reference's at each corner. The grey band 
 
 *Figure 4. Start-up bench at each corner, clean-clone .ci/run of commit 1566b46.*
 
-With en low every bias is off and `out` is held at vss. No bench measures the channel's current with en low.
+With en low `out` is held at vss, and every bias is off but ref_tune's tuning output, where MU5 keeps driving `vtune` against MTOFF, so the channel still draws current. No bench measures that current.
 
-The feedback's start-up clamp shorts its gate divider from `en` rising until bias_gen's delay releases it; `en` low resets the delay, so a glitch on `en` re-arms the clamp. Three more benches each run one event on the 1 nA channel, followed by 25,000 e probes against the gain of a reference charge before it: a 2,500,000 e charge (ten times full scale), a 2 us low glitch on `en`, and a step of the leakage from 1 to 1.1 nA. 'Back' is the time until `out` stays within 2% of full scale of its baseline. After an overload `out` can be back while `pre_hi` still sits at the supply, so the gain returns later: 'gain back' is the first probe (150 us apart) from which every later one reads within 1% of the running gain. While `en` is low every bias is off, and `in`, held only through Cf, follows `pre_hi` to the supply by Cf's share of its capacitance. The gains are the largest change of a probe's gain against the running gain; with the clamp on after a glitch the pair sees the whole step of `pre_hi` and the gain reads higher. The rows on these figures are in section 2.
+The feedback's start-up clamp shorts its gate divider from `en` rising until bias_gen's delay releases it; `en` low resets the delay, so a glitch on `en` re-arms the clamp. Three more benches each run one event on the 1 nA channel, followed by 25,000 e probes against the gain of a reference charge before it: a 2,500,000 e charge (ten times full scale), a 2 us low glitch on `en`, and a step of the leakage from 1 to 1.1 nA. 'Back' is the time until `out` stays within 2% of full scale of its baseline. After an overload `out` can be back while `pre_hi` still sits at the supply, so the gain returns later: 'gain back' is the first probe (150 us apart) from which every later one reads within 1% of the running gain. While `en` is low the biases are off (all but ref_tune's tuning output), and `in`, held only through Cf, follows `pre_hi` to the supply by Cf's share of its capacitance. The gains are the largest change of a probe's gain against the running gain; with the clamp on after a glitch the pair sees the whole step of `pre_hi` and the gain reads higher. The rows on these figures are in section 2.
 
 | Corner | Clamp release after en (ms) | Overload: out back (us) | Overload: gain back (us) | Overload: gain from 0.9 ms (%) | en low: highest in (V) | en glitch: out back (us) | en glitch: gain, clamp on (%) | en glitch: gain, released (%) | Leakage step: departure (% FS) | Leakage step: gain (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
