@@ -36,7 +36,7 @@ before design.
      - Followers with no body effect (the output follower a PMOS with its
        well on its source; the preamp's follower an NMOS with its body on its
        source, in a deep n-well); every factor but Cf centred.
-     - ``gain`` row, pulses bench: 8.80 (ff_rc_high) to 11.28 (ff_cold_hv) mV/fC over seven corners, met (clean-clone CI run of commit 1566b46).
+     - ``gain`` row, pulses bench: 8.80 (ff_rc_high) to 11.28 (ff_cold_hv) mV/fC over seven corners, met (clean-clone CI run of commit 1566b46, core extracted).
        The preamp follower's gain is printed (``follower_ratio_fs``):
        0.983 to 0.984 at every corner.
    * - R2
@@ -46,7 +46,7 @@ before design.
        that ``ref_tune`` sets so that a replica obeys R x I_bias = V_REF
        (PNP bandgap).
      - ``peaking`` row: 0.836 (ff_cold_hv) to 1.113 (ss_hot) us over seven corners, met
-       (clean-clone CI run of commit 1566b46); 0.86 to 1.10 us over the
+       (clean-clone CI run of commit 1566b46, core extracted); 0.86 to 1.10 us over the
        crossings (doc/crossings.md, commit 60d840b).
    * - R3
      - pfet_01v8's threshold near -1.0 V leaves the pair and its mirror no

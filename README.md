@@ -10,8 +10,7 @@ constant current and sinks the sensor's leakage, and a scaled copy of that pair
 cancels the pole-zero of the slow discharge in the shaper. The shaper's
 resistors are tuned against a bandgap reference, so its time constants follow
 the MIM capacitors only: each is kit poly with one segment shunted by a triode
-trim, which is strong where the poly runs high and nearly off where it runs
-low and cold.
+trim, which the tune loop opens as far as the poly runs over its value.
 
 The whole channel is built in transistors and meets every binding row of the
 specification at its four corners, at three crossings kept as corners, and
@@ -108,8 +107,10 @@ channel 10 ms after a clean power-up (section 6).
 | INL (stretch, % FS) | at most 1 | 0.41 to 0.42 | 0.20 | 0.02 | 0.66 to 0.67 | 0.01 | 1.15 to 1.16 | 1.15 to 1.16 | missed (stretch) |
 
 The INL's stretch goal of 1% FS is missed at ff_cold_hv and ff_cold_lv
-(1.16% FS, 0 nA): there the shunt trims still carry part of R1 and R2 and
-bow the large pulses (`doc/failures.md`, 50).
+(1.16% FS, 0 nA, same run, core extracted). The cause is a guess: the shunt
+trims, which still carry part of R1 and R2 there (vtune 1.15 and 1.18 V,
+pulses bench), may bow the large pulses as the series trims did
+(`doc/failures.md`, 50); the trims' currents were not read at these corners.
 
 Over 16 fixed-seed mismatch samples at tt (same run) the gain is
 9.88 to 10.00 mV/fC (limit 8.5 to 11.5), the baseline spreads by
@@ -347,10 +348,11 @@ The records run on the model, each with a transistor check at tt; both are in
 and the datasheet leaves a failed record out. Over 60 log-spaced charges from
 1,000 to 250,000 e, each 4 ms after the last on a channel back at rest, the
 model's INL is 0.03 to 1.85% FS over the corners (worst at ff_cold_lv, 0 nA,
-the 250,000 e charge low), under the 2% limit. Log-spaced charges crowd the
-small end, so the line fits that end, and the figure is larger than over the
-inl bench's eleven evenly spread charges (1.16% FS at ff_cold_lv on the
-transistors). Over those eleven at tt the model reads 0.419 and 0.409% FS
+the 250,000 e charge low), under the 2% limit. It is larger than over the inl
+bench's eleven evenly spread charges (1.16% FS at ff_cold_lv on the
+transistors, section 2), probably because log-spaced charges crowd the small
+end, where the line then fits best; the model was not run on the eleven at
+that corner. Over those eleven at tt the model reads 0.419 and 0.409% FS
 against the transistors' 0.421 and 0.414% (0 and 1 nA; bound 0.1% FS). The
 count-rate record gives a gain that moves by less than 0.3% up to 200 kHz and
 a baseline that moves against the pulses in proportion to the rate, since the

@@ -580,7 +580,8 @@ value and `pg - pre_hi` peaks at 0.60 mV (startup bench, drawn core).
 
 At ff, -40 C, with resistors and capacitors low, the INL was 2.10 and 2.06%
 FS (0 and 1 nA, 1.62 V; eleven charges from 1,000 to 250,000 e, each on its
-own channel at rest), over the 2% limit, and 2.23% over 26 charges. The
+own channel at rest; scratch decks on commit 5e07900's channel, whose
+netlist view, extracted or schematic, was not recorded), over the 2% limit, and 2.23% over 26 charges. The
 compression was in the shaper. R1 and R2 were poly in series with triode
 trims, and the tune loop sets the trims to make up whatever the poly lacks:
 at this corner the poly runs at its low corner and cold, so the trims
@@ -592,10 +593,12 @@ project's corners held ff only at 85 C, and its INL bench, nine charges 40 us
 apart on one channel, read 1.91% there, the charges riding on `pre_hi`.
 
 Fix: each trim shunts a poly segment at the sum end (R1X, R2X, and RXA and
-RXB in the replica) instead of adding to the poly. The shunt is strongest
-where the poly runs high, which is where a trim has the most gate drive, and
-nearly off where the poly runs low and cold, so no corner has a trim under
-threshold carrying much of R2's current. The trims are half as wide, with
+RXB in the replica) instead of adding to the poly. The tune loop opens a shunt
+only as far as its poly runs over its value, so where the poly runs low and
+cold the trim carries less of the current than a series trim did (by design;
+the trims' currents were not read corner by corner). vtune reads 1.15 to
+1.67 V over the corners (pulses bench, clean-clone CI run of commit 1566b46,
+core extracted), highest where the poly runs high. The trims are half as wide, with
 their bodies on sum, so vtune still reaches ss_hot with 0.1 V of V_SD on
 ref_tune's MU5. R2X is four R2 segments long: with three and a half the loop
 had no poly to spare with slow transistors at -40 C and low passives
@@ -608,4 +611,5 @@ hold the tune loop at vtune = 0. The INL bench now runs eleven charges 4 ms
 apart, each on a channel back at rest, and both fast cold corners are
 corners of `signoff/dowsefe.toml`. There the INL is now 1.16% FS (0 nA, at
 1.98 and at 1.62 V; 0.42 at tt and 0.67 at ff_hot), under the 2% limit but
-over the 1% stretch goal (clean-clone CI run of commit 1566b46).
+over the 1% stretch goal (clean-clone CI run of commit 1566b46, core
+extracted).
